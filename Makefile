@@ -1,0 +1,54 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+CORNER ?= tt
+CELLS := kaglo_core kaglo_tank kaglo_bias kaglo_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: netlist typical trim corners wake tuning phase-noise core-layout cal test check signoff
+
+netlist: $(NETLISTS)
+
+# Each run gets its own HOME folder for xschem, because a missing ~/.xschem makes it exit 1.
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+xschem/kaglo_tank.sch: xschem/make_tank.py
+	$(PYTHON) xschem/make_tank.py
+
+# BENCHES BY HAND
+typical: netlist
+	CORNER=tt $(PYTHON) -m kaglo.bench typical
+
+trim: netlist
+	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench trim --codes trim/codes.csv
+
+corners: netlist
+	$(PYTHON) -m kaglo.bench corners --codes trim/codes.csv
+
+wake: netlist
+	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench wake
+
+tuning: netlist
+	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench tuning
+
+phase-noise: netlist
+	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench phase_noise
+
+# NOT BUILT YET
+core-layout cal:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: netlist
+	signoff run signoff/kaglo.toml
+
+check: netlist test signoff

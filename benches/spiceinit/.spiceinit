@@ -1,0 +1,5 @@
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set norefvalue
+set numdgt=10

@@ -1,0 +1,47 @@
+* COILS
+* Each coil is two coupled halves with series resistance for its Q at f0. The source coil lies under the
+* tank coil and shares kx of each tank half's flux with each of its halves, so only differential flux
+* couples: the common-mode currents of the two centre-tapped coils cancel in the other.
+.subckt kaglo_coils TANKP TANKN VDDRF SRCP SRCN VSS lt=5.333n kt=0.5 qt=10 ls=2.667n ks=0.5 qs=8 kx=0.3 f0=2.44e9 ctank=30f csource=10f
+.param rt={2*3.14159265*f0*lt*(1+kt)/qt} rs={2*3.14159265*f0*ls*(1+ks)/qs}
+* tank coil, 16 nH differential
+L1 TANKP 1 {lt}
+R1 1 VDDRF {rt}
+L2 2 TANKN {lt}
+R2 VDDRF 2 {rt}
+* source coil, 8 nH differential
+L3 SRCP 3 {ls}
+R3 3 VSS {rs}
+L4 4 SRCN {ls}
+R4 VSS 4 {rs}
+K12 L1 L2 {kt}
+K34 L3 L4 {ks}
+K13 L1 L3 {kx}
+K24 L2 L4 {kx}
+K14 L1 L4 {kx}
+K23 L2 L3 {kx}
+* winding capacitance
+C1 TANKP VSS {ctank}
+C2 TANKN VSS {ctank}
+C3 SRCP VSS {csource}
+C4 SRCN VSS {csource}
+.ends kaglo_coils
+
+* MACRO
+.subckt kaglo VDDRF VDD VSS VTUNE BANK0 BANK1 BANK2 BANK3 BIAS0 BIAS1 BIAS2 BIAS3 PD IREF OUT
+XCOILS TANKP TANKN VDDRF SRCP SRCN VSS kaglo_coils
+XCORE TANKP TANKN SRCP SRCN VBIAS VSS kaglo_core
+XTANK TANKP TANKN VTUNE BANK0 BANK1 BANK2 BANK3 VDDRF VDD VSS kaglo_tank
+XBIAS IREF BIAS0 BIAS1 BIAS2 BIAS3 PD VBIAS VDD VSS kaglo_bias
+XBUFFER TANKP OUT PD VDD VSS kaglo_buffer
+* dummy buffer keeps the tank balanced
+XDUMMY TANKN DUMMY PD VDD VSS kaglo_buffer
+* estimated wire loads
+CWTP TANKP VSS 15f
+CWTN TANKN VSS 15f
+CWSP SRCP VSS 10f
+CWSN SRCN VSS 10f
+CWB VBIAS VSS 10f
+CWO OUT VSS 5f
+CWD DUMMY VSS 5f
+.ends kaglo

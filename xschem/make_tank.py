@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+from pathlib import Path
+
+# SIZES
+VARACTOR = dict(W=20, L=0.5, nf=10)
+CENTRING_SIDE = 6.05
+UNIT_SIDE = 1.9
+SWITCH_UNIT_WIDTH = 2.5
+PULLUP = dict(W=0.42, L=0.15, nf=1)
+PULLUP_RESISTOR_LENGTH = 160
+INVERTER_N = dict(W=0.42, L=0.15, nf=1)
+INVERTER_P = dict(W=0.84, L=0.15, nf=1)
+
+FET_TAIL = """mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0"""
+
+lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+labels = 0
+
+
+def label(x, y, net):
+    global labels
+    labels += 1
+    lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{labels} lab={net}}}")
+
+
+def text(x, y, words):
+    lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
+
+
+def fet(kind, name, x, y, drain, gate, source, body, size):
+    lines.append(f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x} {y} 0 0 {{name={name}\nW={size['W']}\nL={size['L']}\n"
+                 f"nf={size['nf']}\n{FET_TAIL}\nmodel={kind}_01v8\nspiceprefix=X\n}}")
+    top, bottom = (drain, source) if kind == "nfet" else (source, drain)
+    label(x + 20, y - 30, top)
+    label(x - 20, y, gate)
+    label(x + 20, y + 30, bottom)
+    label(x + 20, y, body)
+
+
+def resistor(name, x, y, top, bottom, length):
+    lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name}\nW=0.35\nL={length}\nmodel=res_high_po\n"
+                 f"spiceprefix=X\nmult=1}}")
+    label(x, y - 30, top)
+    label(x, y + 30, bottom)
+    label(x - 20, y, "VSS")
+
+
+def mim(name, x, y, top, bottom, side, count=1):
+    lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={side} L={side} MF={count} spiceprefix=X}}")
+    label(x, y - 30, top)
+    label(x, y + 30, bottom)
+
+
+# PORTS
+for row, (kind, net) in enumerate([("iopin", "TANKP"), ("iopin", "TANKN"), ("ipin", "VTUNE"), ("ipin", "BANK0"),
+                                   ("ipin", "BANK1"), ("ipin", "BANK2"), ("ipin", "BANK3"), ("iopin", "VDDRF"),
+                                   ("iopin", "VDD"), ("iopin", "VSS")]):
+    lines.append(f"C {{{kind}.sym}} -400 {row * 30 - 400} 0 0 {{name=p{row + 1} lab={net}}}")
+
+text(-400, -560, "Typed out by xschem/make_tank.py. Edit the script and rerun it, not this file.")
+
+# VARACTORS AND CENTRING CAPACITOR
+text(-160, -520, "VARACTORS AND CENTRING CAPACITOR")
+fet("nfet", "MVP", -200, -300, "TANKP", "VTUNE", "TANKP", "VSS", VARACTOR)
+fet("nfet", "MVN", -200, -150, "TANKN", "VTUNE", "TANKN", "VSS", VARACTOR)
+text(-120, -330, "Inversion-mode varactor, 20 x 0.5 um in 10 fingers: about 5% of tuning\n"
+     "over VTUNE 0.3 to 1.5 V at typical, some seven bank steps. L of 0.5 um\n"
+     "keeps the fixed overlap share small and the channel resistance low.")
+mim("CF", -200, 0, "TANKP", "TANKN", CENTRING_SIDE)
+text(-120, -10, "6.05 um square across the tank, 0.08 pF, centres bank code 8 at\nVTUNE 0.9 V on 2.44 GHz at typical.")
+
+# BANK
+text(200, -520, "BANK, BIT i IS 2^i UNITS ON EACH SIDE")
+text(200, -490, "Unit 1.9 um square MIM, about 8.5 fF, a 0.5% step. Each switch is 2.5 um a unit in two fingers,\n"
+     "so its drain junction scales with the bit, for a switched-capacitor Q near 30. The pull-up holds an off switch node at VDDRF\n"
+     "with no static current. Its 160 kOhm resistor keeps the tank unloaded and hides the small switch's channel from the node.")
+for bit in range(4):
+    count = 2 ** bit
+    x = 300 + bit * 500
+    switch = dict(W=SWITCH_UNIT_WIDTH * count, L=0.15, nf=2 * count)
+    fet("nfet", f"MIN{bit}", x, -380, f"BANKB{bit}", f"BANK{bit}", "VSS", "VSS", INVERTER_N)
+    fet("pfet", f"MIP{bit}", x, -260, f"BANKB{bit}", f"BANK{bit}", "VDD", "VDD", INVERTER_P)
+    for row, (side, tank) in enumerate([("P", "TANKP"), ("N", "TANKN")]):
+        y = row * 400
+        mim(f"C{side}{bit}", x, y - 100, tank, f"X{side}{bit}", UNIT_SIDE, count)
+        fet("nfet", f"MS{side}{bit}", x, y + 20, f"X{side}{bit}", f"BANK{bit}", "VSS", "VSS", switch)
+        fet("nfet", f"MU{side}{bit}", x + 200, y - 100, "VDDRF", f"BANKB{bit}", f"U{side}{bit}", "VSS", PULLUP)
+        resistor(f"RU{side}{bit}", x + 200, y + 40, f"U{side}{bit}", f"X{side}{bit}", PULLUP_RESISTOR_LENGTH)
+
+Path(__file__).with_name("kaglo_tank.sch").write_text("\n".join(lines) + "\n")
