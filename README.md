@@ -91,8 +91,8 @@ lowest VGS -0.30 V, gamma 1.32. With both sources grounded the same core and cod
 +0.28 V, 1058 mV of amplitude and an estimate of -114.4 dBc/Hz against -119.4 dBc/Hz. Without the
 coupled coil the tank also runs at 2.857 GHz, which accounts for 1.4 dB of the 5.0 dB.
 
-Wall time of each bench in that run, with eight benches in parallel on eight cores (the spec
-check took 508 s in all):
+A whole CI run (`bash .ci/run` in a fresh clone) took 487 s of wall time on eight cores. Wall time
+of each bench in a full sign-off run, with eight benches in parallel (the spec check took 508 s):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
