@@ -296,7 +296,6 @@ def loop_gain(at, code, bank):
     active, passive = conductances
     if passive <= 0:
         raise BenchError(f"the tank's conductance with PD asserted is {passive:g} S")
-    loop_gain.passive_resistance = 1 / passive
     return 1 - active / passive
 
 
