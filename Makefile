@@ -4,12 +4,23 @@ export PDK_ROOT PDK
 
 PYTHON ?= python3
 CORNER ?= tt
-CELLS := kaglo_core kaglo_tank kaglo_bias kaglo_buffer
+CELLS := kaglo_core kaglo_tank kaglo_bias kaglo_buffer kaglo_dummy
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist typical trim corners wake tuning phase-noise core-layout cal test check signoff
+.PHONY: netlist layout typical trim corners wake tuning phase-noise core-layout pictures cal test check signoff
+
+DRAWN := kaglo_core kaglo_tank
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
 # Each run gets its own HOME folder for xschem, because a missing ~/.xschem makes it exit 1.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -40,15 +51,28 @@ tuning: netlist
 phase-noise: netlist
 	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench phase_noise
 
+# DRAWN CORE AND TANK
+# Each drawn cell is signed off alone, then the whole macro runs again with both cells extracted.
+core-layout: netlist layout
+	signoff run signoff/kaglo_core.toml
+	signoff run signoff/kaglo_tank.toml
+	signoff run signoff/kaglo.toml --only spec
+
+pictures: layout
+	$(PYTHON) layout/picture.py build/layout/kaglo_core.gds doc/kaglo_core.png
+	$(PYTHON) layout/picture.py build/layout/kaglo_tank.gds doc/kaglo_tank.png
+
 # NOT BUILT YET
-core-layout cal:
+cal:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 # TESTS
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/kaglo_core.toml
+	signoff run signoff/kaglo_tank.toml
 	signoff run signoff/kaglo.toml
 
 check: netlist test signoff

@@ -4,6 +4,7 @@ KAGLO power-down current, whole macro with PD asserted at bank codes 0 and 15
 .include ../build/xschem/kaglo_tank.spice
 .include ../build/xschem/kaglo_bias.spice
 .include ../build/xschem/kaglo_buffer.spice
+.include ../build/xschem/kaglo_dummy.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../netlist/kaglo.spice
 .param vdd=1.8 vddrf=0.5

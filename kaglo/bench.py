@@ -13,7 +13,6 @@ from kaglo import measure, phase_noise, raw, spice, trim
 HOLD_VTUNE = 0.9
 TRIM_BANK = 8
 TRIM_TEMPERATURE = 27
-TANK_INDUCTANCE = 16e-9
 OFFSET = 1e6
 EDGE = 100e-12
 SOURCE_RESISTANCE = "1k"
@@ -31,8 +30,17 @@ STEADY_STOP = 160e-9
 STEADY_WINDOW = 50e-9
 WAKE_STOP = 300e-9
 
+# PUSHING AND TUNING GAIN
+# Each step holds for its settling time and window after the steady window.
+SUPPLY_STEP = 0.010
+TUNE_STEP = 0.050
+STEP_SETTLE = 20e-9
+STEP_WINDOW = 25e-9
+NOISE_MARGIN = 10
+
 TANK = "v(xdut.tankp)", "v(xdut.tankn)"
-DRAINS = "@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]"
+# The source coil's halves carry the pair's source currents, whatever the core's view.
+SOURCE_COIL = "i(l.xdut.xcoils.l3)", "i(l.xdut.xcoils.l4)"
 GATES_AND_SOURCES = ("v(xdut.xcore.gp)", "v(xdut.srcp)"), ("v(xdut.xcore.gn)", "v(xdut.srcn)")
 BANK_NODES = [f"v(xdut.xtank.x{side}{bit})" for side in "pn" for bit in range(4)]
 PULLUP_NODES = [f"v(xdut.xtank.u{side}{bit})" for side in "pn" for bit in range(4)]
@@ -52,18 +60,28 @@ def bits(code):
 
 
 # DECK
-def logic(name, node, steps, vdd):
-    """A VDD logic input from a PWL source with real edges behind the source resistance."""
-    points, level = [f"0 {steps[0][1] * vdd:g}"], steps[0][1]
+def steps_source(name, node, steps):
+    """A voltage source that holds each level from its time on, with real edges between levels."""
+    if isinstance(steps, (int, float)):
+        return f"V{name} {node} 0 dc {steps:g}\n"
+    points, level = [f"0 {steps[0][1]:g}"], steps[0][1]
     for time, new in steps[1:]:
         if new != level:
-            points += [f"{time:.6g} {level * vdd:g}", f"{time + EDGE:.6g} {new * vdd:g}"]
+            points += [f"{time:.6g} {level:g}", f"{time + EDGE:.6g} {new:g}"]
             level = new
-    return f"V{name} {node}_source 0 PWL({' '.join(points)})\nR{name} {node}_source {node} {SOURCE_RESISTANCE}\n"
+    if len(points) == 1:
+        return f"V{name} {node} 0 dc {level:g}\n"
+    return f"V{name} {node} 0 PWL({' '.join(points)})\n"
+
+
+def logic(name, node, steps, vdd):
+    """A VDD logic input with real edges behind the source resistance."""
+    return steps_source(name, f"{node}_source", [(time, level * vdd) for time, level in steps]) + \
+        f"R{name} {node}_source {node} {SOURCE_RESISTANCE}\n"
 
 
 def deck(title, at, *, codes, bank, vtune, stop, saves, sigma=0.0, temperature=None, release=RELEASE,
-         ground_sources=False, control=None):
+         ground_sources=False, control=None, vddrf=None):
     """The whole macro with its bench: supplies, reference, logic inputs, prescaler load and seeded noise.
 
     With release None, PD stays low for operating-point, AC and noise analyses, and the noise source
@@ -74,7 +92,7 @@ def deck(title, at, *, codes, bank, vtune, stop, saves, sigma=0.0, temperature=N
     text += spice.cells() + spice.macro() + f'.include "{STANDARD_CELLS}"\n'
     text += f"""
 * SUPPLIES
-VRF vddrf 0 {at.vddrf}
+{steps_source("RF", "vddrf", at.vddrf if vddrf is None else vddrf).strip()}
 VDD vdd 0 {at.vdd}
 
 * REFERENCE OUTPUT OF THE CHIP, A MIRROR SINKING 10 UA FROM IREF
@@ -94,14 +112,7 @@ XREFO iref referenced 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 p
     else:
         text += logic("PD", "pd", [(0, 1), (release, 0)], at.vdd)
     text += "\n* LOOP FILTER OUTPUT AND ITS SHUNT CAPACITOR\n"
-    if isinstance(vtune, (int, float)):
-        text += f"VTUNE vtune_source 0 {vtune:g}\n"
-    else:
-        points, level = [f"0 {vtune[0][1]:g}"], vtune[0][1]
-        for time, new in vtune[1:]:
-            points += [f"{time:.6g} {level:g}", f"{time + EDGE:.6g} {new:g}"]
-            level = new
-        text += f"VTUNE vtune_source 0 PWL({' '.join(points)})\n"
+    text += steps_source("TUNE", "vtune_source", vtune)
     text += "RTUNE vtune_source vtune 100\nCTUNE vtune 0 2p\n"
     text += f"""
 * PRESCALER INPUT AND ITS WIRE
@@ -110,7 +121,7 @@ CWIRE out 0 10f
 CPRESCALER prescaler 0 5f
 
 * MACRO
-XDUT vddrf vdd 0 vtune bank0 bank1 bank2 bank3 bias0 bias1 bias2 bias3 pd iref out kaglo
+XDUT vddrf vdd 0 vtune bank0 bank1 bank2 bank3 bias0 bias1 bias2 bias3 pd iref out kaglo {wires()}
 
 * SEEDED THERMAL NOISE ACROSS THE TANK
 INOISE xdut.tankn xdut.tankp dc 0 {"ac 1" if release is None else f"trrandom(2 {STEP:g} 0 {sigma:.4g} 0)"}
@@ -122,6 +133,12 @@ INOISE xdut.tankn xdut.tankp dc 0 {"ac 1" if release is None else f"trrandom(2 {
         control = f"tran {STEP:g} {stop:g} 0 {STEP:g}\nwrite run.raw {' '.join(saves)}"
     text += f".control\nset filetype=binary\n{control}\n.endc\n.end\n"
     return text
+
+
+def wires():
+    """Estimated wire loads stay only on the cells that are simulated as schematics."""
+    drawn = spice.extracted()
+    return f"core_wires={int('kaglo_core' not in drawn)} tank_wires={int('kaglo_tank' not in drawn)}"
 
 
 def simulate(name, text, minutes=20):
@@ -141,12 +158,12 @@ def differential(data):
 
 
 # NOISE LEVEL
-def noise_sigma(at, code, bank, temperature):
+def noise_sigma(at, code, bank, temperature, vtune=HOLD_VTUNE):
     """Seeded noise sized from .noise: the tank's input-referred noise current at the rest point near f0."""
     control = "op\nnoise v(xdut.tankp,xdut.tankn) INOISE lin 5 2.2g 2.7g\nsetplot noise1\nwrite run.raw inoise_spectrum"
-    text = deck("noise level at rest", at, codes=[(0, code)], bank=bank, vtune=HOLD_VTUNE, stop=0,
+    text = deck("noise level at rest", at, codes=[(0, code)], bank=bank, vtune=vtune, stop=0,
                 saves=list(TANK), temperature=temperature, release=None, control=control)
-    data = simulate(f"noise_level_{at.name}_{code}_{bank}_{temperature}", text, minutes=5)
+    data = simulate(f"noise_level_{at.name}_{code}_{bank}_{temperature}_{vtune:g}", text, minutes=5)
     density = float(np.max(np.abs(vector(data, "inoise_spectrum"))))
     if not math.isfinite(density) or density <= 0:
         raise BenchError(f"the noise run gave an input noise of {density}")
@@ -179,6 +196,7 @@ def run_trim(at):
     code = trim.choose_code(readings)
     say("trim_code", code)
     say("trim_current_ma", readings[code].current_ma)
+    say("trim_authority", readings[15].current_ma / readings[0].current_ma, 4)
     say("trim_noise_ua", sigma * 1e6, 3)
     return code, readings
 
@@ -192,24 +210,37 @@ def swing(t, v, start, stop):
 
 
 # STEADY STATE
-def steady(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False, name="steady"):
-    density, sigma = noise_sigma(at, code, bank, None)
-    saves = [*TANK, "i(vrf)", "i(vdd)", "v(out)", *DRAINS, *[node for pair in GATES_AND_SOURCES for node in pair]]
-    text = deck(name, at, codes=[(0, code)], bank=bank, vtune=vtune, sigma=sigma, stop=STEADY_STOP, saves=saves,
-                ground_sources=ground_sources)
+def steady(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False, name="steady", steps=()):
+    """Steady state after release, then each (label, vddrf, vtune) step in turn, read for its frequency."""
+    density, sigma = noise_sigma(at, code, bank, None, vtune)
+    saves = [*TANK, "i(vrf)", "i(vdd)", "v(out)", *SOURCE_COIL, *[node for pair in GATES_AND_SOURCES for node in pair]]
+    supply, tune, windows, time = [(0, at.vddrf)], [(0, vtune)], [], STEADY_STOP
+    for label, step_vddrf, step_vtune in steps:
+        supply.append((time, step_vddrf))
+        tune.append((time, step_vtune))
+        windows.append((label, time + STEP_SETTLE, time + STEP_SETTLE + STEP_WINDOW))
+        time += STEP_SETTLE + STEP_WINDOW
+    text = deck(name, at, codes=[(0, code)], bank=bank, vtune=tune, vddrf=supply, sigma=sigma, stop=time,
+                saves=saves, ground_sources=ground_sources)
     if ground_sources:
         # Without the source coil the pair may start too slowly from noise alone, so it gets a small kick.
         text = text.replace(".save", ".ic v(xdut.tankp)={0} v(xdut.tankn)={1}\n.save".format(at.vddrf + 0.02, at.vddrf - 0.02))
     data = simulate(name, text)
     t, v = vector(data, "time"), differential(data)
-    stop = t[-1]
+    stop = STEADY_STOP
     start = stop - STEADY_WINDOW
     figures = {"frequency": measure.frequency(t, v, start, stop), "amplitude": measure.amplitude(t, v, start, stop),
                "current": measure.average(t, -vector(data, "i(vrf)"), start, stop),
                "vdd_current": measure.average(t, -vector(data, "i(vdd)"), start, stop)}
-    drain = (vector(data, f"i({DRAINS[0]})") - vector(data, f"i({DRAINS[1]})")) / 2
-    fundamental = abs(measure.fundamental(t, drain, figures["frequency"], start, stop))
-    figures["resistance"] = figures["amplitude"] / fundamental
+    for label, window_start, window_stop in windows:
+        figures[label] = measure.frequency(t, v, window_start, window_stop)
+    # Only the pair's current in phase with the tank voltage delivers power: the capacitances on the
+    # source nodes add a quadrature part to the coil current.
+    drain = (vector(data, SOURCE_COIL[0]) + vector(data, SOURCE_COIL[1])) / 2
+    voltage = measure.fundamental(t, v, figures["frequency"], start, stop)
+    current = measure.fundamental(t, drain, figures["frequency"], start, stop)
+    in_phase = abs((current * voltage.conjugate()).real / abs(voltage))
+    figures["resistance"] = figures["amplitude"] / in_phase
     inside = (t >= start) & (t <= stop)
     figures["off_vgs"] = min(float(np.min(vector(data, gate)[inside] - vector(data, source)[inside]))
                              for gate, source in GATES_AND_SOURCES)
@@ -219,13 +250,6 @@ def steady(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False, name="steady"
     return figures, (t, v, out)
 
 
-def estimate(at, figures):
-    gamma = device_gamma(at, figures["vbias"])
-    value = phase_noise.estimate_dbc_hz(figures["resistance"], figures["amplitude"], figures["current"], gamma,
-                                        figures["frequency"], TANK_INDUCTANCE, OFFSET, at.temp + 273.15)
-    return value, gamma
-
-
 def rest_bias(at, code, bank):
     control = "op\nwrite run.raw v(xdut.vbias)"
     text = deck("rest bias", at, codes=[(0, code)], bank=bank, vtune=HOLD_VTUNE, stop=0, saves=["v(xdut.vbias)"],
@@ -233,30 +257,56 @@ def rest_bias(at, code, bank):
     return float(vector(simulate(f"rest_bias_{at.name}_{code}_{bank}", text, minutes=5), "v(xdut.vbias)")[0])
 
 
-def device_gamma(at, vbias):
-    """gamma = S_id / (4kT gm) of one pair device at its rest bias, from .noise at 1 GHz, clear of flicker noise."""
+def pair_size():
+    """W, L and nf of one pair device, from the core's schematic, to which LVS holds the drawn pair."""
+    path = spice.ROOT / "build/xschem/kaglo_core.spice"
+    for line in path.read_text().split("\n"):
+        if line.upper().startswith("XM1 "):
+            size = dict(word.split("=", 1) for word in line.split() if word.split("=", 1)[0] in ("W", "L", "nf"))
+            if len(size) == 3:
+                return float(size["W"]), float(size["L"]), int(size["nf"])
+    raise BenchError(f"no pair device M1 with W, L and nf in {path}")
+
+
+def device_noise(at, vbias):
+    """gamma = S_id / (4kT gm) of one pair device at its rest bias, clear of flicker noise at 1 GHz, and
+    the flicker corner, where the drain noise is twice that white level."""
     device = "@m.xpair.msky130_fd_pr__nfet_01v8"
+    width, length, fingers = pair_size()
+    finger = width / fingers
     text = f"""* pair device noise at rest
 {spice.header(at)}
 VG gate 0 dc {vbias:.6g} ac 1
 VD supply 0 {at.vddrf}
 VSENSE supply drain 0
-XPAIR drain gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=40 ad=8.7 as=9.135 pd=71.6 ps=75.18 nrd=0.00483 nrs=0.00483 sa=0 sb=0 sd=0
+XPAIR drain gate 0 0 sky130_fd_pr__nfet_01v8 L={length:g} W={width:g} nf={fingers} ad={(fingers + 1) // 2 * finger * 0.29:.6g} as={(fingers + 2) // 2 * finger * 0.29:.6g} pd={2 * ((fingers + 1) // 2) * (finger + 0.29):.6g} ps={2 * ((fingers + 2) // 2) * (finger + 0.29):.6g} nrd={0.29 / width:.6g} nrs={0.29 / width:.6g} sa=0 sb=0 sd=0
 HSENSE sense 0 VSENSE 1
 .control
 op
 let transconductance = {device}[gm]
 print transconductance
-noise v(sense) VG lin 1 1g 1g
+noise v(sense) VG dec 5 1k 10g
 setplot noise1
-print onoise_spectrum
+write noise.raw onoise_spectrum
 .endc
 .end
 """
-    output = spice.run(text, spice.folder(f"gamma_{at.name}"), "gamma", minutes=2)
+    where = spice.folder(f"device_noise_{at.name}")
+    output = spice.run(text, where, "device_noise", minutes=2)
     gm = number_after(output, "transconductance")
-    density = number_after(output, "onoise_spectrum")
-    return phase_noise.gamma_from_noise(density ** 2, gm, at.temp + 273.15)
+    data = raw.read(where / "noise.raw")
+    frequency, density = np.real(vector(data, "frequency")), np.abs(vector(data, "onoise_spectrum")) ** 2
+    white = float(np.exp(np.interp(math.log(1e9), np.log(frequency), np.log(density))))
+    gamma = phase_noise.gamma_from_noise(white, gm, at.temp + 273.15)
+    return gamma, phase_noise.flicker_corner(frequency, density, 1e9)
+
+
+def estimate(at, figures, slope):
+    gamma, corner = device_noise(at, figures["vbias"])
+    quality = phase_noise.loaded_quality(figures["frequency"], figures["resistance"], slope)
+    value = phase_noise.estimate_dbc_hz(figures["resistance"], figures["amplitude"], figures["current"], gamma,
+                                        figures["frequency"], quality, OFFSET, at.temp + 273.15)
+    return value, gamma, quality, corner
 
 
 def number_after(output, name):
@@ -270,33 +320,40 @@ def number_after(output, name):
     raise BenchError(f"ngspice printed no number for {name}")
 
 
-# LOOP GAIN AT REST
-def loop_gain(at, code, bank):
-    """Negative conductance of the pair over the tank's loss, from the differential admittance at rest.
+# TANK ADMITTANCE AT REST
+def resonance(data):
+    """Frequency, conductance and dB/domega where the differential admittance's susceptance rises through zero."""
+    frequency = np.real(vector(data, "frequency"))
+    admittance = 1 / (data[TANK[0]] - data[TANK[1]])
+    susceptance = np.imag(admittance)
+    index = np.nonzero(np.diff(np.sign(susceptance)) > 0)[0]
+    if len(index) != 1:
+        raise BenchError(f"the admittance crosses resonance {len(index)} times between "
+                         f"{frequency[0] / 1e9:g} and {frequency[-1] / 1e9:g} GHz")
+    i = index[0]
+    share = -susceptance[i] / (susceptance[i + 1] - susceptance[i])
+    slope = (susceptance[i + 1] - susceptance[i]) / (2 * math.pi * (frequency[i + 1] - frequency[i]))
+    return (float(frequency[i] + share * (frequency[i + 1] - frequency[i])),
+            float(np.real(admittance[i]) + share * np.real(admittance[i + 1] - admittance[i])), float(slope))
+
+
+def loop_gain(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False):
+    """Negative conductance of the pair over the tank's loss, from the differential admittance at rest,
+    and the tank's own resonance with PD asserted.
 
     The tank is driven by a differential AC current with the pair on, then with PD asserted. At each
     resonance the real admittance is the tank loss less the pair's negative conductance."""
     control = (f"op\nac lin 401 1.8g 3.2g\nwrite active.raw {TANK[0]} {TANK[1]}\n"
                f"alter VPD dc = {at.vdd}\nop\nac lin 401 1.8g 3.2g\nwrite passive.raw {TANK[0]} {TANK[1]}")
-    text = deck("loop gain at rest", at, codes=[(0, code)], bank=bank, vtune=HOLD_VTUNE, stop=0, saves=list(TANK),
-                release=None, control=control)
-    where = spice.folder(f"loop_gain_{at.name}_{code}_{bank}")
+    text = deck("loop gain at rest", at, codes=[(0, code)], bank=bank, vtune=vtune, stop=0, saves=list(TANK),
+                release=None, control=control, ground_sources=ground_sources)
+    where = spice.folder(f"loop_gain_{at.name}_{code}_{bank}_{vtune:g}{'_grounded' if ground_sources else ''}")
     spice.run(text, where, "loop_gain", minutes=5)
-    conductances = []
-    for data in (raw.read(where / "active.raw"), raw.read(where / "passive.raw")):
-        frequency = np.real(vector(data, "frequency"))
-        admittance = 1 / (data[TANK[0]] - data[TANK[1]])
-        susceptance = np.imag(admittance)
-        index = np.nonzero(np.diff(np.sign(susceptance)) > 0)[0]
-        if len(index) != 1:
-            raise BenchError(f"the admittance crosses resonance {len(index)} times between 1.8 and 3.2 GHz")
-        i = index[0]
-        share = -susceptance[i] / (susceptance[i + 1] - susceptance[i])
-        conductances.append(float(np.real(admittance[i]) + share * np.real(admittance[i + 1] - admittance[i])))
-    active, passive = conductances
-    if passive <= 0:
-        raise BenchError(f"the tank's conductance with PD asserted is {passive:g} S")
-    return 1 - active / passive
+    active = resonance(raw.read(where / "active.raw"))
+    passive = resonance(raw.read(where / "passive.raw"))
+    if passive[1] <= 0:
+        raise BenchError(f"the tank's conductance with PD asserted is {passive[1]:g} S")
+    return 1 - active[1] / passive[1], passive
 
 
 # BENCHES
@@ -323,39 +380,65 @@ def bench_corners(at, codes):
                   f"off-device VGS down to {figures['off_vgs']:.3f} V")
 
 
-def bench_typical(at):
-    code, _ = run_trim(at)
-    figures, _ = steady(at, code, TRIM_BANK)
-    figures["vbias"] = rest_bias(at, code, TRIM_BANK)
+def report_steady(at, figures, slope):
+    """The steady-state figures and the phase-noise estimate that the typical and phase-noise benches share."""
     say("freq_ghz", figures["frequency"] / 1e9, 6)
     say("core_power_mw", figures["current"] * at.vddrf * 1e3)
     say("core_current_ma", figures["current"] * 1e3)
+    say("vdd_current_ua", figures["vdd_current"] * 1e6, 4)
+    say("vdd_power_mw", figures["vdd_current"] * at.vdd * 1e3, 4)
     say("amplitude_mv", figures["amplitude"] * 1e3)
     say("tank_resistance_ohm", figures["resistance"])
     say("tank_power_mw", figures["amplitude"] ** 2 / (2 * figures["resistance"]) * 1e3)
     say("off_vgs_min_v", figures["off_vgs"], 3)
-    value, gamma = estimate(at, figures)
+    value, gamma, quality, corner = estimate(at, figures, slope)
     say("gamma", gamma, 3)
+    say("loaded_q", quality, 4)
+    print("loaded Q is omega0 R dB/domega / 2, with dB/domega from the tank's admittance at rest with PD asserted")
+    say("flicker_corner_mhz", corner / 1e6, 3)
+    return value
+
+
+def bench_typical(at):
+    code, _ = run_trim(at)
+    steps = [("tune_high", at.vddrf, HOLD_VTUNE + TUNE_STEP), ("tune_low", at.vddrf, HOLD_VTUNE - TUNE_STEP)]
+    figures, _ = steady(at, code, TRIM_BANK, steps=steps)
+    figures["vbias"] = rest_bias(at, code, TRIM_BANK)
+    _, (_, _, slope) = loop_gain(at, code, TRIM_BANK)
+    value = report_steady(at, figures, slope)
     say("phase_noise_estimate_dbc_hz", value, 4)
+
+    # PUSHING AND TUNING GAIN
+    # A step of VDDRF inside the run settles over tens of nanoseconds, so pushing takes runs of its own.
+    for label, sign in (("supply_high", 1), ("supply_low", -1)):
+        here = dataclasses.replace(at, vddrf=at.vddrf + sign * SUPPLY_STEP)
+        figures[label] = steady(here, code, TRIM_BANK, name=label)[0]["frequency"]
+    pushing = (figures["supply_high"] - figures["supply_low"]) / (2 * SUPPLY_STEP)
+    gain = (figures["tune_high"] - figures["tune_low"]) / (2 * TUNE_STEP)
+    say("vddrf_pushing_mhz_v", pushing / 1e6, 4)
+    say("kvco_mhz_v", gain / 1e6, 4)
+    limit = phase_noise.supply_noise_limit(pushing, -108 - NOISE_MARGIN, OFFSET)
+    say("vddrf_noise_limit_nv_rthz", limit * 1e9, 3)
+    print(f"VDDRF noise at 1 MHz under {limit * 1e9:.3g} nV/rtHz keeps its phase noise {NOISE_MARGIN} dB "
+          "under the specification's -108 dBc/Hz")
+
+    # SAME CORE WITH ITS SOURCES GROUNDED
     grounded, _ = steady(at, code, TRIM_BANK, ground_sources=True, name="grounded")
     grounded["vbias"] = figures["vbias"]
     say("grounded_freq_ghz", grounded["frequency"] / 1e9, 6)
     say("grounded_amplitude_mv", grounded["amplitude"] * 1e3)
     say("grounded_off_vgs_min_v", grounded["off_vgs"], 3)
-    say("grounded_phase_noise_estimate_dbc_hz", estimate(at, grounded)[0], 4)
+    _, (_, _, grounded_slope) = loop_gain(at, code, TRIM_BANK, ground_sources=True)
+    say("grounded_phase_noise_estimate_dbc_hz", estimate(at, grounded, grounded_slope)[0], 4)
 
 
 def bench_phase_noise(at):
+    print(f"core and tank: {spice.require_extracted(['kaglo_core', 'kaglo_tank'])}")
     code, _ = run_trim(at)
     figures, _ = steady(at, code, TRIM_BANK)
     figures["vbias"] = rest_bias(at, code, TRIM_BANK)
-    value, gamma = estimate(at, figures)
-    say("freq_ghz", figures["frequency"] / 1e9, 6)
-    say("amplitude_mv", figures["amplitude"] * 1e3)
-    say("tank_resistance_ohm", figures["resistance"])
-    say("core_current_ma", figures["current"] * 1e3)
-    say("gamma", gamma, 3)
-    say("estimate_dbc_hz", value, 4)
+    _, (_, _, slope) = loop_gain(at, code, TRIM_BANK)
+    say("estimate_dbc_hz", report_steady(at, figures, slope), 4)
 
 
 def bench_wake(at):
@@ -380,15 +463,63 @@ def bench_wake(at):
                             for gate, source in GATES_AND_SOURCES))
         say(f"time_bank{bank}_ns", times[-1] * 1e9, 4)
         say("duty_pct", duties[-1], 4)
-        say("loop_gain", loop_gain(at, code, bank), 3)
-    say("loop_gain_code0_bank15", loop_gain(at, 0, 15), 3)
+        say("loop_gain", loop_gain(at, code, bank)[0], 3)
+    say("loop_gain_code0_bank15", loop_gain(at, 0, 15)[0], 3)
     say("time_ns", measure.worst(times, "max") * 1e9, 4)
     say("out_swing_pct", measure.worst(swings, "min"), 4)
     say("off_vgs_below_zero_mv", measure.worst(margins, "min") * 1e3, 3)
 
 
+# DRAWN CORE AND TANK
+WEAKEST_BANKS = (0, 15)
+WEAKEST_VTUNE = (0.3, 0.9, 1.5)
+RESONANCE_VTUNE = (0.3, 0.9, 1.5)
+
+
+def bench_core_oscillation(at):
+    """PD release at bias code 0, at the bank code and VTUNE of least loop gain at rest."""
+    print(f"core: {spice.require_extracted(['kaglo_core'])}; tank, bias and buffers: schematic")
+    gains = {(bank, vtune): loop_gain(at, 0, bank, vtune)[0] for bank in WEAKEST_BANKS for vtune in WEAKEST_VTUNE}
+    for (bank, vtune), gain in gains.items():
+        print(f"loop gain at rest, bias code 0, bank {bank}, VTUNE {vtune} V: {gain:.3f}")
+    bank, vtune = min(gains, key=gains.get)
+    say("least_loop_gain", gains[bank, vtune], 3)
+    _, sigma = noise_sigma(at, 0, bank, None, vtune)
+    text = deck(f"core oscillation at bank {bank}, VTUNE {vtune} V", at, codes=[(0, 0)], bank=bank, vtune=vtune,
+                sigma=sigma, stop=WAKE_STOP, saves=list(TANK))
+    data = simulate("core_oscillation", text)
+    t, v = vector(data, "time"), differential(data)
+    say("time_ns", measure.settling_time(t, v, RELEASE + EDGE / 2) * 1e9, 4)
+    say("min_vdiff_mv", measure.amplitude(t, v, t[-1] - STEADY_WINDOW, t[-1]) * 1e3, 4)
+
+
+def bench_tank_resonance(at):
+    """Small-signal resonance of the tank at rest, the core biased, every bank code at VTUNE 0.3 to 1.5 V."""
+    print(f"tank: {spice.require_extracted(['kaglo_tank'])}; core, bias and buffers: schematic")
+    points = [(bank, vtune) for bank in range(16) for vtune in RESONANCE_VTUNE]
+    control = ""
+    for index, (bank, vtune) in enumerate(points):
+        control += "".join(f"alter VBANK{bit} dc = {level * at.vdd:g}\n" for bit, level in enumerate(bits(bank)))
+        control += f"alter VTUNE dc = {vtune:g}\nop\nac lin 141 1.8g 3.2g\nwrite point{index}.raw {TANK[0]} {TANK[1]}\n"
+    text = deck("tank resonance", at, codes=[(0, 0)], bank=0, vtune=RESONANCE_VTUNE[0], stop=0, saves=list(TANK),
+                release=None, control=control.strip())
+    where = spice.folder("tank_resonance")
+    spice.run(text, where, "tank_resonance", minutes=15)
+    frequencies = {}
+    for index, (bank, vtune) in enumerate(points):
+        frequencies.setdefault(bank, []).append(resonance(raw.read(where / f"point{index}.raw"))[0])
+    for bank in range(16):
+        print(f"bank {bank:2d}: " + " ".join(f"{value / 1e9:.4f}" for value in frequencies[bank])
+              + " GHz at VTUNE " + " ".join(map(str, RESONANCE_VTUNE)))
+    say("coverage_pct", coverage(frequencies), 4)
+    low, high = band_margins(frequencies)
+    say("low_edge_margin_mhz", low / 1e6, 4)
+    say("high_edge_margin_mhz", high / 1e6, 4)
+
+
 # TUNING SCHEDULE
 TUNING_POINTS = (0.3, 0.6, 0.9, 1.2, 1.5)
+MID_RANGE = (0.6, 1.2)
 TUNING_START = 130e-9
 CODE_SETTLE = 20e-9
 POINT_SETTLE = 3e-9
@@ -420,7 +551,25 @@ def coverage(frequencies):
     return 100 * covered / (BAND[1] - BAND[0])
 
 
+def band_margins(frequencies):
+    """How far the lowest frequency reached lies under the band, and the highest above it."""
+    values = [value for values in frequencies.values() for value in values]
+    return BAND[0] - min(values), max(values) - BAND[1]
+
+
+def bank_steps(frequencies, points=TUNING_POINTS, hold=HOLD_VTUNE, mid_range=MID_RANGE):
+    """Largest frequency step between neighbouring codes at the hold point, and the smallest mid-range span."""
+    at = {vtune: index for index, vtune in enumerate(points)}
+    codes = sorted(frequencies)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise BenchError(f"bank codes {codes} are not a run from 0")
+    steps = [abs(frequencies[code + 1][at[hold]] - frequencies[code][at[hold]]) for code in codes[:-1]]
+    spans = [abs(frequencies[code][at[mid_range[0]]] - frequencies[code][at[mid_range[1]]]) for code in codes]
+    return max(steps), min(spans)
+
+
 def bench_tuning(at):
+    print(f"core and tank: {spice.require_extracted(['kaglo_core', 'kaglo_tank'])}")
     code, _ = run_trim(at)
     windows = tuning_schedule()
     stop = windows[-1][1]
@@ -451,6 +600,13 @@ def bench_tuning(at):
     settled = [vector(data, node)[steady_windows] for node in BANK_NODES]
     say("min_vdiff_mv", measure.worst([value for bank in reaching for value in amplitudes[bank]], "min") * 1e3, 4)
     say("coverage_pct", coverage(frequencies), 4)
+    low, high = band_margins(frequencies)
+    say("low_edge_margin_mhz", low / 1e6, 4)
+    say("high_edge_margin_mhz", high / 1e6, 4)
+    step, span = bank_steps(frequencies)
+    say("largest_bank_step_mhz", step / 1e6, 4)
+    say("smallest_mid_range_span_mhz", span / 1e6, 4)
+    say("span_less_step_mhz", (span - step) / 1e6, 4)
     pullups = [vector(data, node)[after] for node in PULLUP_NODES]
     pullup_gate = [vector(data, INVERTED_BANK[int(node[-2])])[after] - vector(data, node)[after] for node in PULLUP_NODES]
     varactor = [np.abs(vector(data, "v(vtune)")[after] - vector(data, node)[after]) for node in TANK]
@@ -463,7 +619,8 @@ def bench_tuning(at):
     say("bank_codes_reaching_band", len(reaching), 3)
 
 
-BENCHES = {"trim": bench_trim, "tuning": bench_tuning, "typical": bench_typical, "phase_noise": bench_phase_noise, "wake": bench_wake}
+BENCHES = {"trim": bench_trim, "tuning": bench_tuning, "typical": bench_typical, "phase_noise": bench_phase_noise,
+           "wake": bench_wake, "core_oscillation": bench_core_oscillation, "tank_resonance": bench_tank_resonance}
 
 
 def main(arguments=None):
@@ -481,7 +638,7 @@ def main(arguments=None):
             bench_trim(at, options.codes)
         else:
             BENCHES[name](at)
-    except (spice.SimulationError, BenchError, measure.MeasureError, trim.TrimError, raw.RawError) as failure:
+    except (spice.SimulationError, BenchError, measure.MeasureError, trim.TrimError, raw.RawError, ValueError) as failure:
         print(f"{name} failed: {failure}", file=sys.stderr)
         return 1
     return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-CELLS = ["kaglo_core", "kaglo_tank", "kaglo_bias", "kaglo_buffer"]
+CELLS = ["kaglo_core", "kaglo_tank", "kaglo_bias", "kaglo_buffer", "kaglo_dummy"]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
                     r"unable to open|undefined parameter|no such vector|could not find", re.I | re.M)
 
@@ -32,13 +32,27 @@ CORNERS = {
 }
 
 
+# CROSSINGS
+# Run once by hand, outside CI: slow and cold at both ends of each supply, fast and hot and slow and hot
+# at the low ends, and passives against transistors.
+CROSSINGS = {
+    "ss_cold_high": Corner("ss_cold_high", "ss", 1.98, 0.55, 0, "high"),
+    "ss_cold_rf_high": Corner("ss_cold_rf_high", "ss", 1.62, 0.55, 0, "high"),
+    "ss_cold_vdd_high": Corner("ss_cold_vdd_high", "ss", 1.98, 0.45, 0, "high"),
+    "ff_hot_low": Corner("ff_hot_low", "ff", 1.62, 0.45, 70, "low"),
+    "ss_hot_low": Corner("ss_hot_low", "ss", 1.62, 0.45, 70, "high"),
+    "ss_cold_passives_low": Corner("ss_cold_passives_low", "ss", 1.62, 0.45, 0, "low"),
+    "ff_hot_passives_high": Corner("ff_hot_passives_high", "ff", 1.98, 0.55, 70, "high"),
+}
+
+
 def corner():
     """The corner of this run: sign-off's when it runs the bench, else CORNER from the environment."""
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
     name = {"ss": "ss_cold", "ff": "ff_hot"}.get(name, name)
-    if name not in CORNERS:
+    if name not in CORNERS and name not in CROSSINGS:
         raise SimulationError(f"unknown corner {name}")
-    known = CORNERS[name]
+    known = CORNERS.get(name) or CROSSINGS[name]
     if "SIGNOFF_VDD" in os.environ:
         return Corner(name, os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
                       float(os.environ["SIGNOFF_VDDRF"]), float(os.environ["SIGNOFF_TEMP"]), known.passives)
@@ -75,14 +89,40 @@ def header(at):
             f".param vdd={at.vdd} vddrf={at.vddrf}\n")
 
 
+def _signoff_cells():
+    """The leaf cells in sign-off's netlist, each with its body."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    bodies = re.findall(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text, re.I | re.M | re.S)
+    return {name.lower(): body for name, body in bodies if name.lower() in CELLS}
+
+
 def cells():
-    """The leaf cells: sign-off's netlist when it runs the bench, else the xschem netlists."""
+    """The leaf cells: those in sign-off's netlist when it runs the bench, the rest from xschem."""
+    text, given = "", {}
     if "SIGNOFF_NETLIST" in os.environ:
-        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    missing = [name for name in CELLS if not (ROOT / "build/xschem" / f"{name}.spice").exists()]
+        text, given = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n', _signoff_cells()
+    rest = [name for name in CELLS if name not in given]
+    missing = [name for name in rest if not (ROOT / "build/xschem" / f"{name}.spice").exists()]
     if missing:
         raise SimulationError(f"no netlist for {', '.join(missing)}: run make netlist")
-    return "".join(f'.include "{ROOT}/build/xschem/{name}.spice"\n' for name in CELLS)
+    return text + "".join(f'.include "{ROOT}/build/xschem/{name}.spice"\n' for name in rest)
+
+
+def extracted():
+    """Cells that sign-off gives as extracted layouts, known by their plain parasitic capacitor cards."""
+    if "SIGNOFF_NETLIST" not in os.environ:
+        return set()
+    return {name for name, body in _signoff_cells().items() if re.search(r"^\s*C\S*\s", body, re.I | re.M)}
+
+
+def require_extracted(names):
+    """Under sign-off, a bench whose rows are judged on the drawn cells fails without their extraction."""
+    if "SIGNOFF_NETLIST" not in os.environ:
+        return "schematic"
+    missing = sorted(set(names) - extracted())
+    if missing:
+        raise SimulationError(f"sign-off's netlist holds no extracted {', '.join(missing)}")
+    return "extracted"
 
 
 def macro():

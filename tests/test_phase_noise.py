@@ -1,12 +1,14 @@
 import math
 
+import numpy as np
 import pytest
 
-from kaglo.phase_noise import estimate_dbc_hz, gamma_from_noise
+from kaglo.phase_noise import estimate_dbc_hz, flicker_corner, gamma_from_noise, loaded_quality, supply_noise_limit
 
 # Typical tank across its two nodes
+# Q is 1550 Ohm over the reactance of 12 nH at 2.44 GHz.
 TYPICAL = dict(resistance=1550.0, amplitude=0.9, current=1e-3, gamma=0.7, frequency=2.44e9,
-               inductance=12e-9)
+               quality=8.42521)
 
 
 def test_hand_computed_case():
@@ -21,9 +23,15 @@ def test_hand_computed_case():
 
 def test_double_resistance():
     # 4kTR doubles (+3.010 dB), the pair term grows from 1.767481 to 2.534962 (+1.566 dB)
-    # and Q doubles (-6.021 dB), so the estimate falls by 1.444 dB
-    change = estimate_dbc_hz(**TYPICAL | {"resistance": 3100.0}) - estimate_dbc_hz(**TYPICAL)
+    # and Q doubles with it (-6.021 dB), so the estimate falls by 1.444 dB
+    change = (estimate_dbc_hz(**TYPICAL | {"resistance": 3100.0, "quality": 2 * 8.42521})
+              - estimate_dbc_hz(**TYPICAL))
     assert change == pytest.approx(-1.444, abs=0.002)
+
+
+def test_double_quality():
+    change = estimate_dbc_hz(**TYPICAL | {"quality": 2 * 8.42521}) - estimate_dbc_hz(**TYPICAL)
+    assert change == pytest.approx(-20 * math.log10(2), abs=1e-9)
 
 
 def test_half_amplitude():
@@ -73,3 +81,57 @@ def test_celsius_is_refused():
         estimate_dbc_hz(**TYPICAL, temperature=27.0)
     with pytest.raises(ValueError, match="kelvin"):
         gamma_from_noise(1.160325e-22, 10e-3, 27.0)
+
+
+# LOADED Q
+def test_quality_of_a_parallel_tank():
+    # A parallel RLC has B = omega C - 1/(omega L), so dB/domega = 2C at resonance
+    # and Q = omega0 R C: 2 pi x 2.44e9 x 1550 x 0.25e-12 = 5.9407
+    assert loaded_quality(2.44e9, 1550.0, 2 * 0.25e-12) == pytest.approx(5.9407, abs=1e-4)
+    assert loaded_quality(2.44e9, 3100.0, 2 * 0.25e-12) == pytest.approx(2 * 5.9407, abs=2e-4)
+
+
+@pytest.mark.parametrize("position", range(3))
+@pytest.mark.parametrize("value", BAD)
+def test_bad_quality_input(position, value):
+    arguments = [2.44e9, 1550.0, 0.5e-12]
+    arguments[position] = value
+    with pytest.raises(ValueError):
+        loaded_quality(*arguments)
+
+
+# SUPPLY NOISE
+def test_supply_noise_of_the_review_case():
+    # 115 MHz/V with 47 nV/rtHz: (5.405 Hz/rtHz)^2 / (2 x 1e12) = 1.4606e-11, -108.35 dBc/Hz
+    assert supply_noise_limit(115e6, -108.35) == pytest.approx(47e-9, rel=1e-3)
+    assert supply_noise_limit(-115e6, -108.35) == pytest.approx(47e-9, rel=1e-3)
+    # 10 dB lower asks for sqrt(10) less noise, twice the pushing for half
+    assert supply_noise_limit(115e6, -118.35) == pytest.approx(47e-9 / math.sqrt(10), rel=1e-3)
+    assert supply_noise_limit(230e6, -108.35) == pytest.approx(47e-9 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("value", [0.0, math.nan, None, "1e8", True])
+def test_bad_pushing(value):
+    with pytest.raises(ValueError):
+        supply_noise_limit(value, -118)
+
+
+# FLICKER CORNER
+def test_flicker_corner_of_a_known_spectrum():
+    # 1/f noise meeting a white floor of 1 at 20 MHz: the total is twice the floor there
+    f = np.logspace(3, 10, 71)
+    s = 1 + 20e6 / f
+    assert flicker_corner(f, s, 1e10) == pytest.approx(20e6, rel=0.01)
+    assert flicker_corner(f, 2 * s, 1e10) == pytest.approx(20e6, rel=0.01)
+    assert flicker_corner(f, 1 + 2e6 / f, 1e10) == pytest.approx(2e6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["white", "rising", "short", "garbled", "falling", "outside"])
+def test_flicker_corner_refuses_bad_sweeps(case):
+    f = np.logspace(3, 10, 71)
+    s = 1 + 20e6 / f
+    arguments = {"white": (f, np.ones_like(f), 1e10), "rising": (f, f.copy(), 1e3),
+                 "short": (f[:2], s[:2], 1e3), "garbled": (f, np.where(f > 1e6, np.nan, s), 1e10),
+                 "falling": (f[::-1], s[::-1], 1e10), "outside": (f, s, 1e11)}[case]
+    with pytest.raises(ValueError):
+        flicker_corner(*arguments)
