@@ -17,7 +17,13 @@ OFFSET = 1e6
 EDGE = 100e-12
 SOURCE_RESISTANCE = "1k"
 STEP = 10e-12
+LONGEST_STEP = 5e-12
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+# SEEDED NOISE
+# The noise only seeds the start-up. It stops once the first trim window has ended, so that the
+# simulator is no longer held to its sample steps.
+NOISE_STOP = 132e-9
 
 # TRIM SCHEDULE
 RELEASE = 2e-9
@@ -124,15 +130,25 @@ CPRESCALER prescaler 0 5f
 XDUT vddrf vdd 0 vtune bank0 bank1 bank2 bank3 bias0 bias1 bias2 bias3 pd iref out kaglo {wires()}
 
 * SEEDED THERMAL NOISE ACROSS THE TANK
-INOISE xdut.tankn xdut.tankp dc 0 {"ac 1" if release is None else f"trrandom(2 {STEP:g} 0 {sigma:.4g} 0)"}
+INOISE xdut.tankn xdut.tankp dc 0 {"ac 1" if release is None else seeded_noise(sigma)}
 """
     if ground_sources:
         text += "VGROUNDP xdut.srcp 0 0\nVGROUNDN xdut.srcn 0 0\n"
     if control is None:
         text += f".save {' '.join(saves)}\n"
-        control = f"tran {STEP:g} {stop:g} 0 {STEP:g}\nwrite run.raw {' '.join(saves)}"
+        control = f"tran {STEP:g} {stop:g} 0 {LONGEST_STEP:g}\nwrite run.raw {' '.join(saves)}"
     text += f".control\nset filetype=binary\n{control}\n.endc\n.end\n"
     return text
+
+
+def seeded_noise(sigma, stop=NOISE_STOP):
+    """Gaussian samples every STEP, joined by straight lines until stop, then zero, seeded by the run's seed.
+
+    Straight lines keep the held samples' density near f0 without edges that cut the time step."""
+    random = np.random.default_rng(int(os.environ.get("SIGNOFF_SEED", "1")))
+    count = round(stop / STEP)
+    points = [f"{index * STEP:.6g} {value:.4g}" for index, value in enumerate(random.normal(0, sigma, count))]
+    return f"PWL({' '.join(points)} {count * STEP:.6g} 0)"
 
 
 def wires():
@@ -167,7 +183,7 @@ def noise_sigma(at, code, bank, temperature, vtune=HOLD_VTUNE):
     density = float(np.max(np.abs(vector(data, "inoise_spectrum"))))
     if not math.isfinite(density) or density <= 0:
         raise BenchError(f"the noise run gave an input noise of {density}")
-    # A held random sample every STEP has a one-sided density of 2 sigma^2 STEP at low frequency.
+    # Random samples every STEP have a one-sided density of 2 sigma^2 STEP at low frequency.
     return density, density / math.sqrt(2 * STEP)
 
 
