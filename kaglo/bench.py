@@ -145,7 +145,7 @@ def seeded_noise(sigma, stop=NOISE_STOP):
     """Gaussian samples every STEP, joined by straight lines until stop, then zero, seeded by the run's seed.
 
     Straight lines keep the held samples' density near f0 without edges that cut the time step."""
-    random = np.random.default_rng(int(os.environ.get("SIGNOFF_SEED", "1")))
+    random = np.random.default_rng(int(os.environ.get("SIGNOFF_SEED") or 1))
     count = round(stop / STEP)
     points = [f"{index * STEP:.6g} {value:.4g}" for index, value in enumerate(random.normal(0, sigma, count))]
     return f"PWL({' '.join(points)} {count * STEP:.6g} 0)"
