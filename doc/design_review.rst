@@ -134,10 +134,13 @@ gave is in the README's results table.
      - The bank stress figure missed the pull-up's gate-source and the varactor's gate-to-tank
        voltages.
      - minor
-     - The tuning bench now takes the largest of every switch, pull-up and varactor voltage.
-     - bank_switch_voltage row at ff_hot. Covered, and not met: 2.026 V, because an on switch
-       has its gate at VDD and its drain dips 40 to 80 mV below ground. Listed in
-       signoff/pending.
+     - The tuning bench now takes the largest of every switch, pull-up and varactor voltage. An
+       on switch had its gate at VDD while its drain dipped 40 to 80 mV below ground (2.026 V),
+       so each switch gate is now driven from a rail about 0.15 V under VDD, held by a pfet
+       diode against a pfet bleeder with no static current worth counting. That change was made
+       after the reviews and is not reviewed independently (listed in signoff/pending).
+     - bank_switch_voltage row at ff_hot, which reads the switch's own gate. Covered: 1.887 V on
+       the schematic, the varactor's gate-to-tank voltage, with 1.847 V on a switch.
    * - B1
      - The first buffer, a resistive-feedback inverter into a plain inverter, spread from 23.7 to
        74.4% under mismatch at ss_cold with 125 mV in, because the second stage had no loop to

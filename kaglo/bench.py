@@ -45,6 +45,7 @@ GATES_AND_SOURCES = ("v(xdut.xcore.gp)", "v(xdut.srcp)"), ("v(xdut.xcore.gn)", "
 BANK_NODES = [f"v(xdut.xtank.x{side}{bit})" for side in "pn" for bit in range(4)]
 PULLUP_NODES = [f"v(xdut.xtank.u{side}{bit})" for side in "pn" for bit in range(4)]
 INVERTED_BANK = [f"v(xdut.xtank.bankb{bit})" for bit in range(4)]
+SWITCH_GATES = [f"v(xdut.xtank.gate{bit})" for bit in range(4)]
 
 
 class BenchError(RuntimeError):
@@ -576,9 +577,8 @@ def bench_tuning(at):
     changes = [start - POINT_SETTLE - (CODE_SETTLE if vtune == TUNING_POINTS[0] else 0) for start, _, _, vtune in windows]
     tune = [(0, TUNING_POINTS[0])] + [(change, vtune) for change, (_, _, _, vtune) in zip(changes, windows)]
     banks = [(0, 0)] + [(change, bank) for change, (_, _, bank, vtune) in zip(changes, windows) if vtune == TUNING_POINTS[0]]
-    gates = [f"v(bank{bit})" for bit in range(4)]
     text = deck("tuning", at, codes=[(0, code)], bank=banks, vtune=tune, sigma=noise_sigma(at, code, 0, None)[1],
-                stop=stop, saves=[*TANK, *BANK_NODES, *gates, *PULLUP_NODES, *INVERTED_BANK, "v(vtune)"])
+                stop=stop, saves=[*TANK, *BANK_NODES, *SWITCH_GATES, *PULLUP_NODES, *INVERTED_BANK, "v(vtune)"])
     data = simulate("tuning", text, minutes=15)
     t, v = vector(data, "time"), differential(data)
     frequencies, amplitudes = {}, {}
@@ -596,7 +596,8 @@ def bench_tuning(at):
     for start, end, _, _ in windows:
         steady_windows |= (t >= start) & (t <= end)
     drains = [vector(data, node)[after] for node in BANK_NODES]
-    gate_drain = [vector(data, node)[after] - vector(data, gates[int(node[-2])])[after] for node in BANK_NODES]
+    gate_drain = [vector(data, node)[after] - vector(data, SWITCH_GATES[int(node[-2])])[after] for node in BANK_NODES]
+    gate_source = [vector(data, node)[after] for node in SWITCH_GATES]
     settled = [vector(data, node)[steady_windows] for node in BANK_NODES]
     say("min_vdiff_mv", measure.worst([value for bank in reaching for value in amplitudes[bank]], "min") * 1e3, 4)
     say("coverage_pct", coverage(frequencies), 4)
@@ -610,7 +611,8 @@ def bench_tuning(at):
     pullups = [vector(data, node)[after] for node in PULLUP_NODES]
     pullup_gate = [vector(data, INVERTED_BANK[int(node[-2])])[after] - vector(data, node)[after] for node in PULLUP_NODES]
     varactor = [np.abs(vector(data, "v(vtune)")[after] - vector(data, node)[after]) for node in TANK]
-    stresses = {"switch drain": drains, "switch gate-drain": gate_drain, "pull-up drain-source": [at.vddrf - u for u in pullups],
+    stresses = {"switch drain": drains, "switch gate-drain": gate_drain, "switch gate-source": gate_source,
+                "pull-up drain-source": [at.vddrf - u for u in pullups],
                 "pull-up gate-source": pullup_gate, "varactor gate-tank": varactor}
     for name, values in stresses.items():
         print(f"largest {name} voltage: {max(float(np.max(np.abs(value))) for value in values):.3f} V")

@@ -63,7 +63,8 @@ VTUNE 0.9 V on 2.44 GHz at typical.} -120 -10 0 0 0.2 0.2 {}
 T {BANK, BIT i IS 2^i UNITS ON EACH SIDE} 200 -520 0 0 0.2 0.2 {}
 T {Unit 1.9 um square MIM, about 8.5 fF, a 0.5% step. Each switch is 2.5 um a unit in two fingers,
 so its drain junction scales with the bit, for a switched-capacitor Q near 30. The pull-up holds an off switch node at VDDRF
-with no static current. Its 160 kOhm resistor keeps the tank unloaded and hides the small switch's channel from the node.} 200 -490 0 0 0.2 0.2 {}
+with no static current. Its 160 kOhm resistor keeps the tank unloaded and hides the small switch's channel from the node.
+The switch gate GATEi is driven from RAIL by a minimum inverter on BANKBi, the same size as the one that makes BANKBi.} 200 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MIN0
 W=0.42
 L=0.15
@@ -100,9 +101,45 @@ C {lab_pin.sym} 320 -290 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 280 -260 0 0 {name=l16 lab=BANK0}
 C {lab_pin.sym} 320 -230 0 0 {name=l17 lab=BANKB0}
 C {lab_pin.sym} 320 -260 0 0 {name=l18 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -380 0 0 {name=MDN0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -410 0 0 {name=l19 lab=GATE0}
+C {lab_pin.sym} 480 -380 0 0 {name=l20 lab=BANKB0}
+C {lab_pin.sym} 520 -350 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 520 -380 0 0 {name=l22 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -260 0 0 {name=MDP0
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -290 0 0 {name=l23 lab=RAIL}
+C {lab_pin.sym} 480 -260 0 0 {name=l24 lab=BANKB0}
+C {lab_pin.sym} 520 -230 0 0 {name=l25 lab=GATE0}
+C {lab_pin.sym} 520 -260 0 0 {name=l26 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=CP0 model=cap_mim_m3_1 W=1.9 L=1.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 -130 0 0 {name=l19 lab=TANKP}
-C {lab_pin.sym} 300 -70 0 0 {name=l20 lab=XP0}
+C {lab_pin.sym} 300 -130 0 0 {name=l27 lab=TANKP}
+C {lab_pin.sym} 300 -70 0 0 {name=l28 lab=XP0}
 C {sky130_fd_pr/nfet_01v8.sym} 300 20 0 0 {name=MSP0
 W=2.5
 L=0.15
@@ -117,10 +154,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -10 0 0 {name=l21 lab=XP0}
-C {lab_pin.sym} 280 20 0 0 {name=l22 lab=BANK0}
-C {lab_pin.sym} 320 50 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 320 20 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 320 -10 0 0 {name=l29 lab=XP0}
+C {lab_pin.sym} 280 20 0 0 {name=l30 lab=GATE0}
+C {lab_pin.sym} 320 50 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 320 20 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MUP0
 W=0.42
 L=0.15
@@ -135,22 +172,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -130 0 0 {name=l25 lab=VDDRF}
-C {lab_pin.sym} 480 -100 0 0 {name=l26 lab=BANKB0}
-C {lab_pin.sym} 520 -70 0 0 {name=l27 lab=UP0}
-C {lab_pin.sym} 520 -100 0 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 520 -130 0 0 {name=l33 lab=VDDRF}
+C {lab_pin.sym} 480 -100 0 0 {name=l34 lab=BANKB0}
+C {lab_pin.sym} 520 -70 0 0 {name=l35 lab=UP0}
+C {lab_pin.sym} 520 -100 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 500 40 0 0 {name=RUP0
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 500 10 0 0 {name=l29 lab=UP0}
-C {lab_pin.sym} 500 70 0 0 {name=l30 lab=XP0}
-C {lab_pin.sym} 480 40 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 500 10 0 0 {name=l37 lab=UP0}
+C {lab_pin.sym} 500 70 0 0 {name=l38 lab=XP0}
+C {lab_pin.sym} 480 40 0 0 {name=l39 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CN0 model=cap_mim_m3_1 W=1.9 L=1.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=l32 lab=TANKN}
-C {lab_pin.sym} 300 330 0 0 {name=l33 lab=XN0}
+C {lab_pin.sym} 300 270 0 0 {name=l40 lab=TANKN}
+C {lab_pin.sym} 300 330 0 0 {name=l41 lab=XN0}
 C {sky130_fd_pr/nfet_01v8.sym} 300 420 0 0 {name=MSN0
 W=2.5
 L=0.15
@@ -165,10 +202,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 390 0 0 {name=l34 lab=XN0}
-C {lab_pin.sym} 280 420 0 0 {name=l35 lab=BANK0}
-C {lab_pin.sym} 320 450 0 0 {name=l36 lab=VSS}
-C {lab_pin.sym} 320 420 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 320 390 0 0 {name=l42 lab=XN0}
+C {lab_pin.sym} 280 420 0 0 {name=l43 lab=GATE0}
+C {lab_pin.sym} 320 450 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 320 420 0 0 {name=l45 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MUN0
 W=0.42
 L=0.15
@@ -183,19 +220,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 270 0 0 {name=l38 lab=VDDRF}
-C {lab_pin.sym} 480 300 0 0 {name=l39 lab=BANKB0}
-C {lab_pin.sym} 520 330 0 0 {name=l40 lab=UN0}
-C {lab_pin.sym} 520 300 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 520 270 0 0 {name=l46 lab=VDDRF}
+C {lab_pin.sym} 480 300 0 0 {name=l47 lab=BANKB0}
+C {lab_pin.sym} 520 330 0 0 {name=l48 lab=UN0}
+C {lab_pin.sym} 520 300 0 0 {name=l49 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 500 440 0 0 {name=RUN0
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 500 410 0 0 {name=l42 lab=UN0}
-C {lab_pin.sym} 500 470 0 0 {name=l43 lab=XN0}
-C {lab_pin.sym} 480 440 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 500 410 0 0 {name=l50 lab=UN0}
+C {lab_pin.sym} 500 470 0 0 {name=l51 lab=XN0}
+C {lab_pin.sym} 480 440 0 0 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -380 0 0 {name=MIN1
 W=0.42
 L=0.15
@@ -210,10 +247,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -410 0 0 {name=l45 lab=BANKB1}
-C {lab_pin.sym} 780 -380 0 0 {name=l46 lab=BANK1}
-C {lab_pin.sym} 820 -350 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 820 -380 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 820 -410 0 0 {name=l53 lab=BANKB1}
+C {lab_pin.sym} 780 -380 0 0 {name=l54 lab=BANK1}
+C {lab_pin.sym} 820 -350 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 820 -380 0 0 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -260 0 0 {name=MIP1
 W=0.84
 L=0.15
@@ -228,13 +265,49 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -290 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 780 -260 0 0 {name=l50 lab=BANK1}
-C {lab_pin.sym} 820 -230 0 0 {name=l51 lab=BANKB1}
-C {lab_pin.sym} 820 -260 0 0 {name=l52 lab=VDD}
+C {lab_pin.sym} 820 -290 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 780 -260 0 0 {name=l58 lab=BANK1}
+C {lab_pin.sym} 820 -230 0 0 {name=l59 lab=BANKB1}
+C {lab_pin.sym} 820 -260 0 0 {name=l60 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=MDN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -410 0 0 {name=l61 lab=GATE1}
+C {lab_pin.sym} 980 -380 0 0 {name=l62 lab=BANKB1}
+C {lab_pin.sym} 1020 -350 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1020 -380 0 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -260 0 0 {name=MDP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -290 0 0 {name=l65 lab=RAIL}
+C {lab_pin.sym} 980 -260 0 0 {name=l66 lab=BANKB1}
+C {lab_pin.sym} 1020 -230 0 0 {name=l67 lab=GATE1}
+C {lab_pin.sym} 1020 -260 0 0 {name=l68 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CP1 model=cap_mim_m3_1 W=1.9 L=1.9 MF=2 spiceprefix=X}
-C {lab_pin.sym} 800 -130 0 0 {name=l53 lab=TANKP}
-C {lab_pin.sym} 800 -70 0 0 {name=l54 lab=XP1}
+C {lab_pin.sym} 800 -130 0 0 {name=l69 lab=TANKP}
+C {lab_pin.sym} 800 -70 0 0 {name=l70 lab=XP1}
 C {sky130_fd_pr/nfet_01v8.sym} 800 20 0 0 {name=MSP1
 W=5.0
 L=0.15
@@ -249,10 +322,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -10 0 0 {name=l55 lab=XP1}
-C {lab_pin.sym} 780 20 0 0 {name=l56 lab=BANK1}
-C {lab_pin.sym} 820 50 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} 820 20 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 820 -10 0 0 {name=l71 lab=XP1}
+C {lab_pin.sym} 780 20 0 0 {name=l72 lab=GATE1}
+C {lab_pin.sym} 820 50 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 820 20 0 0 {name=l74 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MUP1
 W=0.42
 L=0.15
@@ -267,22 +340,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -130 0 0 {name=l59 lab=VDDRF}
-C {lab_pin.sym} 980 -100 0 0 {name=l60 lab=BANKB1}
-C {lab_pin.sym} 1020 -70 0 0 {name=l61 lab=UP1}
-C {lab_pin.sym} 1020 -100 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 1020 -130 0 0 {name=l75 lab=VDDRF}
+C {lab_pin.sym} 980 -100 0 0 {name=l76 lab=BANKB1}
+C {lab_pin.sym} 1020 -70 0 0 {name=l77 lab=UP1}
+C {lab_pin.sym} 1020 -100 0 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 40 0 0 {name=RUP1
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 10 0 0 {name=l63 lab=UP1}
-C {lab_pin.sym} 1000 70 0 0 {name=l64 lab=XP1}
-C {lab_pin.sym} 980 40 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1000 10 0 0 {name=l79 lab=UP1}
+C {lab_pin.sym} 1000 70 0 0 {name=l80 lab=XP1}
+C {lab_pin.sym} 980 40 0 0 {name=l81 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CN1 model=cap_mim_m3_1 W=1.9 L=1.9 MF=2 spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l66 lab=TANKN}
-C {lab_pin.sym} 800 330 0 0 {name=l67 lab=XN1}
+C {lab_pin.sym} 800 270 0 0 {name=l82 lab=TANKN}
+C {lab_pin.sym} 800 330 0 0 {name=l83 lab=XN1}
 C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=MSN1
 W=5.0
 L=0.15
@@ -297,10 +370,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 390 0 0 {name=l68 lab=XN1}
-C {lab_pin.sym} 780 420 0 0 {name=l69 lab=BANK1}
-C {lab_pin.sym} 820 450 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 820 420 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 820 390 0 0 {name=l84 lab=XN1}
+C {lab_pin.sym} 780 420 0 0 {name=l85 lab=GATE1}
+C {lab_pin.sym} 820 450 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 820 420 0 0 {name=l87 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MUN1
 W=0.42
 L=0.15
@@ -315,19 +388,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 270 0 0 {name=l72 lab=VDDRF}
-C {lab_pin.sym} 980 300 0 0 {name=l73 lab=BANKB1}
-C {lab_pin.sym} 1020 330 0 0 {name=l74 lab=UN1}
-C {lab_pin.sym} 1020 300 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 1020 270 0 0 {name=l88 lab=VDDRF}
+C {lab_pin.sym} 980 300 0 0 {name=l89 lab=BANKB1}
+C {lab_pin.sym} 1020 330 0 0 {name=l90 lab=UN1}
+C {lab_pin.sym} 1020 300 0 0 {name=l91 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 440 0 0 {name=RUN1
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 410 0 0 {name=l76 lab=UN1}
-C {lab_pin.sym} 1000 470 0 0 {name=l77 lab=XN1}
-C {lab_pin.sym} 980 440 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 1000 410 0 0 {name=l92 lab=UN1}
+C {lab_pin.sym} 1000 470 0 0 {name=l93 lab=XN1}
+C {lab_pin.sym} 980 440 0 0 {name=l94 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -380 0 0 {name=MIN2
 W=0.42
 L=0.15
@@ -342,10 +415,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -410 0 0 {name=l79 lab=BANKB2}
-C {lab_pin.sym} 1280 -380 0 0 {name=l80 lab=BANK2}
-C {lab_pin.sym} 1320 -350 0 0 {name=l81 lab=VSS}
-C {lab_pin.sym} 1320 -380 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 1320 -410 0 0 {name=l95 lab=BANKB2}
+C {lab_pin.sym} 1280 -380 0 0 {name=l96 lab=BANK2}
+C {lab_pin.sym} 1320 -350 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 1320 -380 0 0 {name=l98 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -260 0 0 {name=MIP2
 W=0.84
 L=0.15
@@ -360,13 +433,49 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -290 0 0 {name=l83 lab=VDD}
-C {lab_pin.sym} 1280 -260 0 0 {name=l84 lab=BANK2}
-C {lab_pin.sym} 1320 -230 0 0 {name=l85 lab=BANKB2}
-C {lab_pin.sym} 1320 -260 0 0 {name=l86 lab=VDD}
+C {lab_pin.sym} 1320 -290 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 1280 -260 0 0 {name=l100 lab=BANK2}
+C {lab_pin.sym} 1320 -230 0 0 {name=l101 lab=BANKB2}
+C {lab_pin.sym} 1320 -260 0 0 {name=l102 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -380 0 0 {name=MDN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -410 0 0 {name=l103 lab=GATE2}
+C {lab_pin.sym} 1480 -380 0 0 {name=l104 lab=BANKB2}
+C {lab_pin.sym} 1520 -350 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 1520 -380 0 0 {name=l106 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -260 0 0 {name=MDP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -290 0 0 {name=l107 lab=RAIL}
+C {lab_pin.sym} 1480 -260 0 0 {name=l108 lab=BANKB2}
+C {lab_pin.sym} 1520 -230 0 0 {name=l109 lab=GATE2}
+C {lab_pin.sym} 1520 -260 0 0 {name=l110 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -100 0 0 {name=CP2 model=cap_mim_m3_1 W=1.9 L=1.9 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1300 -130 0 0 {name=l87 lab=TANKP}
-C {lab_pin.sym} 1300 -70 0 0 {name=l88 lab=XP2}
+C {lab_pin.sym} 1300 -130 0 0 {name=l111 lab=TANKP}
+C {lab_pin.sym} 1300 -70 0 0 {name=l112 lab=XP2}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=MSP2
 W=10.0
 L=0.15
@@ -381,10 +490,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -10 0 0 {name=l89 lab=XP2}
-C {lab_pin.sym} 1280 20 0 0 {name=l90 lab=BANK2}
-C {lab_pin.sym} 1320 50 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1320 20 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1320 -10 0 0 {name=l113 lab=XP2}
+C {lab_pin.sym} 1280 20 0 0 {name=l114 lab=GATE2}
+C {lab_pin.sym} 1320 50 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 1320 20 0 0 {name=l116 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MUP2
 W=0.42
 L=0.15
@@ -399,22 +508,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -130 0 0 {name=l93 lab=VDDRF}
-C {lab_pin.sym} 1480 -100 0 0 {name=l94 lab=BANKB2}
-C {lab_pin.sym} 1520 -70 0 0 {name=l95 lab=UP2}
-C {lab_pin.sym} 1520 -100 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 1520 -130 0 0 {name=l117 lab=VDDRF}
+C {lab_pin.sym} 1480 -100 0 0 {name=l118 lab=BANKB2}
+C {lab_pin.sym} 1520 -70 0 0 {name=l119 lab=UP2}
+C {lab_pin.sym} 1520 -100 0 0 {name=l120 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 40 0 0 {name=RUP2
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1500 10 0 0 {name=l97 lab=UP2}
-C {lab_pin.sym} 1500 70 0 0 {name=l98 lab=XP2}
-C {lab_pin.sym} 1480 40 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 1500 10 0 0 {name=l121 lab=UP2}
+C {lab_pin.sym} 1500 70 0 0 {name=l122 lab=XP2}
+C {lab_pin.sym} 1480 40 0 0 {name=l123 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CN2 model=cap_mim_m3_1 W=1.9 L=1.9 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 0 {name=l100 lab=TANKN}
-C {lab_pin.sym} 1300 330 0 0 {name=l101 lab=XN2}
+C {lab_pin.sym} 1300 270 0 0 {name=l124 lab=TANKN}
+C {lab_pin.sym} 1300 330 0 0 {name=l125 lab=XN2}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 420 0 0 {name=MSN2
 W=10.0
 L=0.15
@@ -429,10 +538,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 390 0 0 {name=l102 lab=XN2}
-C {lab_pin.sym} 1280 420 0 0 {name=l103 lab=BANK2}
-C {lab_pin.sym} 1320 450 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 1320 420 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 1320 390 0 0 {name=l126 lab=XN2}
+C {lab_pin.sym} 1280 420 0 0 {name=l127 lab=GATE2}
+C {lab_pin.sym} 1320 450 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 1320 420 0 0 {name=l129 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MUN2
 W=0.42
 L=0.15
@@ -447,19 +556,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 270 0 0 {name=l106 lab=VDDRF}
-C {lab_pin.sym} 1480 300 0 0 {name=l107 lab=BANKB2}
-C {lab_pin.sym} 1520 330 0 0 {name=l108 lab=UN2}
-C {lab_pin.sym} 1520 300 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 1520 270 0 0 {name=l130 lab=VDDRF}
+C {lab_pin.sym} 1480 300 0 0 {name=l131 lab=BANKB2}
+C {lab_pin.sym} 1520 330 0 0 {name=l132 lab=UN2}
+C {lab_pin.sym} 1520 300 0 0 {name=l133 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 440 0 0 {name=RUN2
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1500 410 0 0 {name=l110 lab=UN2}
-C {lab_pin.sym} 1500 470 0 0 {name=l111 lab=XN2}
-C {lab_pin.sym} 1480 440 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 1500 410 0 0 {name=l134 lab=UN2}
+C {lab_pin.sym} 1500 470 0 0 {name=l135 lab=XN2}
+C {lab_pin.sym} 1480 440 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -380 0 0 {name=MIN3
 W=0.42
 L=0.15
@@ -474,10 +583,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 -410 0 0 {name=l113 lab=BANKB3}
-C {lab_pin.sym} 1780 -380 0 0 {name=l114 lab=BANK3}
-C {lab_pin.sym} 1820 -350 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 1820 -380 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 1820 -410 0 0 {name=l137 lab=BANKB3}
+C {lab_pin.sym} 1780 -380 0 0 {name=l138 lab=BANK3}
+C {lab_pin.sym} 1820 -350 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 1820 -380 0 0 {name=l140 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -260 0 0 {name=MIP3
 W=0.84
 L=0.15
@@ -492,13 +601,49 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 -290 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 1780 -260 0 0 {name=l118 lab=BANK3}
-C {lab_pin.sym} 1820 -230 0 0 {name=l119 lab=BANKB3}
-C {lab_pin.sym} 1820 -260 0 0 {name=l120 lab=VDD}
+C {lab_pin.sym} 1820 -290 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 1780 -260 0 0 {name=l142 lab=BANK3}
+C {lab_pin.sym} 1820 -230 0 0 {name=l143 lab=BANKB3}
+C {lab_pin.sym} 1820 -260 0 0 {name=l144 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -380 0 0 {name=MDN3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -410 0 0 {name=l145 lab=GATE3}
+C {lab_pin.sym} 1980 -380 0 0 {name=l146 lab=BANKB3}
+C {lab_pin.sym} 2020 -350 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 2020 -380 0 0 {name=l148 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -260 0 0 {name=MDP3
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -290 0 0 {name=l149 lab=RAIL}
+C {lab_pin.sym} 1980 -260 0 0 {name=l150 lab=BANKB3}
+C {lab_pin.sym} 2020 -230 0 0 {name=l151 lab=GATE3}
+C {lab_pin.sym} 2020 -260 0 0 {name=l152 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -100 0 0 {name=CP3 model=cap_mim_m3_1 W=1.9 L=1.9 MF=8 spiceprefix=X}
-C {lab_pin.sym} 1800 -130 0 0 {name=l121 lab=TANKP}
-C {lab_pin.sym} 1800 -70 0 0 {name=l122 lab=XP3}
+C {lab_pin.sym} 1800 -130 0 0 {name=l153 lab=TANKP}
+C {lab_pin.sym} 1800 -70 0 0 {name=l154 lab=XP3}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 20 0 0 {name=MSP3
 W=20.0
 L=0.15
@@ -513,10 +658,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 -10 0 0 {name=l123 lab=XP3}
-C {lab_pin.sym} 1780 20 0 0 {name=l124 lab=BANK3}
-C {lab_pin.sym} 1820 50 0 0 {name=l125 lab=VSS}
-C {lab_pin.sym} 1820 20 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 1820 -10 0 0 {name=l155 lab=XP3}
+C {lab_pin.sym} 1780 20 0 0 {name=l156 lab=GATE3}
+C {lab_pin.sym} 1820 50 0 0 {name=l157 lab=VSS}
+C {lab_pin.sym} 1820 20 0 0 {name=l158 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MUP3
 W=0.42
 L=0.15
@@ -531,22 +676,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 -130 0 0 {name=l127 lab=VDDRF}
-C {lab_pin.sym} 1980 -100 0 0 {name=l128 lab=BANKB3}
-C {lab_pin.sym} 2020 -70 0 0 {name=l129 lab=UP3}
-C {lab_pin.sym} 2020 -100 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 2020 -130 0 0 {name=l159 lab=VDDRF}
+C {lab_pin.sym} 1980 -100 0 0 {name=l160 lab=BANKB3}
+C {lab_pin.sym} 2020 -70 0 0 {name=l161 lab=UP3}
+C {lab_pin.sym} 2020 -100 0 0 {name=l162 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2000 40 0 0 {name=RUP3
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2000 10 0 0 {name=l131 lab=UP3}
-C {lab_pin.sym} 2000 70 0 0 {name=l132 lab=XP3}
-C {lab_pin.sym} 1980 40 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 2000 10 0 0 {name=l163 lab=UP3}
+C {lab_pin.sym} 2000 70 0 0 {name=l164 lab=XP3}
+C {lab_pin.sym} 1980 40 0 0 {name=l165 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=CN3 model=cap_mim_m3_1 W=1.9 L=1.9 MF=8 spiceprefix=X}
-C {lab_pin.sym} 1800 270 0 0 {name=l134 lab=TANKN}
-C {lab_pin.sym} 1800 330 0 0 {name=l135 lab=XN3}
+C {lab_pin.sym} 1800 270 0 0 {name=l166 lab=TANKN}
+C {lab_pin.sym} 1800 330 0 0 {name=l167 lab=XN3}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=MSN3
 W=20.0
 L=0.15
@@ -561,10 +706,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 390 0 0 {name=l136 lab=XN3}
-C {lab_pin.sym} 1780 420 0 0 {name=l137 lab=BANK3}
-C {lab_pin.sym} 1820 450 0 0 {name=l138 lab=VSS}
-C {lab_pin.sym} 1820 420 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 1820 390 0 0 {name=l168 lab=XN3}
+C {lab_pin.sym} 1780 420 0 0 {name=l169 lab=GATE3}
+C {lab_pin.sym} 1820 450 0 0 {name=l170 lab=VSS}
+C {lab_pin.sym} 1820 420 0 0 {name=l171 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MUN3
 W=0.42
 L=0.15
@@ -579,16 +724,62 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 270 0 0 {name=l140 lab=VDDRF}
-C {lab_pin.sym} 1980 300 0 0 {name=l141 lab=BANKB3}
-C {lab_pin.sym} 2020 330 0 0 {name=l142 lab=UN3}
-C {lab_pin.sym} 2020 300 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} 2020 270 0 0 {name=l172 lab=VDDRF}
+C {lab_pin.sym} 1980 300 0 0 {name=l173 lab=BANKB3}
+C {lab_pin.sym} 2020 330 0 0 {name=l174 lab=UN3}
+C {lab_pin.sym} 2020 300 0 0 {name=l175 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2000 440 0 0 {name=RUN3
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2000 410 0 0 {name=l144 lab=UN3}
-C {lab_pin.sym} 2000 470 0 0 {name=l145 lab=XN3}
-C {lab_pin.sym} 1980 440 0 0 {name=l146 lab=VSS}
+C {lab_pin.sym} 2000 410 0 0 {name=l176 lab=UN3}
+C {lab_pin.sym} 2000 470 0 0 {name=l177 lab=XN3}
+C {lab_pin.sym} 1980 440 0 0 {name=l178 lab=VSS}
+T {SWITCH GATE RAIL} 2300 -520 0 0 0.2 0.2 {}
+T {An on switch's drain ripples up to 80 mV below ground, so its gate must sit under VDD to keep
+gate-drain within 1.98 V. The drivers above each switch run from RAIL, which the pfet diode MRD holds
+against the pfet bleeder MRB. Both are pfets in the VDD well, so the drop stays at 0.1 to 0.2 V at every
+corner and the rail draws about 12 nA at ff_hot. Only leakage loads RAIL, and its level is the operating point's.
+MRD is 4 um, four times the bleeder, for a drop near 0.17 V at ff_hot. CR, 16 um square (0.52 pF), keeps
+the droop when bit 3 turns on under 0.1 V, because the rail then recovers only through MRD's subthreshold current.} 2300 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -380 0 0 {name=MRD
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -410 0 0 {name=l179 lab=VDD}
+C {lab_pin.sym} 2380 -380 0 0 {name=l180 lab=RAIL}
+C {lab_pin.sym} 2420 -350 0 0 {name=l181 lab=RAIL}
+C {lab_pin.sym} 2420 -380 0 0 {name=l182 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -260 0 0 {name=MRB
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -290 0 0 {name=l183 lab=RAIL}
+C {lab_pin.sym} 2380 -260 0 0 {name=l184 lab=RAIL}
+C {lab_pin.sym} 2420 -230 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 2420 -260 0 0 {name=l186 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -100 0 0 {name=CR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -130 0 0 {name=l187 lab=RAIL}
+C {lab_pin.sym} 2400 -70 0 0 {name=l188 lab=VSS}

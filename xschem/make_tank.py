@@ -10,6 +10,9 @@ PULLUP = dict(W=0.42, L=0.15, nf=1)
 PULLUP_RESISTOR_LENGTH = 160
 INVERTER_N = dict(W=0.42, L=0.15, nf=1)
 INVERTER_P = dict(W=0.84, L=0.15, nf=1)
+RAIL_DIODE = dict(W=4, L=0.15, nf=1)  # four times the bleeder, for a drop near 0.17 V at ff_hot
+RAIL_BLEEDER = dict(W=1, L=0.15, nf=1)  # about 12 nA at ff_hot, more than every driver's leakage
+RAIL_CAPACITOR_SIDE = 16  # 0.52 pF, so bit 3 turning on pulls the rail down by under 0.1 V
 
 FET_TAIL = """mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,18 +82,33 @@ text(-120, -10, "6.05 um square across the tank, 0.08 pF, centres bank code 8 at
 text(200, -520, "BANK, BIT i IS 2^i UNITS ON EACH SIDE")
 text(200, -490, "Unit 1.9 um square MIM, about 8.5 fF, a 0.5% step. Each switch is 2.5 um a unit in two fingers,\n"
      "so its drain junction scales with the bit, for a switched-capacitor Q near 30. The pull-up holds an off switch node at VDDRF\n"
-     "with no static current. Its 160 kOhm resistor keeps the tank unloaded and hides the small switch's channel from the node.")
+     "with no static current. Its 160 kOhm resistor keeps the tank unloaded and hides the small switch's channel from the node.\n"
+     "The switch gate GATEi is driven from RAIL by a minimum inverter on BANKBi, the same size as the one that makes BANKBi.")
 for bit in range(4):
     count = 2 ** bit
     x = 300 + bit * 500
     switch = dict(W=SWITCH_UNIT_WIDTH * count, L=0.15, nf=2 * count)
     fet("nfet", f"MIN{bit}", x, -380, f"BANKB{bit}", f"BANK{bit}", "VSS", "VSS", INVERTER_N)
     fet("pfet", f"MIP{bit}", x, -260, f"BANKB{bit}", f"BANK{bit}", "VDD", "VDD", INVERTER_P)
+    fet("nfet", f"MDN{bit}", x + 200, -380, f"GATE{bit}", f"BANKB{bit}", "VSS", "VSS", INVERTER_N)
+    fet("pfet", f"MDP{bit}", x + 200, -260, f"GATE{bit}", f"BANKB{bit}", "RAIL", "VDD", INVERTER_P)
     for row, (side, tank) in enumerate([("P", "TANKP"), ("N", "TANKN")]):
         y = row * 400
         mim(f"C{side}{bit}", x, y - 100, tank, f"X{side}{bit}", UNIT_SIDE, count)
-        fet("nfet", f"MS{side}{bit}", x, y + 20, f"X{side}{bit}", f"BANK{bit}", "VSS", "VSS", switch)
+        fet("nfet", f"MS{side}{bit}", x, y + 20, f"X{side}{bit}", f"GATE{bit}", "VSS", "VSS", switch)
         fet("nfet", f"MU{side}{bit}", x + 200, y - 100, "VDDRF", f"BANKB{bit}", f"U{side}{bit}", "VSS", PULLUP)
         resistor(f"RU{side}{bit}", x + 200, y + 40, f"U{side}{bit}", f"X{side}{bit}", PULLUP_RESISTOR_LENGTH)
+
+# SWITCH GATE RAIL
+text(2300, -520, "SWITCH GATE RAIL")
+text(2300, -490, "An on switch's drain ripples up to 80 mV below ground, so its gate must sit under VDD to keep\n"
+     "gate-drain within 1.98 V. The drivers above each switch run from RAIL, which the pfet diode MRD holds\n"
+     "against the pfet bleeder MRB. Both are pfets in the VDD well, so the drop stays at 0.1 to 0.2 V at every\n"
+     "corner and the rail draws about 12 nA at ff_hot. Only leakage loads RAIL, and its level is the operating point's.\n"
+     "MRD is 4 um, four times the bleeder, for a drop near 0.17 V at ff_hot. CR, 16 um square (0.52 pF), keeps\n"
+     "the droop when bit 3 turns on under 0.1 V, because the rail then recovers only through MRD's subthreshold current.")
+fet("pfet", "MRD", 2400, -380, "RAIL", "RAIL", "VDD", "VDD", RAIL_DIODE)
+fet("pfet", "MRB", 2400, -260, "VSS", "RAIL", "RAIL", "VDD", RAIL_BLEEDER)
+mim("CR", 2400, -100, "RAIL", "VSS", RAIL_CAPACITOR_SIDE)
 
 Path(__file__).with_name("kaglo_tank.sch").write_text("\n".join(lines) + "\n")

@@ -67,7 +67,7 @@ point, because ngspice has no periodic noise analysis.
 | phase_noise | at most -108 dBc/Hz | -119.0 dBc/Hz (estimate) | ss_cold | schematic, not yet extracted | met on the schematic |
 | wake_up | at most 200 ns | 106.6 ns | ss_cold | schematic | met |
 | core_power | at most 1.0 mW | 0.795 mW | tt | schematic | met |
-| powerdown_current | at most 2 uA | 0.086 uA | ff_hot | schematic | met |
+| powerdown_current | at most 2 uA | 0.097 uA | ff_hot | schematic, by hand | met |
 | duty_cycle | 40 to 60% | 47.5% | ss_cold | schematic | met |
 | duty_cycle_mismatch | 40 to 60%, 30 seeds | 48.2% | tt, seed 27 | schematic | met |
 | buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic | met |
@@ -82,7 +82,13 @@ The project's own rows:
 | off_vgs_below_zero | off device's VGS below zero, in mV | 116 mV below zero | ss_cold | met |
 | loop_gain_at_rest | at least 1.5 | 1.81 | ss_cold, bank 15 | met |
 | wake_duty_cycle | 40 to 60% with the real tank | 47.7% | ss_cold | met |
-| bank_switch_voltage | at most 1.98 V | 2.026 V | ff_hot | not met, listed in signoff/pending |
+| bank_switch_voltage | at most 1.98 V | 1.887 V | ff_hot | met on the schematic, by hand |
+
+The bank switch gates moved from VDD to their own rail after that run. The powerdown bench at
+ff_hot and the tuning bench at tt, ss_cold and ff_hot were then rerun by hand on the schematic
+for the rows marked "by hand", with the bench figures in doc/failures/bank_switch.md. The other
+rows were not rerun. The largest bank voltage is now the varactor's gate-to-tank voltage, with
+1.847 V on a switch.
 
 The same run at tt also gave these figures of the typical bench: core current 1.59 mA, differential
 peak amplitude 1457 mV, loaded tank resistance 1382 Ohm (V1 over the fundamental of the
