@@ -3,7 +3,7 @@ from pathlib import Path
 
 # SIZES
 VARACTOR = dict(W=20, L=0.5, nf=10)
-CENTRING_SIDE = 6.05
+CENTRING_SIDE = 4.28
 UNIT_SIDE = 1.9
 SWITCH_UNIT_WIDTH = 2.5
 PULLUP = dict(W=0.42, L=0.15, nf=1)
@@ -75,8 +75,10 @@ fet("nfet", "MVN", -200, -150, "TANKN", "VTUNE", "TANKN", "VSS", VARACTOR)
 text(-120, -330, "Inversion-mode varactor, 20 x 0.5 um in 10 fingers: about 5% of tuning\n"
      "over VTUNE 0.3 to 1.5 V at typical, some seven bank steps. L of 0.5 um\n"
      "keeps the fixed overlap share small and the channel resistance low.")
-mim("CF", -200, 0, "TANKP", "TANKN", CENTRING_SIDE)
-text(-120, -10, "6.05 um square across the tank, 0.08 pF, centres bank code 8 at\nVTUNE 0.9 V on 2.44 GHz at typical.")
+mim("CFP", -200, 0, "TANKP", "TANKN", CENTRING_SIDE)
+mim("CFN", -200, 100, "TANKN", "TANKP", CENTRING_SIDE)
+text(-120, -10, "Two 4.28 um squares across the tank, 0.08 pF in all, centre the band. They are\n"
+     "drawn top plate to opposite nodes, so each tank node carries one bottom plate.")
 
 # BANK
 text(200, -520, "BANK, BIT i IS 2^i UNITS ON EACH SIDE")
