@@ -3,7 +3,7 @@
 set varactor_width 20.0      ;# MVP, MVN
 set varactor_length 0.5
 set varactor_fingers 10
-set centring_side 6.05       ;# CF
+set centring_side 4.28       ;# CFP, CFN
 set unit_side 1.9            ;# one bank unit, CP0 to CN3
 set switch_unit_width 2.5    ;# MS width for each unit
 set switch_unit_fingers 2
@@ -12,9 +12,13 @@ set pullup_width 0.42        ;# MU
 set pullup_length 0.15
 set resistor_width 0.35      ;# RU
 set resistor_length 160.0
-set inverter_n_width 0.42    ;# MIN
-set inverter_p_width 0.84    ;# MIP
+set inverter_n_width 0.42    ;# MIN, MDN
+set inverter_p_width 0.84    ;# MIP, MDP
 set inverter_length 0.15
+set rail_diode_width 4.0     ;# MRD
+set rail_bleeder_width 1.0   ;# MRB
+set rail_length 0.15
+set rail_capacitor_side 16.0 ;# CR
 
 # DRAWING CHOICES
 set resistor_fingers 7       ;# odd, so the ends of the snake are at its top and bottom
@@ -186,6 +190,10 @@ set inverter_n_box [device kaglo_tank_inverter_n nfet_01v8 [list w $inverter_n_w
     l $inverter_length nf 1]]
 set inverter_p_box [device kaglo_tank_inverter_p pfet_01v8 [list w $inverter_p_width \
     l $inverter_length nf 1]]
+set rail_diode_box [device kaglo_tank_rail_diode pfet_01v8 [list w $rail_diode_width l $rail_length nf 1]]
+set rail_bleeder_box [device kaglo_tank_rail_bleeder pfet_01v8 [list w $rail_bleeder_width l $rail_length nf 1]]
+set rail_capacitor_box [device kaglo_tank_rail_capacitor cap_mim_m3_1 [list w $rail_capacitor_side \
+    l $rail_capacitor_side]]
 
 # HALF CELL
 # Drawn for the TANKP side, left of the axis at x = 0, and placed mirrored for TANKN.
@@ -220,7 +228,9 @@ for {set c 0} {$c < $columns} {incr c} {
 
 # VARACTOR AND CENTRING CAPACITOR ROW
 set varactor_half_h [half_height $varactor_box]
-set centring_half_h [half_height $centring_box]
+# The centring capacitors stand on their sides, with the bottom plate contact above or below.
+set centring_half_w [half_height $centring_box]
+set centring_half_h [half_width $centring_box]
 set row_half [expr {max($varactor_half_h, $centring_half_h)}]
 set row_y [expr {$vtune_bottom - 0.6 - $row_half}]
 set varactor_x $array_middle
@@ -231,10 +241,9 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 set array_bottom [expr {$unit_y([expr {$rows - 1}]) - $unit_half_h}]
 
-# Centring capacitor position, so that the mirrored link lands on its bottom plate contact.
-set centring_half_w [half_width $centring_box]
-set centring_x [expr {-(0.1 + ($centring_side - 0.4) / 2.0) / 2.0}]
-set link_end [expr {-($centring_x + $centring_half_w - 0.3)}]
+# CFP left of the axis and CFN right of it, 1.4 um apart (capm.11).
+set centring_x [expr {-ceil(($centring_side + 1.6) * 100.0 - 1e-6) / 200.0}]
+set link_end $centring_x
 
 # VARACTOR
 if {$varactor_x + [half_width $varactor_box] > $centring_x - $centring_half_w - 0.5} {
@@ -282,7 +291,7 @@ rect m3 [expr {$spine_left + 0.1}] [expr {$row_y - $finger_half + 0.1}] [expr {$
 rect via3 [expr {$spine_left + 0.2}] [expr {$row_y - $finger_half + 0.2}] [expr {$spine_right - 0.2}] \
     [expr {$row_y + $finger_half - 0.2}]
 
-# Link from the spine to CF; the mirrored link reaches its bottom plate.
+# Link from the spine to the top plate of CFP; the mirrored link reaches CFN.
 rect m4 $spine_left [expr {$row_y - 0.75}] $link_end [expr {$row_y + 0.75}]
 
 # TANK BUS
@@ -396,9 +405,9 @@ set half_left [expr {min($array_left, $lane_left(3)) - 0.5}]
 rect m2 $half_left $vtune_bottom 0 $vtune_top
 
 # SWITCHES
-set bank_line_top [expr {$switch_y - $switch_half_h - 0.6}]
+set gate_line_top [expr {$switch_y - $switch_half_h - 0.6}]
 for {set bit 0} {$bit < 4} {incr bit} {
-    set bank_line_y($bit) [expr {$bank_line_top - $bit * $line_pitch - $line_width / 2.0}]
+    set gate_line_y($bit) [expr {$gate_line_top - $bit * $line_pitch - $line_width / 2.0}]
 }
 set strap_half [expr {$switch_finger / 2.0}]
 set upper_bottom [expr {$switch_y + $strap_half - 0.33 - 0.03}]
@@ -438,7 +447,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     patch m1 $ring_x $lower_y 0.32 0.32
     patch via1 $ring_x $lower_y 0.26 0.26
 
-    # Gate rows joined outside the first column, and dropped to the BANK line.
+    # Gate rows joined outside the first column, and dropped to the GATE line.
     set row [gate_row $switch_finger nfet]
     set link_x [expr {$first - 0.6}]
     foreach side {1 -1} {
@@ -450,10 +459,10 @@ for {set bit 0} {$bit < 4} {incr bit} {
     patch m1 $link_x $drop_y 0.32 0.32
     patch via1 $link_x $drop_y 0.26 0.26
     rect m2 [expr {$link_x - 0.16}] [expr {$drop_y + 0.16}] [expr {$link_x + 0.16}] \
-        [expr {$bank_line_y($bit) - 0.2}]
-    stack $link_x $bank_line_y($bit) m2 m3
-    rect m3 [expr {$link_x - 0.2}] [expr {$bank_line_y($bit) - $line_width / 2.0}] 0 \
-        [expr {$bank_line_y($bit) + $line_width / 2.0}]
+        [expr {$gate_line_y($bit) - 0.2}]
+    stack $link_x $gate_line_y($bit) m2 m3
+    rect m3 [expr {$link_x - 0.2}] [expr {$gate_line_y($bit) - $line_width / 2.0}] 0 \
+        [expr {$gate_line_y($bit) + $line_width / 2.0}]
 
     # Drain riser to the track.
     rect m2 [expr {$x - 0.2}] $upper_bottom [expr {$x + 0.2}] [expr {$track_y($bit) + 0.2}]
@@ -478,7 +487,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 
 # RESISTORS AND PULL-UPS
-set resistor_y [expr {$bank_line_y(3) - $line_width / 2.0 - 0.8 - $resistor_half_h}]
+set resistor_y [expr {$gate_line_y(3) - $line_width / 2.0 - 0.8 - $resistor_half_h}]
 set pullup_half_h [half_height $pullup_box]
 set pullup_y [expr {$resistor_y - $resistor_half_h - 0.8 - $pullup_half_h}]
 set pullup_ring [ring_offset $pullup_box]
@@ -542,17 +551,31 @@ set half_bottom [expr {$line_y(BANKB3) - $line_width / 2.0}]
 load kaglo_tank -silent
 place kaglo_tank_half 0 0
 place kaglo_tank_half 0 0 h
-place kaglo_tank_centring $centring_x $row_y
+set cell_left [expr {$half_left - 1.5}]
+set cell_right [expr {-$cell_left}]
+set cell_top 0.8
+
+# CENTRING CAPACITORS
+# CFN is CFP turned half a turn about the axis, so that each bottom plate contact strip (below CFP,
+# above CFN) runs straight into the other top plate. A mirrored pair would need a crossing at the axis.
+place kaglo_tank_centring $centring_x $row_y 90
+place kaglo_tank_centring [expr {-$centring_x}] $row_y 270
+set strip_outer [expr {$centring_half_h - 0.02}]
+set strip_inner [expr {$centring_half_h - 0.8}]
+rect m4 $centring_x [expr {$row_y + $strip_inner}] [expr {-$centring_x}] [expr {$row_y + $strip_outer}]
+rect m4 $centring_x [expr {$row_y - $strip_outer}] [expr {-$centring_x}] [expr {$row_y - $strip_inner}]
 
 # CONTROL LINES BETWEEN THE HALVES
 # Vertical met2, from the drivers up to the lines that cross the axis in both halves.
-set channel_nets {BANKB1 BANK1 BANKB0 BANK0 BANK2 BANKB2 BANK3 BANKB3}
+set channel_nets {BANKB1 GATE1 BANKB0 GATE0 GATE2 BANKB2 GATE3 BANKB3}
 for {set k 0} {$k < 8} {incr k} {
     set channel_x([lindex $channel_nets $k]) [expr {($k - 3.5) * $channel_pitch}]
 }
 
 # DRIVERS
-# One inverter for each bit, below the halves, so that a change here moves nothing above.
+# Below the halves, so that a change here moves nothing above. Each bit has an input inverter
+# (BANK to BANKB, on VDD) and a gate driver (BANKB to GATE, on RAIL); the gate driver sits between
+# its input inverter and the channel, so that the BANKB jog passes over its input.
 set inverter_n_half_h [half_height $inverter_n_box]
 set inverter_p_half_h [half_height $inverter_p_box]
 set inverter_n_ring [ring_offset $inverter_n_box]
@@ -562,94 +585,182 @@ for {set level 0} {$level < 4} {incr level} {
     set jog_y($level) [expr {$drivers_top - $line_width / 2.0 - $level * $line_pitch}]
 }
 set vdd_y [expr {$jog_y(3) - $line_pitch}]
-set inverter_p_y [expr {$vdd_y - $line_width / 2.0 - 0.6 - $inverter_p_half_h}]
+set rail_y [expr {$vdd_y - $line_pitch}]
+set inverter_p_y [expr {$rail_y - $line_width / 2.0 - 0.6 - $inverter_p_half_h}]
 set inverter_n_y [expr {$inverter_p_y - $inverter_p_half_h - 0.5 - $inverter_n_half_h}]
 set vss_y [expr {$inverter_n_y - $inverter_n_half_h - 0.6 - $line_width / 2.0}]
-set inverter_step [expr {2.0 * max([half_width $inverter_n_box], [half_width $inverter_p_box]) + 1.6}]
-set inner_x [expr {$channel_half + 0.8 + max([half_width $inverter_n_box], [half_width $inverter_p_box])}]
-# bit, centre, output level, input level
-set drivers [list \
-    [list 0 [expr {-$inner_x}] 2 3] \
-    [list 1 [expr {-$inner_x - $inverter_step}] 0 1] \
-    [list 2 $inner_x 3 2] \
-    [list 3 [expr {$inner_x + $inverter_step}] 0 1]]
+set device_half_w 0
+foreach box [list $inverter_n_box $inverter_p_box $rail_diode_box $rail_bleeder_box] {
+    set device_half_w [expr {max($device_half_w, [half_width $box])}]
+}
+set device_step [expr {2.0 * $device_half_w + 1.6}]
+set inner_x [expr {$channel_half + 0.8 + $device_half_w}]
+set drivers_right [expr {$inner_x + 3 * $device_step + $device_half_w}]
+
+# RAIL CAPACITOR
+# Right of the drivers and 1.4 um under the halves' lowest line (capm.11), bottom plate contact outwards.
+set capacitor_half_w [half_width $rail_capacitor_box]
+set capacitor_half_h [half_height $rail_capacitor_box]
+set capacitor_x [expr {$cell_right - $ring_width - 0.4 - $capacitor_half_w}]
+set capacitor_y [expr {$half_bottom - 1.2 - $capacitor_half_h}]
+set capacitor_plate_left [expr {$capacitor_x - $capacitor_half_w + 0.2}]
+if {$capacitor_plate_left - 1.4 < $drivers_right} {
+    error "rail capacitor overlaps the drivers; widen the cell or move the capacitor"
+}
+if {$rail_y < $capacitor_y - $capacitor_half_h + 1.0} {
+    error "RAIL line misses the rail capacitor's top plate"
+}
+set ring_bottom [expr {min($vss_y - $line_width / 2.0, $capacitor_y - $capacitor_half_h) - 0.6 - $ring_width}]
+set cell_bottom $ring_bottom
+
+# Input inverters and gate drivers: bit, side, BANKB level, GATE level. GATE0 and GATE2 are
+# neighbours in the channel, so they turn in at different levels.
 set cols [mos_columns $inverter_length 1]
-foreach driver $drivers {
-    lassign $driver bit x output_level input_level
-    place kaglo_tank_inverter_n $x $inverter_n_y
-    place kaglo_tank_inverter_p $x $inverter_p_y
-    set drain_x [expr {$x + [lindex $cols 0]}]
-    set source_x [expr {$x + [lindex $cols 1]}]
-    foreach {y width} [list $inverter_n_y $inverter_n_width $inverter_p_y $inverter_p_width] {
-        foreach cx [list $drain_x $source_x] {
-            patch m1 $cx $y 0.29 $width
-            patch via1 $cx $y 0.26 [expr {$width - 0.06}]
+foreach {bit side bankb_level gate_level} {0 -1 0 1 1 -1 2 3 2 1 1 0 3 1 3 2} {
+    set slot [expr {2 * ($bit % 2)}]
+    set driver_x(gate) [expr {$side * ($inner_x + $slot * $device_step)}]
+    set driver_x(input) [expr {$side * ($inner_x + ($slot + 1) * $device_step)}]
+    foreach role {input gate} {
+        set x $driver_x($role)
+        place kaglo_tank_inverter_n $x $inverter_n_y
+        place kaglo_tank_inverter_p $x $inverter_p_y
+        set drain_x [expr {$x + [lindex $cols 0]}]
+        set source_x [expr {$x + [lindex $cols 1]}]
+        foreach {y width} [list $inverter_n_y $inverter_n_width $inverter_p_y $inverter_p_width] {
+            foreach cx [list $drain_x $source_x] {
+                patch m1 $cx $y 0.29 $width
+                patch via1 $cx $y 0.26 [expr {$width - 0.06}]
+            }
+        }
+
+        # Gates joined between the two devices; the spare contacts get enough met1 area.
+        set n_gate [expr {$inverter_n_y + [gate_row $inverter_n_width nfet]}]
+        set p_gate [expr {$inverter_p_y - [gate_row $inverter_p_width pfet]}]
+        rect m1 [expr {$x - 0.145}] [expr {$n_gate - 0.115}] [expr {$x + 0.145}] [expr {$p_gate + 0.115}]
+        set n_spare [expr {$inverter_n_y - [gate_row $inverter_n_width nfet]}]
+        set p_spare [expr {$inverter_p_y + [gate_row $inverter_p_width pfet]}]
+        rect m1 [expr {$x - 0.5}] [expr {$n_spare - 0.115}] [expr {$x + 0.145}] [expr {$n_spare + 0.115}]
+        rect m1 [expr {$x - 0.5}] [expr {$p_spare - 0.115}] [expr {$x + 0.145}] [expr {$p_spare + 0.115}]
+        set middle [expr {($n_gate + $p_gate) / 2.0}]
+        set input_x($role) [expr {$x + 0.9}]
+        rect m1 $x [expr {$middle - 0.115}] $input_x($role) [expr {$middle + 0.115}]
+        stack $input_x($role) $middle m1 m2
+        set output_x($role) $drain_x
+
+        # Output riser, n source and n ring to VSS.
+        set level [expr {$role eq "input" ? $bankb_level : $gate_level}]
+        rect m2 [expr {$drain_x - 0.13}] [expr {$inverter_n_y - $inverter_n_width / 2.0}] \
+            [expr {$drain_x + 0.13}] $jog_y($level)
+        stack $drain_x $jog_y($level) m2 m3
+        rect m2 [expr {$source_x - 0.13}] [expr {$inverter_n_y + $inverter_n_width / 2.0}] \
+            [expr {$source_x + 0.13}] $vss_y
+        stack [expr {$source_x + 0.12}] $vss_y m2 m3
+        set tie_x [expr {$x + [lindex $inverter_n_ring 0]}]
+        rect m1 $source_x [expr {$inverter_n_y - 0.115}] $tie_x [expr {$inverter_n_y + 0.115}]
+        stack $tie_x $inverter_n_y li m1
+
+        # p source to VDD or RAIL; the n-well stays on VDD.
+        set supply_y [expr {$role eq "input" ? $vdd_y : $rail_y}]
+        rect m2 [expr {$source_x - 0.13}] [expr {$inverter_p_y - $inverter_p_width / 2.0}] \
+            [expr {$source_x + 0.13}] $supply_y
+        stack [expr {$source_x + 0.12}] $supply_y m2 m3
+        if {$role eq "input"} {
+            set tie_x [expr {$x + [lindex $inverter_p_ring 0]}]
+            rect m1 $source_x [expr {$inverter_p_y - 0.115}] $tie_x [expr {$inverter_p_y + 0.115}]
+            stack $tie_x $inverter_p_y li m1
+        } else {
+            set tie_x [expr {$x - [lindex $inverter_p_ring 0]}]
+            stack $tie_x $inverter_p_y li m2
+            rect m2 [expr {$tie_x - 0.16}] $inverter_p_y [expr {$tie_x + 0.16}] $vdd_y
+            stack $tie_x $vdd_y m2 m3
         }
     }
 
-    # Gates joined between the two devices; the spare contacts get enough met1 area.
-    set n_gate [expr {$inverter_n_y + [gate_row $inverter_n_width nfet]}]
-    set p_gate [expr {$inverter_p_y - [gate_row $inverter_p_width pfet]}]
-    rect m1 [expr {$x - 0.145}] [expr {$n_gate - 0.115}] [expr {$x + 0.145}] [expr {$p_gate + 0.115}]
-    set n_spare [expr {$inverter_n_y - [gate_row $inverter_n_width nfet]}]
-    set p_spare [expr {$inverter_p_y + [gate_row $inverter_p_width pfet]}]
-    rect m1 [expr {$x - 0.5}] [expr {$n_spare - 0.115}] [expr {$x + 0.145}] [expr {$n_spare + 0.115}]
-    rect m1 [expr {$x - 0.5}] [expr {$p_spare - 0.115}] [expr {$x + 0.145}] [expr {$p_spare + 0.115}]
-    set middle [expr {($n_gate + $p_gate) / 2.0}]
-    set input_x [expr {$x + 0.9}]
-    rect m1 $x [expr {$middle - 0.115}] $input_x [expr {$middle + 0.115}]
-    stack $input_x $middle m1 m2
-
-    # Output, input and supplies.
-    rect m2 [expr {$drain_x - 0.13}] [expr {$inverter_n_y - $inverter_n_width / 2.0}] \
-        [expr {$drain_x + 0.13}] $jog_y($output_level)
-    rect m2 [expr {$input_x - 0.16}] $middle [expr {$input_x + 0.16}] $jog_y($input_level)
-    rect m2 [expr {$source_x - 0.13}] [expr {$inverter_n_y + $inverter_n_width / 2.0}] \
-        [expr {$source_x + 0.13}] $vss_y
-    rect m2 [expr {$source_x - 0.13}] [expr {$inverter_p_y - $inverter_p_width / 2.0}] \
-        [expr {$source_x + 0.13}] $vdd_y
-    stack [expr {$source_x + 0.12}] $vss_y m2 m3
-    stack [expr {$source_x + 0.12}] $vdd_y m2 m3
-
-    # Rings tied to the sources on their right sides.
-    foreach {y ring} [list $inverter_n_y $inverter_n_ring $inverter_p_y $inverter_p_ring] {
-        set tie_x [expr {$x + [lindex $ring 0]}]
-        rect m1 $source_x [expr {$y - 0.115}] $tie_x [expr {$y + 0.115}]
-        stack $tie_x $y li m1
-    }
-
-    foreach {net from level} [list BANKB$bit $drain_x $output_level BANK$bit $input_x $input_level] {
+    # BANK up from the bottom edge; BANKB jog over the gate driver's input; GATE jog.
+    rect m2 [expr {$input_x(input) - 0.16}] $cell_bottom [expr {$input_x(input) + 0.16}] $middle
+    set bank_x($bit) $input_x(input)
+    rect m2 [expr {$input_x(gate) - 0.16}] $middle [expr {$input_x(gate) + 0.16}] $jog_y($bankb_level)
+    stack $input_x(gate) $jog_y($bankb_level) m2 m3
+    foreach {net from level} [list BANKB$bit $output_x(input) $bankb_level GATE$bit $output_x(gate) $gate_level] {
         set to $channel_x($net)
-        stack $from $jog_y($level) m2 m3
         stack $to $jog_y($level) m2 m3
         rect m3 $from [expr {$jog_y($level) - $line_width / 2.0}] $to [expr {$jog_y($level) + $line_width / 2.0}]
+        rect m2 [expr {$to - 0.15}] $jog_y($level) [expr {$to + 0.15}] \
+            [expr {$net eq "GATE$bit" ? $gate_line_y($bit) : $line_y($net)}]
     }
+    stack $channel_x(GATE$bit) $gate_line_y($bit) m2 m3
+    stack $channel_x(BANKB$bit) $line_y(BANKB$bit) m2 m3
 }
 
-# Vertical lines: BANK from the bottom edge, BANKB from its driver.
-set ring_bottom [expr {$vss_y - $line_width / 2.0 - 0.6 - $ring_width}]
-for {set bit 0} {$bit < 4} {incr bit} {
-    set x $channel_x(BANK$bit)
-    rect m2 [expr {$x - 0.15}] $ring_bottom [expr {$x + 0.15}] $bank_line_y($bit)
-    stack $x $bank_line_y($bit) m2 m3
-    set x $channel_x(BANKB$bit)
-    set level [lindex [lsearch -index 0 -inline $drivers $bit] 2]
-    rect m2 [expr {$x - 0.15}] $jog_y($level) [expr {$x + 0.15}] $line_y(BANKB$bit)
-    stack $x $line_y(BANKB$bit) m2 m3
+# RAIL DEVICES
+# Left of the drivers, tops in line with the driver pfets: the diode MRD, then the bleeder MRB.
+set cols [mos_columns $rail_length 1]
+set diode_x [expr {-($inner_x + 4 * $device_step)}]
+set bleeder_x [expr {-($inner_x + 5 * $device_step)}]
+set diode_y [expr {$inverter_p_y + $inverter_p_half_h - [half_height $rail_diode_box]}]
+set bleeder_y [expr {$inverter_p_y + $inverter_p_half_h - [half_height $rail_bleeder_box]}]
+foreach {cell x y width} [list kaglo_tank_rail_diode $diode_x $diode_y $rail_diode_width \
+    kaglo_tank_rail_bleeder $bleeder_x $bleeder_y $rail_bleeder_width] {
+    place $cell $x $y
+    foreach cx [list [expr {$x + [lindex $cols 0]}] [expr {$x + [lindex $cols 1]}]] {
+        patch m1 $cx $y 0.29 $width
+        patch via1 $cx $y 0.26 [expr {$width - 0.06}]
+    }
+    set spare [expr {$y - [gate_row $width pfet]}]
+    rect m1 [expr {$x - 0.5}] [expr {$spare - 0.115}] [expr {$x + 0.145}] [expr {$spare + 0.115}]
 }
+
+# MRD: drain and gate to RAIL, source and n-well to VDD.
+set drain_x [expr {$diode_x + [lindex $cols 0]}]
+set source_x [expr {$diode_x + [lindex $cols 1]}]
+set gate_y [expr {$diode_y + [gate_row $rail_diode_width pfet]}]
+rect m1 [expr {$drain_x - 0.115}] [expr {$diode_y + $rail_diode_width / 2.0 - 0.1}] [expr {$drain_x + 0.115}] \
+    [expr {$gate_y + 0.115}]
+rect m2 [expr {$drain_x - 0.13}] [expr {$diode_y - $rail_diode_width / 2.0}] [expr {$drain_x + 0.13}] $rail_y
+stack [expr {$drain_x - 0.12}] $rail_y m2 m3
+rect m2 [expr {$source_x - 0.13}] [expr {$diode_y - $rail_diode_width / 2.0}] [expr {$source_x + 0.13}] $vdd_y
+stack [expr {$source_x + 0.12}] $vdd_y m2 m3
+set tie_x [expr {$diode_x + [lindex [ring_offset $rail_diode_box] 0]}]
+rect m1 $source_x [expr {$diode_y - 0.115}] $tie_x [expr {$diode_y + 0.115}]
+stack $tie_x $diode_y li m1
+
+# MRB: source and gate to RAIL, drain to VSS, n-well to VDD.
+set drain_x [expr {$bleeder_x + [lindex $cols 0]}]
+set source_x [expr {$bleeder_x + [lindex $cols 1]}]
+set gate_y [expr {$bleeder_y + [gate_row $rail_bleeder_width pfet]}]
+rect m1 [expr {$source_x - 0.115}] [expr {$bleeder_y + $rail_bleeder_width / 2.0 - 0.1}] \
+    [expr {$source_x + 0.115}] [expr {$gate_y + 0.115}]
+rect m2 [expr {$source_x - 0.13}] [expr {$bleeder_y - $rail_bleeder_width / 2.0}] [expr {$source_x + 0.13}] $rail_y
+stack [expr {$source_x + 0.12}] $rail_y m2 m3
+rect m2 [expr {$drain_x - 0.13}] [expr {$bleeder_y + $rail_bleeder_width / 2.0}] [expr {$drain_x + 0.13}] $vss_y
+stack [expr {$drain_x - 0.12}] $vss_y m2 m3
+set tie_x [expr {$bleeder_x - [lindex [ring_offset $rail_bleeder_box] 0]}]
+stack $tie_x $bleeder_y li m2
+rect m2 [expr {$tie_x - 0.16}] $bleeder_y [expr {$tie_x + 0.16}] $vdd_y
+stack $tie_x $vdd_y m2 m3
+
+# CR: top plate to RAIL by met4, bottom plate contact to the right side of the ring.
+place kaglo_tank_rail_capacitor $capacitor_x $capacitor_y
+set rail_end [expr {$capacitor_plate_left - 1.4 - 0.25}]
+stack $rail_end $rail_y m3 m4
+rect m4 [expr {$rail_end - 0.25}] [expr {$rail_y - 0.25}] $capacitor_x [expr {$rail_y + 0.25}]
+set ring_x [expr {$cell_left + $ring_width / 2.0}]
+rect m4 [expr {$capacitor_x + $capacitor_half_w - 0.5}] [expr {$capacitor_y - 0.25}] [expr {-$ring_x}] \
+    [expr {$capacitor_y + 0.25}]
+stack [expr {-$ring_x}] $capacitor_y m1 m4
+
+# Driver lines: VDD from the left edge, RAIL from MRB to CR, VSS from the left side of the ring.
+rect m3 $cell_left [expr {$vdd_y - $line_width / 2.0}] $drivers_right [expr {$vdd_y + $line_width / 2.0}]
+rect m3 [expr {$bleeder_x - 0.1}] [expr {$rail_y - $line_width / 2.0}] $rail_end [expr {$rail_y + $line_width / 2.0}]
+rect m3 $ring_x [expr {$vss_y - $line_width / 2.0}] $drivers_right [expr {$vss_y + $line_width / 2.0}]
 
 # SUBSTRATE RING
-set cell_left [expr {$half_left - 1.5}]
-set cell_right [expr {-$cell_left}]
-set cell_top 0.8
-set cell_bottom $ring_bottom
 ring_band $cell_left [expr {$cell_top - $ring_width}] $cell_right $cell_top
 ring_band $cell_left $cell_bottom $cell_right [expr {$cell_bottom + $ring_width}]
 ring_band $cell_left $cell_bottom [expr {$cell_left + $ring_width}] $cell_top
 ring_band [expr {$cell_right - $ring_width}] $cell_bottom $cell_right $cell_top
 
 # SUPPLY AND EDGE LINES
-set ring_x [expr {$cell_left + $ring_width / 2.0}]
 foreach side {-1 1} {
     set edge [expr {$side * $cell_left}]
     set inner [expr {$side * ($half_left - 0.5)}]
@@ -659,19 +770,17 @@ foreach side {-1 1} {
         rect m3 $inner [expr {$y - $line_width / 2.0}] [expr {$side * $ring_x}] [expr {$y + $line_width / 2.0}]
         stack [expr {$side * $ring_x}] $y m1 m3
     }
-    stack [expr {$side * $ring_x}] $vss_y m1 m3
     rect m4 [expr {$side * $spine_left}] 0 [expr {$side * $spine_right}] $cell_top
 }
-rect m3 $cell_left [expr {$vdd_y - $line_width / 2.0}] $cell_right [expr {$vdd_y + $line_width / 2.0}]
-rect m3 [expr {$ring_x}] [expr {$vss_y - $line_width / 2.0}] [expr {-$ring_x}] [expr {$vss_y + $line_width / 2.0}]
+stack $ring_x $vss_y m1 m3
 
 # PORTS
 label_port TANKP m4 $spine_left [expr {$cell_top - $ring_width}] $spine_right $cell_top
 label_port TANKN m4 [expr {-$spine_right}] [expr {$cell_top - $ring_width}] [expr {-$spine_left}] $cell_top
 label_port VTUNE m2 $cell_left $vtune_bottom [expr {$cell_left + $ring_width}] $vtune_top
 for {set bit 0} {$bit < 4} {incr bit} {
-    set x $channel_x(BANK$bit)
-    label_port BANK$bit m2 [expr {$x - 0.15}] $cell_bottom [expr {$x + 0.15}] [expr {$cell_bottom + $ring_width}]
+    set x $bank_x($bit)
+    label_port BANK$bit m2 [expr {$x - 0.16}] $cell_bottom [expr {$x + 0.16}] [expr {$cell_bottom + $ring_width}]
 }
 label_port VDDRF m3 $cell_left [expr {$line_y(VDDRF) - $line_width / 2.0}] [expr {$cell_left + $ring_width}] \
     [expr {$line_y(VDDRF) + $line_width / 2.0}]
