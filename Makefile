@@ -7,20 +7,29 @@ CORNER ?= tt
 CELLS := kaglo_core kaglo_tank kaglo_bias kaglo_buffer kaglo_dummy
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist layout typical trim corners wake tuning phase-noise core-layout pictures cal test check signoff
+.PHONY: netlist layout merged typical trim corners wake tuning phase-noise core-layout pictures cal test check signoff
 
 DRAWN := kaglo_core kaglo_tank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
+merged: $(MERGED)
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+# The whole macro simulates the drawn cells with their fingers merged, from sign-off's own extraction.
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) -m kaglo.extraction build/extracted/$*.spice $@
 
 # Each run gets its own HOME folder for xschem, because a missing ~/.xschem makes it exit 1.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -53,7 +62,7 @@ phase-noise: netlist
 
 # DRAWN CORE AND TANK
 # Each drawn cell is signed off alone, then the whole macro runs again with both cells extracted.
-core-layout: netlist layout
+core-layout: netlist layout merged
 	signoff run signoff/kaglo_core.toml
 	signoff run signoff/kaglo_tank.toml
 	signoff run signoff/kaglo.toml --only spec
@@ -70,7 +79,7 @@ cal:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout
+signoff: netlist layout merged
 	signoff run signoff/kaglo_core.toml
 	signoff run signoff/kaglo_tank.toml
 	signoff run signoff/kaglo.toml
