@@ -2,14 +2,14 @@
 * Each coil is two coupled halves with series resistance for its Q at f0. The source coil lies under the
 * tank coil and shares kx of each tank half's flux with each of its halves, so only differential flux
 * couples: the common-mode currents of the two centre-tapped coils cancel in the other.
-.subckt kaglo_coils TANKP TANKN VDDRF SRCP SRCN VSS lt=5.333n kt=0.5 qt=10 ls=2.667n ks=0.5 qs=8 kx=0.3 f0=2.44e9 ctank=30f csource=10f
+.subckt kaglo_coils TANKP TANKN VDDRF SRCP SRCN VSS lt=7.9n kt=0.3 qt=10 ls=3n ks=0 qs=8 kx=0.22 f0=2.44e9 ctank=30f csource=10f
 .param rt={2*3.14159265*f0*lt*(1+kt)/qt} rs={2*3.14159265*f0*ls*(1+ks)/qs}
-* tank coil, 16 nH differential
+* tank coil, 20.5 nH differential
 L1 TANKP 1 {lt}
 R1 1 VDDRF {rt}
 L2 2 TANKN {lt}
 R2 VDDRF 2 {rt}
-* source coil, 8 nH differential
+* source coil, 6 nH differential
 L3 SRCP 3 {ls}
 R3 3 VSS {rs}
 L4 4 SRCN {ls}

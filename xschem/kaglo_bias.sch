@@ -54,7 +54,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {Opens IREF in power-down, drops 30 mV at ss_cold} 60 150 0 0 0.2 0.2 {}
 T {DAC} 440 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3[17:0]
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3[61:0]
 L=1
 W=1
 nf=1
@@ -72,8 +72,9 @@ C {lab_pin.sym} 520 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 0 0 0 {name=l12 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 520 30 0 1 {name=l13 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 520 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {Base, 18 units give 9 uA at code 0, for a loop gain at rest of at least 1.5 at every corner} 440 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M4
+T {Base, 62 units give 31 uA at code 0, so code 0 has a loop gain at rest of at least 1.5 at bank 15 at every corner,
+because the trim writes code 0 at tt} 440 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M4[1:0]
 L=1
 W=1
 nf=1
@@ -91,7 +92,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l16 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 720 30 0 1 {name=l17 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 720 0 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M5[1:0]
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M5[3:0]
 L=1
 W=1
 nf=1
@@ -109,7 +110,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l20 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 920 30 0 1 {name=l21 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 920 0 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M6[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M6[7:0]
 L=1
 W=1
 nf=1
@@ -127,7 +128,7 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l24 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 1120 30 0 1 {name=l25 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1120 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M7[7:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M7[15:0]
 L=1
 W=1
 nf=1
@@ -145,7 +146,8 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l28 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 1320 30 0 1 {name=l29 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1320 0 0 1 {name=l30 sig_type=std_logic lab=VDD}
-T {1, 2, 4 and 8 units, one unit per LSB} 640 -80 0 0 0.2 0.2 {}
+T {2, 4, 8 and 16 units, two units per LSB. Code 15 gives 1.48 times the base, enough to bring the core to 1.0 mA at ss.
+A larger step makes the carry into a high bit disturb VBIAS for longer than the trim's settling time.} 640 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M8
 L=0.15
 W=0.42
@@ -295,8 +297,8 @@ so the units keep over 0.8 V across them at 1.62 V, ss and 0 C. The pfets have L
 T {REPLICA} 1540 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M16
 L=0.15
-W=3
-nf=2
+W=7
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,11 +313,11 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l63 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1580 0 0 0 {name=l64 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1620 30 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {1/20 of a pair device, same 1.5 um fingers} 1660 -50 0 0 0.2 0.2 {}
+T {1/4 of a pair device, one of its 7 um fingers} 1660 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l67 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1600 230 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {1 pF, an RF ground for the gate resistors, 25 MHz corner with the replica at code 0} 1640 180 0 0 0.2 0.2 {}
+T {1 pF, an RF ground for the gate resistors, 80 MHz corner with the replica at code 0} 1640 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M17
 L=0.15
 W=0.42
@@ -336,7 +338,7 @@ C {lab_pin.sym} 1620 430 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 400 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {Holds VBIAS at VSS in power-down} 1660 350 0 0 0.2 0.2 {}
 T {WAKE-UP} -60 620 0 0 0.3 0.3 {}
-T {At 9 uA into 1 pF the DAC alone would take about 80 ns to lift VBIAS. For a short window after PD falls,
+T {At 31 uA into 1 pF the DAC alone would take about 25 ns to lift VBIAS. For a short window after PD falls,
 M24 and M25 charge VBIAS hard. The replica clamps the overshoot and then takes it back out in about two of its
 time constants, so the end point is set by the replica and the DAC only.} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M18

@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {CROSS-COUPLED PAIR} -40 -330 0 0 0.4 0.4 {}
-T {60 um in 40 fingers draws about 0.1 mA at rest with VGS near 0.65 V,
-enough gm for a start-up loop gain of 1.5 at code 0, and keeps the
-pair's share of the tank under 0.2 pF per side} 380 -40 0 0 0.2 0.2 {}
-T {16 x 16 um MIM, 0.52 pF, about six times the gate, so the gate carries
-about 0.85 of the opposite drain swing and the off device's VGS still goes
-below zero at ss, 0.45 V and 0 C} 380 -230 0 0 0.2 0.2 {}
-T {20 kOhm with the coupling capacitor sets a 12 ns gate time constant
-for wake-up and loads the tank by under 5%} 380 170 0 0 0.2 0.2 {}
+T {28 um in 4 fingers of 7 um. Such fingers pass about 40% more current per um
+than narrow ones, so a loop gain of 1.9 at code 0 needs about 30 mV less gate bias,
+which keeps the off device's VGS below zero at ss_cold. The narrow pair leaves
+room in the tank for a 20.5 nH coil.} 380 -40 0 0 0.2 0.2 {}
+T {16 x 16 um MIM, 0.52 pF, over ten times the gate, so the gate carries
+about 0.92 of the opposite drain swing} 380 -230 0 0 0.2 0.2 {}
+T {20 kOhm with the coupling capacitor sets a 11 ns gate time constant,
+short enough for code 0 to start inside the trim's first window at ss} 380 170 0 0 0.2 0.2 {}
 T {Sources go to the centre-tapped source coil outside the core, which shares
 differential flux with the tank coil.} -40 300 0 0 0.2 0.2 {}
 C {iopin.sym} -240 -280 0 0 {name=p1 lab=TANKP}
@@ -22,9 +22,9 @@ C {iopin.sym} -240 -190 0 0 {name=p4 lab=SRCN}
 C {ipin.sym} -240 -160 0 0 {name=p5 lab=VBIAS}
 C {iopin.sym} -240 -130 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=60
+W=28
 L=0.15
-nf=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -40,9 +40,9 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SRCP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=M2
-W=60
+W=28
 L=0.15
-nf=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

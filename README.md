@@ -18,7 +18,7 @@ listed in `signoff/pending`.
              VDDRF                              VDD
                |                                 |
         +------+------+ tank coil          +-----+------+   IREF (10 uA sink)
-        |  16 nH diff |  Q 10, lumped      | kaglo_bias |<--- BIAS[3:0], PD
+        | 20.5 nH diff|  Q 10, lumped      | kaglo_bias |<--- BIAS[3:0], PD
       TANKP         TANKN                  | replica,   |
         |             |                    | 4-bit DAC  |
    +----+-------------+----+               +-----+------+
@@ -30,8 +30,8 @@ listed in `signoff/pending`.
    |  C_c, R_b             |      TANKP --> kaglo_buffer --> OUT (prescaler)
    +----+-------------+----+      TANKN --> kaglo_buffer (dummy, balances the tank)
       SRCP          SRCN
-        |  source coil |   8 nH diff, Q 8, lumped,
-        +--------------+   coupled 0.4 to the tank coil
+        |  source coil |   6 nH diff, Q 8, lumped,
+        +--------------+   coupled 0.39 to the tank coil
                |
               VSS
 ```
@@ -53,7 +53,9 @@ listed in `signoff/pending`.
 ## Results
 
 All figures come from the schematic (no layout is extracted yet) in one run of
-`signoff run signoff/kaglo.toml` on this revision, the run that CI makes. Whole-macro figures are
+`signoff run signoff/kaglo.toml` on the first cut, the run that CI makes. The second cut's smaller
+pair, larger tank coil and new trim DAC have not had a whole run yet; their bench figures are in
+doc/failures/core_power.md. Whole-macro figures are
 taken after the trim. The phase noise is an estimate by equation 4 of "Ultra-Low Power, Low Phase
 Noise 10 GHz LC VCO in the Subthreshold Regime" (Section 3), with gamma from .noise at the bias
 point, because ngspice has no periodic noise analysis.
