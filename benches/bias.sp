@@ -35,8 +35,8 @@ xbias irefpin bias0 bias1 bias2 bias3 pd vbias vdd 0 kaglo_bias
 * network's own settling. The wire is the top's estimate.
 xgatep vbias gatep 0 sky130_fd_pr__res_high_po w=0.35 l=19
 xgaten vbias gaten 0 sky130_fd_pr__res_high_po w=0.35 l=19
-xpairp tank gatep 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=40 ad=8.7 as=9.135 pd=71.6 ps=75.18
-xpairn tank gaten 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=40 ad=8.7 as=9.135 pd=71.6 ps=75.18
+xpairp tank gatep 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xpairn tank gaten 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 cwire vbias 0 10f
 
 .tran 0.1n 1u 0 0.1n

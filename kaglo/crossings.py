@@ -9,7 +9,8 @@ from pathlib import Path
 from kaglo import spice
 
 # BENCHES OF EACH BLOCK
-# The shortest bench of each block, with the figures and limits of the rows that it stands for.
+# The shortest bench of each block, with the figures and limits of the rows that it stands for. The
+# commands simulate the drawn core and tank extracted; the plain decks simulate the schematics.
 COMMANDS = {"core_oscillation": ["python3", "-m", "kaglo.bench", "core_oscillation"],
             "tank_resonance": ["python3", "-m", "kaglo.bench", "tank_resonance"]}
 DECKS = {"bias": "benches/bias.sp", "buffer": "benches/buffer.sp", "buffer_loop": "benches/buffer_loop.sp",
@@ -36,12 +37,25 @@ def crossing_deck(path, at):
     return text
 
 
-def run(crossing, bench):
+def drawn_cells():
+    """The drawn core and tank as the whole macro simulates them: extracted, with their fingers merged."""
+    paths = [ROOT / "build/merged" / f"{name}.spice" for name in ("kaglo_core", "kaglo_tank")]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise RuntimeError(f"no extracted netlist {', '.join(missing)}: run make merged")
+    combined = ROOT / "build/crossings/drawn.spice"
+    combined.parent.mkdir(parents=True, exist_ok=True)
+    combined.write_text("".join(path.read_text() + "\n" for path in paths))
+    return combined
+
+
+def run(crossing, bench, drawn):
     at = spice.CROSSINGS[crossing]
     where = ROOT / "build/crossings" / crossing / bench
     where.mkdir(parents=True, exist_ok=True)
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    environment.update(CORNER=crossing, SPICE_USERINIT_DIR=str(ROOT / "benches/spiceinit"), PYTHONPATH=str(ROOT))
+    environment.update(CORNER=crossing, SPICE_USERINIT_DIR=str(ROOT / "benches/spiceinit"), PYTHONPATH=str(ROOT),
+                       SIGNOFF_NETLIST=str(drawn))
     if bench in COMMANDS:
         done = subprocess.run(COMMANDS[bench], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=3600)
     else:
@@ -72,8 +86,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     jobs = [(crossing, bench) for crossing in options.crossing or spice.CROSSINGS
             for bench in options.bench or [*COMMANDS, *DECKS]]
+    drawn = drawn_cells()
     with ThreadPoolExecutor(options.workers) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        results = list(pool.map(lambda job: run(*job, drawn), jobs))
     print("| crossing | process, VDD, VDDRF, temperature, passives | bench | figures | verdict |")
     print("|---|---|---|---|---|")
     for crossing, bench, figures, failed in results:

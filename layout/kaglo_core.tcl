@@ -1,21 +1,23 @@
 # SIZES
 # Same values as xschem/kaglo_core.sch.
-set pair_width 60.0          ;# W of M1 and of M2, um
+set pair_width 28.0          ;# W of M1 and of M2, um
 set pair_length 0.15
-set pair_fingers 40
+set pair_fingers 4
 set mim_width 16.0           ;# C1, C2
 set mim_length 16.0
 set resistor_width 0.35      ;# R1, R2
 set resistor_length 20.0
 
 # DRAWING CHOICES
-set unit_fingers 4           ;# fingers in each interdigitated unit, even
+set unit_fingers 2           ;# fingers in each interdigitated unit, even
 set dummy_fingers 2          ;# fingers in the dummy at each end of the row
+set unit_gap 1.0             ;# diffusion gap between units, which face each other with sources of opposite sides
 set tank_wire 2.0            ;# TANKP, TANKN, SRCP and SRCN buses and risers
 set gate_wire 1.0            ;# GP and GN buses and risers
 set bias_wire 0.5
 set ring_metal 0.6           ;# met1 width of the substrate ring
 set bus_gap 1.0              ;# between the near and far bus of a pair, to cut their coupling
+set via_span 1.2             ;# length of the cut column on each drain and source contact
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set output [file join $root build layout kaglo_core.gds]
@@ -82,7 +84,7 @@ proc pin {name layer index x1 y1 x2 y2} {
 
 proc draw {} {
     global pair_width pair_length pair_fingers mim_width mim_length resistor_width resistor_length
-    global unit_fingers dummy_fingers tank_wire gate_wire bias_wire ring_metal bus_gap output
+    global unit_fingers dummy_fingers unit_gap tank_wire gate_wire bias_wire ring_metal bus_gap via_span output
 
     # CHECKS
     if {$unit_fingers % 2 != 0 || $pair_fingers % $unit_fingers != 0} {
@@ -97,10 +99,12 @@ proc draw {} {
         error "pair_length $pair_length um gives gate contacts at both ends, which this drawing does not wire"
     }
     set finger_width [expr {double($pair_width) / $pair_fingers}]
-    set via_height 0.33      ;# drain cuts sit this far above the row's centre line, source cuts as far below
+    set via_height 0.33      ;# drain cuts start this far above the row's centre line, source cuts as far below
+    set via_span [expr {max(0.26, min($via_span, $finger_width / 2.0 - $via_height - 0.07))}]
     if {$finger_width / 2.0 < $via_height + 0.13} {
         error "finger width $finger_width um leaves no room for the drain and source cuts"
     }
+    set via_center [expr {$via_height - 0.13 + $via_span / 2.0}]
 
     cellname create kaglo_core
     load kaglo_core
@@ -128,52 +132,48 @@ proc draw {} {
     set pad_y [expr {$finger_width / 2.0 + [dict get $sky130::ruleset gate_to_polycont]}]
 
     # Units and dummies share one diffusion gap, so every unit sees the same neighbours.
-    set unit_step [snap_grid [expr {2.0 * $unit_half + 0.34}]]
+    set unit_step [snap_grid [expr {2.0 * $unit_half + $unit_gap}]]
     set riser_half 0.25
     set diffusion_gap [expr {$unit_step - 2.0 * $unit_half}]
     set row_half [expr {($units * 2 - 1) * $unit_step / 2.0 + $unit_half}]
     set dummy_x [expr {$row_half + $diffusion_gap + $dummy_half}]
     set dummy_outer [expr {$dummy_x + $dummy_half}]
 
-    # Columns beyond the dummies: gate riser, then tank and source risers, then the ring.
-    set gate_column [expr {$dummy_outer + 0.6 + $gate_wire / 2.0}]
+    # Columns beyond the dummies: substrate tap, gate riser, then tank and source risers.
+    set tap_x [expr {$dummy_outer + 0.5}]
+    set gate_column [expr {$tap_x + 0.3 + $gate_wire / 2.0}]
     set tank_column [expr {$gate_column + $gate_wire / 2.0 + 0.6 + $tank_wire / 2.0}]
-    set ring_x [expr {$tank_column + $tank_wire / 2.0 + 1.0}]
 
     # Levels above the row; the source side is their mirror image below.
     set near_gate [expr {$pad_y + 0.115 + 0.5 + $gate_wire / 2.0}]
     set far_gate [expr {$near_gate + $gate_wire + $bus_gap}]
     set near_tank [expr {$far_gate + $gate_wire / 2.0 + 0.6 + $tank_wire / 2.0}]
     set far_tank [expr {$near_tank + $tank_wire + $bus_gap}]
-    set resistor_half_height [expr {max(abs([lindex $resistor_bounds 0]), abs([lindex $resistor_bounds 2])) + 0.46}]
+    set resistor_half_width [expr {max(abs([lindex $resistor_bounds 0]), abs([lindex $resistor_bounds 2])) + 0.46}]
     set resistor_half_length [expr {max(abs([lindex $resistor_bounds 1]), abs([lindex $resistor_bounds 3])) + 0.2}]
     set terminal [expr {$resistor_half_length - 1.25}]
     set mim_half_width [lindex $mim_bounds 2]
     set mim_half_height [lindex $mim_bounds 3]
-    set stack_bottom [expr {$far_tank + $tank_wire / 2.0 + 0.8}]
+    set plate_inset 0.395    ;# from the bottom plate's edge to the top plate's
 
-    # Resistors lie in a row under the capacitors where the row is long enough, else they stand between the capacitors.
-    set lying [expr {$gate_column - $terminal - $resistor_half_length >= 1.5}]
-    if {$lying} {
-        set resistor_x [expr {$gate_column - $terminal}]
-        set resistor_y [expr {$stack_bottom + $resistor_half_height}]
-        set mim_bottom [expr {$resistor_y + $resistor_half_height + 0.8}]
-        set stack_top [expr {$mim_bottom + 2.0 * $mim_half_height}]
-        set mim_clearance 0.5
-    } else {
-        # The strap from each lower end to its gate riser passes below the capacitors, since no via2 may lie under capm.
-        set resistor_x [expr {$resistor_half_height + 1.0}]
-        set resistor_y [expr {$stack_bottom + $gate_wire / 2.0 + $terminal}]
-        set mim_bottom [expr {$stack_bottom + $gate_wire + 0.5}]
-        set stack_top [expr {max($mim_bottom + 2.0 * $mim_half_height, $resistor_y + $resistor_half_length)}]
-        set mim_clearance [expr {$resistor_x + $resistor_half_height + 1.0}]
-    }
-    set mim_y [expr {$mim_bottom + $mim_half_height}]
-    if {$gate_column + $gate_wire / 2.0 - 2.0 * $mim_half_width < $mim_clearance} {
-        error "the capacitors and resistors do not fit above a row [format %.2f [expr {2.0 * $row_half}]] um long"
-    }
-    set ring_top [expr {$stack_top + 1.0}]
-    set ring_bottom [expr {-($far_tank + $tank_wire / 2.0 + 1.5)}]
+    # Each coupling capacitor stands beside the row, just outside its tank riser, with its top plate level with the far
+    # tank bus, which runs straight into it. Its gate resistor stands outside it, and VBIAS runs under the source buses.
+    set tank_outer [expr {$tank_column + $tank_wire / 2.0}]
+    set mim_inner [expr {$tank_outer + 1.0}]
+    set mim_x [expr {$mim_inner + $mim_half_width}]
+    set mim_y [expr {$far_tank + $tank_wire / 2.0 + $plate_inset - $mim_half_height}]
+    set mim_bottom [expr {$mim_y - $mim_half_height}]
+    set mim_top [expr {$mim_y + $mim_half_height}]
+    set resistor_x [expr {$mim_x + $mim_half_width + 1.0 + $resistor_half_width}]
+    set resistor_gate [expr {$mim_top - $gate_wire / 2.0 - 0.2}]
+    set resistor_y [expr {$resistor_gate - $terminal}]
+    set resistor_bias [expr {$resistor_y - $terminal}]
+    set gate_strap [expr {max(0.0, $mim_bottom + $gate_wire / 2.0 + 0.2)}]
+    set bias_y [expr {-($far_tank + $tank_wire / 2.0 + 0.6 + $bias_wire / 2.0)}]
+    set ring_x [expr {$resistor_x + $resistor_half_width + 1.0}]
+    set ring_top [expr {max($far_tank + $tank_wire / 2.0, $mim_top, $resistor_y + $resistor_half_length) + 1.0}]
+    set ring_bottom [expr {min(-($far_tank + $tank_wire / 2.0 + 0.5), $bias_y - $bias_wire / 2.0, \
+        $resistor_y - $resistor_half_length, $mim_bottom) - 1.0}]
     set edge_top [expr {$ring_top + $ring_metal / 2.0}]
     set edge_bottom [expr {$ring_bottom - $ring_metal / 2.0}]
 
@@ -184,17 +184,20 @@ proc draw {} {
         set side [expr {$i % 2}]
         place kaglo_core_pair_unit $x 0 [expr {$side ? "h" : ""}]
 
-        # Drain and source straps on met2, one riser each at the unit's centre, with two cuts at each end
+        # Drain and source straps on met2 over a column of cuts on each contact, one riser each at the unit's centre
         for {set k 0} {$k <= $unit_fingers} {incr k} {
             set cx [expr {$x + ($k - $unit_fingers / 2.0) * $pitch}]
-            via via1 $cx [expr {$k % 2 ? $via_height : -$via_height}]
+            via via1 $cx [expr {$k % 2 ? $via_center : -$via_center}] 0 $via_span
         }
         set drain_end [expr {max(($unit_fingers / 2.0 - 1.0) * $pitch + 0.13, 0.34)}]
         set source_end [expr {$unit_fingers / 2.0 * $pitch + 0.13}]
-        rect m2 [expr {$x - $drain_end}] [expr {$via_height - 0.18}] [expr {$x + $drain_end}] [expr {$via_height + 0.18}]
-        rect m2 [expr {$x - $source_end}] [expr {-$via_height - 0.18}] [expr {$x + $source_end}] [expr {-$via_height + 0.18}]
+        set strap_end [expr {$via_height - 0.08 + $via_span}]
+        rect m2 [expr {$x - $drain_end}] [expr {$via_height - 0.18}] [expr {$x + $drain_end}] $strap_end
+        rect m2 [expr {$x - $source_end}] -$strap_end [expr {$x + $source_end}] [expr {-$via_height + 0.18}]
         set drain_bus [expr {$side == ($x > 0) ? $far_tank : $near_tank}]
         set source_bus [expr {-$drain_bus}]
+        via via2 $x $via_center 0.68 [expr {$via_span - 0.02}]
+        via via2 $x -$via_center 0.68 [expr {$via_span - 0.02}]
         via via2 $x $via_height 0.68
         via via2 $x -$via_height 0.68
         rect m3 [expr {$x - $riser_half}] [expr {$via_height - 0.165}] [expr {$x + $riser_half}] [expr {$drain_bus + 0.36}]
@@ -225,12 +228,18 @@ proc draw {} {
         set cover [expr {$dummy_half - $contact_edge + 0.115}]
         rect m1 [expr {$x - $cover}] [expr {-$pad_y - 0.115}] [expr {$x + $cover}] [expr {$pad_y + 0.115}]
         rect m1 $x -0.5 [expr {$sign * $ring_x}] 0.5
+
+        # The ring is too far from the row's centre for the latch-up rule, so a tap stands beside each dummy
+        set tap [expr {$sign * $tap_x}]
+        area [expr {$tap - 0.085}] -$pad_y [expr {$tap + 0.085}] $pad_y
+        sky130::subconn_draw
+        via_area mcon [expr {$tap - 0.085}] -0.4 [expr {$tap + 0.085}] 0.4
     }
 
     # GATE BUSES AND RISERS
-    # M1 (GP) rises on the right and M2 (GN) on the left, to the coupling capacitor of the opposite side.
+    # M1 (GP) rises on the right and M2 (GN) on the left, then turns out to the coupling capacitor of the opposite side.
     set gate_outer [expr {$gate_column + $gate_wire / 2.0}]
-    set gate_top [expr {$mim_bottom + 2.0}]
+    set gate_top [expr {max($far_gate, $gate_strap) + $gate_wire / 2.0}]
     foreach {sign near far} [list 1 $near_gate -$far_gate -1 $far_gate -$near_gate] {
         set outer [expr {$sign * $gate_outer}]
         set inner [expr {-$sign * $row_half}]
@@ -240,18 +249,18 @@ proc draw {} {
                 [expr {$outer - $sign * 0.1}] [expr {$y + $gate_wire / 2.0 - 0.1}]
         }
         rect m3 [expr {$sign * ($gate_column - $gate_wire / 2.0)}] [expr {-$far_gate - $gate_wire / 2.0}] $outer $gate_top
+        rect m3 $outer [expr {$gate_strap - $gate_wire / 2.0}] [expr {$sign * ($mim_inner + 1.0)}] [expr {$gate_strap + $gate_wire / 2.0}]
     }
 
     # TANK AND SOURCE BUSES AND RISERS
     # Each pair of buses swaps levels at the axis: the P net is far on the left and near on the right, the N net the opposite,
     # so both leave from the far level. The P bus steps down on met4 just right of the axis and the N bus bridges it on met5.
-    set tank_outer [expr {$tank_column + $tank_wire / 2.0}]
     set tank_inner [expr {$tank_column - $tank_wire / 2.0}]
     set step_left [expr {$unit_step / 2.0 - 0.5}]
     set step_right [expr {$unit_step / 2.0 + 0.5}]
     set half [expr {$tank_wire / 2.0}]
-    set pad_left [expr {$step_left - 0.3}]
-    set pad_right [expr {$step_right + 0.3}]
+    set pad_left [expr {$step_left - 0.8}]
+    set pad_right [expr {$step_right + 0.8}]
     foreach {level edge} [list 1 $edge_top -1 $edge_bottom] {
         set near [expr {$level * $near_tank}]
         set far [expr {$level * $far_tank}]
@@ -279,44 +288,31 @@ proc draw {} {
             [expr {[lindex $right_via 0] + 0.71}] [expr {[lindex $right_via 1] + $level * 0.71}]
     }
 
-    # GATE RESISTORS
-    # R2 (GN) on the left and R1 (GP) on the right; their inner or upper ends meet VBIAS on the axis.
-    foreach {sign orientation} {-1 90 1 270} {
-        set outer [expr {$sign * $gate_column}]
-        if {$lying} {
-            place kaglo_core_resistor [expr {$sign * $resistor_x}] $resistor_y $orientation
-            rect m1 [expr {$outer - 0.5}] [expr {$resistor_y - 0.2}] [expr {$outer + 0.5}] [expr {$resistor_y + 0.2}]
-            via via1 $outer $resistor_y
-            via via2 $outer $resistor_y
-        } else {
-            place kaglo_core_resistor [expr {$sign * $resistor_x}] $resistor_y
-            set x [expr {$sign * $resistor_x}]
-            set y [expr {$resistor_y - $terminal}]
-            via via1 $x $y
-            rect m2 $x [expr {$y - $gate_wire / 2.0}] [expr {$outer + $sign * $gate_wire / 2.0}] [expr {$y + $gate_wire / 2.0}]
-            via_area via2 [expr {$outer - $gate_wire / 2.0 + 0.1}] [expr {$y - $gate_wire / 2.0 + 0.1}] \
-                [expr {$outer + $gate_wire / 2.0 - 0.1}] [expr {$y + $gate_wire / 2.0 - 0.1}]
-        }
-    }
-    if {$lying} {
-        set bias_y $resistor_y
-        set bias_end [expr {$resistor_x - $terminal}]
-    } else {
-        set bias_y [expr {$resistor_y + $terminal}]
-        set bias_end $resistor_x
-    }
-    rect m1 -$bias_end [expr {$bias_y - 0.2}] $bias_end [expr {$bias_y + 0.2}]
-    via via1 0 $bias_y
-    rect m2 [expr {-$bias_wire / 2.0}] $bias_y [expr {$bias_wire / 2.0}] $edge_top
-
     # COUPLING CAPACITORS
-    # C2 (TANKP to GN) on the left and C1 (TANKN to GP) on the right; each bottom plate sits on its gate riser.
-    foreach {sign orientation} {-1 "" 1 h} {
-        set x [expr {$sign * ($gate_column + $gate_wire / 2.0 - $mim_half_width)}]
-        place kaglo_core_mim $x $mim_y $orientation
-        set plate [expr {$sign * ($gate_column + $gate_wire / 2.0 - 0.395)}]
-        rect m4 [expr {$sign * ($tank_column - $tank_wire / 2.0)}] [expr {$mim_y - $tank_wire / 2.0}] [expr {$plate - $sign * 1.0}] [expr {$mim_y + $tank_wire / 2.0}]
+    # C2 (TANKP to GN) on the left and C1 (TANKN to GP) on the right, mirrored so that the bottom plate's met4 contact
+    # faces out and the far tank bus can run into the top plate from the row's side.
+    foreach {sign orientation} {-1 h 1 ""} {
+        place kaglo_core_mim [expr {$sign * $mim_x}] $mim_y $orientation
+        rect m4 [expr {$sign * $tank_inner}] [expr {$far_tank - $tank_wire / 2.0}] \
+            [expr {$sign * ($mim_inner + $plate_inset + 1.0)}] [expr {$far_tank + $tank_wire / 2.0}]
     }
+
+    # GATE RESISTORS
+    # R2 (GN) on the left and R1 (GP) on the right; the upper end joins the bottom plate on met3, the lower end VBIAS.
+    foreach sign {-1 1} {
+        set x [expr {$sign * $resistor_x}]
+        place kaglo_core_resistor $x $resistor_y
+        via via1 $x $resistor_gate
+        via via2 $x $resistor_gate
+        rect m3 [expr {$sign * ($mim_x + $mim_half_width - 1.0)}] [expr {$resistor_gate - $gate_wire / 2.0}] \
+            [expr {$x + $sign * 0.2}] [expr {$resistor_gate + $gate_wire / 2.0}]
+        rect m1 [expr {$x - 0.125}] $bias_y [expr {$x + 0.125}] $resistor_bias
+        via via1 $x $bias_y
+    }
+
+    # BIAS
+    rect m2 -$resistor_x [expr {$bias_y - $bias_wire / 2.0}] $resistor_x [expr {$bias_y + $bias_wire / 2.0}]
+    rect m2 [expr {-$bias_wire / 2.0}] $edge_bottom [expr {$bias_wire / 2.0}] $bias_y
 
     # SUBSTRATE RING
     area -$ring_x $ring_bottom $ring_x $ring_top
@@ -338,7 +334,7 @@ proc draw {} {
     pin TANKN m4 2 $tank_inner [expr {$edge_top - $label_depth}] $tank_outer $edge_top
     pin SRCP m4 3 -$tank_outer $edge_bottom -$tank_inner [expr {$edge_bottom + $label_depth}]
     pin SRCN m4 4 $tank_inner $edge_bottom $tank_outer [expr {$edge_bottom + $label_depth}]
-    pin VBIAS m2 5 [expr {-$bias_wire / 2.0}] [expr {$edge_top - $label_depth}] [expr {$bias_wire / 2.0}] $edge_top
+    pin VBIAS m2 5 [expr {-$bias_wire / 2.0}] $edge_bottom [expr {$bias_wire / 2.0}] [expr {$edge_bottom + $label_depth}]
     pin VSS m1 6 [expr {-$ring_x - $half}] [expr {-$half}] [expr {-$ring_x + $half}] $half
 
     # OUTPUT

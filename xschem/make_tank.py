@@ -3,7 +3,7 @@ from pathlib import Path
 
 # SIZES
 VARACTOR = dict(W=20, L=0.5, nf=10)
-CENTRING_SIDE = 4.28
+CENTRING_SIDE = 3.25
 UNIT_SIDE = 1.9
 SWITCH_UNIT_WIDTH = 2.5
 PULLUP = dict(W=0.42, L=0.15, nf=1)
