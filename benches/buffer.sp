@@ -4,7 +4,7 @@ KAGLO buffer duty cycle at the prescaler input
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/xschem/kaglo_buffer.spice
 
-.param fin=2.44e9 small=0.125 large=0.55
+.param fin=2.44e9 small=0.125 large=0.76
 .csparam fin={fin}
 
 * TANK NODE

@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 CELLS = ["kaglo_core", "kaglo_tank", "kaglo_bias", "kaglo_buffer", "kaglo_dummy"]
+DRAWN = ["kaglo_core", "kaglo_tank"]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
                     r"unable to open|undefined parameter|no such vector|could not find", re.I | re.M)
 
@@ -96,10 +97,36 @@ def _signoff_cells():
     return {name.lower(): body for name, body in bodies if name.lower() in CELLS}
 
 
+def _drawn_netlist():
+    """Outside sign-off, the drawn cells as the whole macro signs them off, unless KAGLO_VIEW is schematic."""
+    if os.environ.get("KAGLO_VIEW", "drawn") == "schematic":
+        return None
+    paths = [ROOT / "build/merged" / f"{name}.spice" for name in DRAWN]
+    if not all(path.exists() for path in paths):
+        return None
+    combined = ROOT / "build/merged/drawn.spice"
+    text = "".join(path.read_text() + "\n" for path in paths)
+    if not combined.exists() or combined.read_text() != text:
+        # Parallel hand runs may read it, so it is replaced whole.
+        partial = combined.with_suffix(f".{os.getpid()}")
+        partial.write_text(text)
+        partial.replace(combined)
+    return combined
+
+
+def _netlist():
+    """Sign-off's netlist, or for a hand run the drawn cells when make merged has built them."""
+    if "SIGNOFF_NETLIST" not in os.environ:
+        drawn = _drawn_netlist()
+        if drawn:
+            os.environ["SIGNOFF_NETLIST"] = str(drawn)
+    return os.environ.get("SIGNOFF_NETLIST")
+
+
 def cells():
     """The leaf cells: those in sign-off's netlist when it runs the bench, the rest from xschem."""
     text, given = "", {}
-    if "SIGNOFF_NETLIST" in os.environ:
+    if _netlist():
         text, given = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n', _signoff_cells()
     rest = [name for name in CELLS if name not in given]
     missing = [name for name in rest if not (ROOT / "build/xschem" / f"{name}.spice").exists()]
@@ -110,14 +137,14 @@ def cells():
 
 def extracted():
     """Cells that sign-off gives as extracted layouts, known by their plain parasitic capacitor cards."""
-    if "SIGNOFF_NETLIST" not in os.environ:
+    if not _netlist():
         return set()
     return {name for name, body in _signoff_cells().items() if re.search(r"^\s*C\S*\s", body, re.I | re.M)}
 
 
 def require_extracted(names):
     """Under sign-off, a bench whose rows are judged on the drawn cells fails without their extraction."""
-    if "SIGNOFF_NETLIST" not in os.environ:
+    if "SIGNOFF_DIR" not in os.environ and not _netlist():
         return "schematic"
     missing = sorted(set(names) - extracted())
     if missing:
