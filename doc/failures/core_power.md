@@ -121,6 +121,8 @@ temperature.
 | loop gain at rest, code 0, bank 15 | 1.70 | 1.58 | 1.86 | wake |
 | wake-up, worst bank | 72.9 ns | 71.7 ns | 57.8 ns | wake |
 | frequency at bank 8 | 2.4327 GHz | 2.3091 GHz | 2.5594 GHz | typical at tt, phase_noise |
+| least amplitude over the codes that reach the band | 1285 mV | 1169 mV | 1434 mV | tuning |
+| band coverage | 100% | 100% | 100% | tuning |
 
 The frequency at tt and bank 8 moved from 2.4386 to 2.4327 GHz, 5.9 MHz lower. The phase-noise
 benches print -120.2, -119.8 and -120.2 dBc/Hz (estimates), but they still take Q from a 16 nH tank
