@@ -9,6 +9,12 @@ changed plan was reviewed again by a reviewer with no part in it (faults C1 to C
 the test or run that covers it. "Covered" means that run exists and is part of CI; the figure it
 gave is in the README's results table.
 
+The first cut was then read by a reviewer with no part in it (faults F1 to F7). The second cut
+repaired those, drew the core and tank, and changed the core, the bank switch drive and the dummy
+load. Those changes, with the buffer's second stage and the bias precharge of the first cut, were
+read by one more reviewer with no part in them, who had the specification and the changed design
+and ran short checks of single blocks (faults V1 to V4).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 40 8 28 18
@@ -23,7 +29,7 @@ gave is in the README's results table.
        2.4 mA, over the 1.0 mW row at tt.
      - serious
      - Tank coil 16 nH differential (12 nH in the plan, raised again after simulation), pair
-       60 um per side.
+       60 um per side in the first cut; 20.5 nH and 28 um in the second cut (F1).
      - typical bench prints V1, R, V1^2/2R and the VDDRF power; core_power row. Covered.
    * - R2
      - Current jumps from the quiescent to the oscillating value, so "nearest 1.0 mA" can pick a
@@ -73,9 +79,12 @@ gave is in the README's results table.
      - No configuration of kind analog exists, so CI does not gate the drawn core's DRC, LVS or
        extraction.
      - serious
-     - Not built yet: the core and tank are not drawn. The rule that tuning and phase_noise must
-       use the netlist extracted in the same run, and fail without it, is in signoff/pending.
-     - Listed in signoff/pending (analog-configuration).
+     - The core and tank are drawn by layout/kaglo_core.tcl and layout/kaglo_tank.tcl, each with a
+       configuration of kind analog (signoff/kaglo_core.toml, signoff/kaglo_tank.toml). The
+       tuning, phase_noise, core_oscillation and tank_resonance benches fail under sign-off when
+       the netlist of the same run holds no extracted cell.
+     - DRC, LVS and the core_amplitude and tank_coverage rows in CI; the planted fault drain_via
+       is caught by LVS. Covered.
    * - D3
      - Duty cycle is judged only with a substitute source, never with the real tank waveform.
      - serious
@@ -89,24 +98,21 @@ gave is in the README's results table.
      - serious
      - The bias is current-defined through the replica, and the base current sets the loop gain
        at code 0.
-     - loop_gain_at_rest row; wake bench prints the loop gain of code 0 at bank 15. Covered, the
-       base is 9 uA and the loop gain at rest is at least 1.81. The trim still writes code 0 at
-       every corner, since the oscillating current is above 1.0 mA at every code (listed in
-       signoff/pending as trim-target).
+     - loop_gain_at_rest row; wake bench prints the loop gain of code 0 at bank 15. Covered. In
+       the first cut the base was 9 uA; the second cut's base is 62 units (see F1).
    * - C2
      - At ss_cold with enough bias to start, the off device's VGS bottoms at +13 to +30 mV.
      - serious
      - Coupling between the coils raised from 0.25 to 0.30 and the coupling capacitor from 12 to
        16 um square.
-     - off_vgs_below_zero row at ss_cold. Covered, 116 mV below zero at ss_cold.
+     - off_vgs_below_zero row at ss_cold. Covered. The second cut's coupling is 0.27 (see F1).
    * - C3
      - Tuning window across the corners has about 2.6% of margin in all, 6 MHz at the ff_hot
        bottom edge.
      - serious
      - Bank pull-up capacitance removed (C4), which widens the bank span.
-     - tuning bench at every corner; band_coverage row. Covered on the schematic. The band edges
-       now lie 26 MHz beyond 2.400 GHz at ff_hot and 78 MHz beyond 2.4835 GHz at ss_cold; the
-       extracted core is still to come.
+     - tuning bench at every corner; band_coverage row. Covered, on the extracted cells since the
+       second cut (F4).
    * - C4
      - The long-channel pull-up puts about 17 fF on each switch node and cuts the bank span by
        about a quarter.
@@ -137,8 +143,8 @@ gave is in the README's results table.
      - The tuning bench now takes the largest of every switch, pull-up and varactor voltage. An
        on switch had its gate at VDD while its drain dipped 40 to 80 mV below ground (2.026 V),
        so each switch gate is now driven from a rail about 0.15 V under VDD, held by a pfet
-       diode against a pfet bleeder with no static current worth counting. That change was made
-       after the reviews and is not reviewed independently (listed in signoff/pending).
+       diode against a pfet bleeder with no static current worth counting. That change was read
+       in the second cut's review (V1).
      - bank_switch_voltage row at ff_hot, which reads the switch's own gate. Covered: 1.887 V on
        the schematic, the varactor's gate-to-tank voltage, with 1.847 V on a switch.
    * - B1
@@ -156,6 +162,85 @@ gave is in the README's results table.
        budget.
      - serious
      - A timed precharge charges VBIAS for 5 to 10 ns after PD release, then the replica sets
-       it. Found and fixed after the reviews above, and not reviewed independently (listed in
-       signoff/pending).
+       it. Found and fixed after the first reviews; read in the second cut's review (V4).
      - bias bench by hand (21.6 to 30.8 ns); wake_up row. Covered.
+   * - F1
+     - The trim had no authority: at tt the 16 codes moved the oscillating current from 1.590 to
+       1.668 mA, so the trim wrote code 0 and the core ran 0.80 mW.
+     - serious
+     - Pair cut to 28 um in four 7 um fingers, tank coil 20.5 nH, weaker coupling between the
+       coils, replica of one finger and a DAC base of 62 units with two units per LSB (notes in
+       doc/failures/core_power.md). With the drawn cells the off device's VGS at ss_cold then
+       stayed above zero, so the coupling went back up to 0.27, and the tt current lies above
+       1.05 mA at every code.
+     - make trim prints every code's current and the authority; trimmed_current row at tt. Not
+       met after four recorded attempts, listed in signoff/pending with its best figure. Core
+       power meets its row.
+   * - F2
+     - VDDRF pushes the frequency almost as hard as VTUNE tunes it.
+     - serious
+     - None in the circuit: the varactor's channel sits at VDDRF by the specification's topology.
+       KVCO was kept, because the band's edges at ss_cold and ff_hot need the varactor's whole
+       range with the drawn cells. The pushing and the VDDRF noise that keeps its phase noise
+       10 dB under -108 dBc/Hz are printed.
+     - typical bench prints vddrf_pushing_mhz_v, kvco_mhz_v and vddrf_noise_limit_nv_rthz. Run
+       in CI, figures in the README.
+   * - F3
+     - The dummy on TANKN was a whole powered buffer.
+     - serious
+     - The dummy (kaglo_dummy) is the buffer's input stage with its header, loaded by a 2.75 um
+       MIM equal to the output stage's input capacitance at 2.44 GHz and tt (16.8 fF).
+     - typical and phase_noise benches print the VDD current and power; README power table.
+       Covered.
+   * - F4
+     - The coil model had no capacitance between the tank and source windings, and the band's top
+       edge had little margin at ss_cold once the core was extracted.
+     - serious
+     - 10 fF between the windings on each side, for the overlap that the macro top describes. The
+       band was re-centred on both extracted cells (doc/failures/extracted_frequency.md).
+     - tuning and tank_resonance benches print the margin at each band edge; band_coverage and
+       tank_coverage rows on the extracted cells. Covered.
+   * - F5
+     - The estimate took Q from a nominal 16 nH.
+     - minor
+     - Q is omega0 R dB/domega / 2, with dB/domega from the tank's admittance with PD asserted, and
+       gamma comes from the pair's own size. The pair's flicker corner at rest is printed.
+     - typical and phase_noise benches print loaded_q and flicker_corner_mhz. Covered.
+   * - F6
+     - Bank steps up to 29 MHz against the mid-range span.
+     - minor
+     - None needed: the step stays under the span at every corner.
+     - tuning bench prints the largest step and the smallest mid-range span; bank_step_under_span
+       row. Covered.
+   * - F7
+     - The trim was a third of the CPU time.
+     - minor
+     - The seeded noise stops after start-up and the time step may then grow to 5 ps
+       (doc/failures/noise_time_step.md). The drawn cells are simulated with their fingers
+       merged. Each bench's minutes were set from its measured time.
+     - CI log; bench times in the README. Covered.
+   * - V1
+     - The bank switch rail is held by leakage alone, so every band-select search drains it: one
+       four-bit search took it from 1.532 to 1.305 V at ss_cold, and repeated searches hold it
+       near 1.12 to 1.34 V, which raises the bank's loss at bank 15 by 4 to 9%.
+     - serious
+     - Not fixed yet. Replenish the rail from a defined current while PD is low, or make its
+       capacitor large against a search's gate charge.
+     - A run of the wake and loop-gain benches at ss_cold and bank 15 after a full search sequence.
+       Not built; listed in signoff/pending.
+   * - V2
+     - trim/codes.csv still held the first cut's codes, which make corners reads.
+     - minor
+     - Regenerated with make trim at each corner on the drawn cells.
+     - make trim and make corners by hand. Covered by the file's regeneration.
+   * - V3
+     - The buffer bench's large case was 550 mV single-ended, under the second cut's 594 to 757 mV.
+     - minor
+     - The large case is now 760 mV.
+     - duty_cycle and duty_cycle_mismatch rows. Covered.
+   * - V4
+     - The bias note's gate-network settling figures used 0.3 pF coupling capacitors, not the
+       second cut's 0.53 pF.
+     - minor
+     - The note says so. The bias bench was not rerun with them.
+     - wake bench with the real core. Covered.

@@ -23,22 +23,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set output [file join $root build layout kaglo_core.gds]
 
 # HELPERS
-proc snap_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc area {x1 y1 x2 y2} {
-    set left [snap_grid [expr {min($x1, $x2)}]]
-    set right [snap_grid [expr {max($x1, $x2)}]]
-    set bottom [snap_grid [expr {min($y1, $y2)}]]
-    set top [snap_grid [expr {max($y1, $y2)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join $root layout drawing.tcl]
 
 # Cuts centred at (x, y) with the kit's own enclosures; the smallest size holds one cut.
 proc via {type x y {width 0} {height 0}} {

@@ -27,6 +27,8 @@ The first inverters and precharge pfets had L 0.15 um. At ff and 70 C such a pfe
 
 ## Remaining weakness
 
-The bench loads VBIAS with the two 20 kOhm gate resistors and the pair gates, without the core's 0.3 pF coupling capacitors, whose charge the same budget counts in the gate network's 40 ns. With those capacitors added to the same bench, VBIAS settles in 12 to 48 ns over the corners and crossings, the worst case being ss_cold with high resistors and capacitors. The pair gates come within 5% in 8 to 31 ns and within 1% in 14 to 60 ns. During the window VBIAS overshoots to between 1.0 and 1.17 V for a few nanoseconds, and VDD draws up to 0.63 mA.
+The bench loads VBIAS with the two 20 kOhm gate resistors and the pair gates, without the core's coupling capacitors, whose charge the same budget counts in the gate network's 40 ns. With those capacitors added to the same bench, VBIAS settles in 12 to 48 ns over the corners and crossings, the worst case being ss_cold with high resistors and capacitors. The pair gates come within 5% in 8 to 31 ns and within 1% in 14 to 60 ns. During the window VBIAS overshoots to between 1.0 and 1.17 V for a few nanoseconds, and VDD draws up to 0.63 mA.
+
+Those figures were taken with 0.3 pF coupling capacitors. The second cut's core has 16 um square capacitors of about 0.53 pF, so they understate the gate network's settling. The bias bench was not rerun with them. The whole-macro wake bench, which has the real core, is the run that covers it.
 
 A regulated precharge that used the replica itself as the detector was also simulated. It reached 21 to 30 ns at the nominal corners with the coupling capacitors, but spread to 50 to 70 ns without them and under mismatch, so it was dropped.

@@ -3,11 +3,12 @@
 The second cut runs the core at about 1.0 mA at tt. The pair is 28 um per side in four fingers of
 7 um at L 0.15 um, with 16 um square coupling capacitors and 20 kOhm gate resistors. The tank coil
 is 20.5 nH differential (halves of 7.9 nH, coupling 0.3 between them), the source coil 6 nH
-differential (halves of 3 nH, uncoupled), and each tank half couples 0.22 to each source half. The
+differential (halves of 3 nH, uncoupled), and each tank half couples 0.27 to each source half. The
 replica is one 7 um finger, a quarter of a pair device, and the trim DAC has a base of 62 units with
 two units per LSB.
 
-Every figure below is from the schematic. "Bench" figures come from kaglo.bench at the named
+Every figure below is from the schematic, except in the last section, which simulates the drawn
+core and tank extracted. "Bench" figures come from kaglo.bench at the named
 corner. "Deck" figures come from exploration decks built with kaglo.bench's deck() and the variant's
 netlists, started by an initial differential kick of 0.1 V instead of seeded noise and read over the
 last 40 ns of a 100 to 260 ns run; some of them hold VBIAS with an ideal source at the value that
@@ -125,13 +126,39 @@ temperature.
 | band coverage | 100% | 100% | 100% | tuning |
 
 The frequency at tt and bank 8 moved from 2.4386 to 2.4327 GHz, 5.9 MHz lower. The phase-noise
-benches print -120.2, -119.8 and -120.2 dBc/Hz (estimates), but they still take Q from a 16 nH tank
-and gamma from the first cut's 60 um device. With the coil's 20.5 nH and gamma of the 28 um pair
-at its rest bias (1.37, 1.54 and 1.35 from .noise), the same equation gives -118.0, -117.5 and
--117.9 dBc/Hz at tt, ss_cold and ff_hot. The power-down current at ff_hot is 0.085 uA (powerdown
+benches of that revision printed -120.2, -119.8 and -120.2 dBc/Hz (estimates) with Q from a 16 nH
+tank and gamma from the first cut's 60 um device. With the coil's 20.5 nH and gamma of the 28 um
+pair at its rest bias (1.37, 1.54 and 1.35 from .noise), the same equation gives -118.0, -117.5 and
+-117.9 dBc/Hz at tt, ss_cold and ff_hot. The benches now take Q from the tank's admittance and gamma
+from the pair's own size. The power-down current at ff_hot is 0.085 uA (powerdown
 bench).
 
 The current target is met at the bottom of the trim's range. The trim cannot bring tt below its
 code-0 current, and each corner's trim moves the current by only 2 to 3%, because the off VGS
 margin at ss_cold, bank 15 sets the amplitude. More authority needs a larger tank resistance at
 bank 15 or a lower gate bias at ss, which the pair, the coils and the DAC cannot give on their own.
+
+## Attempt 4: the drawn cells
+
+With the core and tank drawn and extracted, the bank switches on their rail under VDD and the band
+re-centred, the sign-off run of the whole macro at kx 0.22 met every built row but one: the off
+device's VGS at ss_cold stayed 54.1 mV above zero (wake bench, trim code 15), while the tt trim
+wrote code 14 at 0.9995 mA. The wiring adds capacitance on each gate, which takes a little of the
+drain swing, and the rail lowers the bank's Q at bank 15, which lowers the amplitude there.
+
+Steady-state runs of the drawn cells at ss_cold, bank 15, code 15 (the code that the ss trim wrote)
+and at tt, bank 8, code 0 (hand runs of the steady-state deck, VTUNE 0.9 V) gave:
+
+| kx | ss_cold amplitude | ss_cold off VGS | tt current at code 0 | tt frequency |
+|---|---|---|---|---|
+| 0.22 | 1167 mV | +48.8 mV | 0.966 mA | 2.4465 GHz |
+| 0.25 | 1206 mV | -1.2 mV | 1.042 mA | 2.4403 GHz |
+| 0.27 | 1233 mV | -35.7 mV | 1.099 mA | 2.4358 GHz |
+| 0.28 | 1247 mV | -53.4 mV | 1.129 mA | 2.4335 GHz |
+
+The same trade holds as on the schematic, about 1.6 mV of off VGS for each microampere at tt, but
+the drawn cells moved the line by about 65 mV. kx is now 0.27, which keeps the off device 36 mV
+below zero at ss_cold and draws about 1.10 mA, 0.55 mW, at tt. The trimmed current then lies above
+1.05 mA, so the trimmed_current row is listed as unmet with this analysis and its four attempts. The
+off-VGS row is the one kept, because it carries the technique that sets this design apart, and core
+power stays well inside its 1.0 mW.
