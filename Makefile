@@ -79,9 +79,14 @@ cal:
 test:
 	$(PYTHON) -m pytest -q
 
+# The three configurations run side by side, each into its own log, which is printed when all are done.
+SIGNOFF_RUNS := kaglo_core kaglo_tank kaglo
+
 signoff: netlist layout merged
-	signoff run signoff/kaglo_core.toml
-	signoff run signoff/kaglo_tank.toml
-	signoff run signoff/kaglo.toml
+	@mkdir -p build/logs; status=0; \
+	for name in $(SIGNOFF_RUNS); do signoff run signoff/$$name.toml > build/logs/$$name.log 2>&1 & echo $$! > build/logs/$$name.pid; done; \
+	for name in $(SIGNOFF_RUNS); do wait $$(cat build/logs/$$name.pid) || status=1; done; \
+	for name in $(SIGNOFF_RUNS); do cat build/logs/$$name.log; echo; done; \
+	exit $$status
 
 check: netlist test signoff

@@ -1,16 +1,18 @@
 # KAGLO
 
 KAGLO is a 2.44 GHz LC VCO hard macro on SKY130 for the synthesizer of a wireless microcontroller.
-Its core is a tailless nfet_01v8 cross-coupled pair biased near threshold on a 0.45 to 0.55 V
-supply. The sources return to ground through a centre-tapped coil that shares differential flux
-with the tank coil, so the off device's source rises while its gate falls and its gate-source
-voltage goes below zero. A 4-bit MIM bank and inversion-mode varactors tune the tank, a replica
-bias with a 4-bit trim DAC sets the pair's rest current, and a self-biased inverter buffer drives
-the prescaler. PD stops everything in one step.
+Its core is a tailless nfet_01v8 cross-coupled pair, 28 um per side in four 7 um fingers, biased
+near threshold on a 0.45 to 0.55 V supply. The sources return to ground through a centre-tapped
+coil that shares differential flux with the tank coil, so the off device's source rises while its
+gate falls and its gate-source voltage goes below zero. A 4-bit MIM bank and inversion-mode
+varactors tune a 20.5 nH tank, a replica bias with a 4-bit trim DAC sets the pair's rest current,
+and a self-biased inverter buffer drives the prescaler. The tank node on the buffer's far side
+carries the buffer's input stage alone, loaded like the real one. PD stops everything in one step.
 
-This is the first cut: every block is transistors and simulated as a schematic. The core and tank
-are not drawn yet, and the model and band-select logic are not built yet. Everything still open is
-listed in `signoff/pending`.
+This is the second cut. The core (kaglo_core) and the tank (kaglo_tank) are drawn by Magic Tcl
+scripts and simulated from their extracted layouts, with capacitance only; the bias, buffer and
+dummy load are schematics, and the coils are lumped models in the macro top. The model and the
+band-select logic are not built yet. Everything still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -22,16 +24,16 @@ listed in `signoff/pending`.
       TANKP         TANKN                  | replica,   |
         |             |                    | 4-bit DAC  |
    +----+-------------+----+               +-----+------+
-   |      kaglo_tank       |<-- VTUNE            | VBIAS
+   |  kaglo_tank (drawn)   |<-- VTUNE            | VBIAS
    |  varactors, 4-bit bank|<-- BANK[3:0]        |
    +----+-------------+----+                     |
-   |      kaglo_core       |<--------------------+
+   |  kaglo_core (drawn)   |<--------------------+
    |  cross-coupled pair,  |
    |  C_c, R_b             |      TANKP --> kaglo_buffer --> OUT (prescaler)
-   +----+-------------+----+      TANKN --> kaglo_buffer (dummy, balances the tank)
+   +----+-------------+----+      TANKN --> kaglo_dummy (input stage, balances the tank)
       SRCP          SRCN
         |  source coil |   6 nH diff, Q 8, lumped,
-        +--------------+   coupled 0.39 to the tank coil
+        +--------------+   coupled 0.27 to each tank half
                |
               VSS
 ```
@@ -52,65 +54,108 @@ listed in `signoff/pending`.
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet) in one run of
-`signoff run signoff/kaglo.toml` on the first cut, the run that CI makes. The second cut's smaller
-pair, larger tank coil and new trim DAC have not had a whole run yet; their bench figures are in
-doc/failures/core_power.md. Whole-macro figures are
+Every figure below comes from one run of each configuration in signoff/ on this revision (the run
+that `make check` makes), unless a row says otherwise. "Extracted" means the drawn core and tank
+extracted from their layouts, with the fingers of each device merged, and the other cells as
+schematics; "schematic" means the schematics with estimated wire loads. Whole-macro figures are
 taken after the trim. The phase noise is an estimate by equation 4 of "Ultra-Low Power, Low Phase
 Noise 10 GHz LC VCO in the Subthreshold Regime" (Section 3), with gamma from .noise at the bias
-point, because ngspice has no periodic noise analysis.
+point and Q from the tank's admittance, because ngspice has no periodic noise analysis.
 
-| row | limit | worst figure | at | source | status |
+| row | limit | worst figure | at | view | status |
 |---|---|---|---|---|---|
-| typical_frequency | 2.400 to 2.4835 GHz | 2.4386 GHz | tt | schematic | met |
-| output_swing | at least 90% of VDD | 97.1% | ss_cold | schematic | met |
-| amplitude | at least 250 mV | 1282 mV | ss_cold | schematic, not yet extracted | met on the schematic |
-| band_coverage | 100% | 100% | all three | schematic, not yet extracted | met on the schematic |
-| phase_noise | at most -108 dBc/Hz | -119.0 dBc/Hz (estimate) | ss_cold | schematic, not yet extracted | met on the schematic |
-| wake_up | at most 200 ns | 106.6 ns | ss_cold | schematic | met |
-| core_power | at most 1.0 mW | 0.795 mW | tt | schematic | met |
-| powerdown_current | at most 2 uA | 0.097 uA | ff_hot | schematic, by hand | met |
-| duty_cycle | 40 to 60% | 47.5% | ss_cold | schematic | met |
-| duty_cycle_mismatch | 40 to 60%, 30 seeds | 48.2% | tt, seed 27 | schematic | met |
-| buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic | met |
+| typical_frequency | 2.400 to 2.4835 GHz | 2.4353 GHz | tt | extracted | met |
+| output_swing | at least 90% of VDD | 96.8% | ss_cold | extracted | met |
+| amplitude | at least 250 mV | 888 mV | ss_cold | extracted | met |
+| band_coverage | 100% | 100% | all three | extracted | met |
+| phase_noise | at most -108 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
+| wake_up | at most 200 ns | 92.2 ns | ss_cold | extracted | met |
+| core_power | at most 1.0 mW | 0.551 mW | tt | extracted | met |
+| powerdown_current | at most 2 uA | 0.097 uA | ff_hot | extracted | met |
+| duty_cycle | 40 to 60% | 52.2% | ss_cold | schematic (buffer) | met |
+| duty_cycle_mismatch | 40 to 60%, 30 seeds | 48.2% | tt, seed 27 | schematic (buffer) | met |
+| buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | met |
+| core_amplitude (kaglo_core alone) | at least 250 mV | 1188 mV | ss_cold | core extracted | met |
+| tank_coverage (kaglo_tank alone) | 100% | 100% | all three | tank extracted | met |
 | model_frequency, band_select, reset, route_violations, setup_slack, hold_slack | | | | | not built yet |
-| phase_noise_stretch | at most -112 dBc/Hz | -119.0 dBc/Hz (estimate) | ss_cold | schematic | met |
-| wake_up_stretch | at most 100 ns | 106.6 ns | ss_cold | schematic | missed (58.5 ns at ff_hot, 77.4 ns at tt) |
+| phase_noise_stretch | at most -112 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
+| wake_up_stretch | at most 100 ns | 92.2 ns | ss_cold | extracted | met |
 
 The project's own rows:
 
-| row | limit | worst figure | at | status |
+| row | limit | worst figure | at | view | status |
+|---|---|---|---|---|---|
+| off_vgs_below_zero | off device's VGS below zero, in mV | 49.6 mV below zero | ss_cold | extracted | met |
+| loop_gain_at_rest | at least 1.5 | 1.57 | ss_cold, bank 15 | extracted | met |
+| wake_duty_cycle | 40 to 60% with the real tank | 48.2% | ss_cold | extracted | met |
+| trimmed_current | 0.95 to 1.05 mA at tt | 1.095 mA, code 1 | tt | extracted | not met, listed in signoff/pending |
+| bank_step_under_span | at least 0 MHz | 34.3 MHz | tt | extracted | met |
+| bank_switch_voltage | at most 1.98 V | 1.845 V | ff_hot | extracted | met |
+
+The trimmed current is held above 1.05 mA by the off device's VGS at ss_cold: the coupling between
+the coils that keeps it below zero there draws 1.10 mA at tt (doc/failures/core_power.md).
+
+### Drawn cells
+
+| cell | area | extracted wiring capacitance | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|---|
-| off_vgs_below_zero | off device's VGS below zero, in mV | 116 mV below zero | ss_cold | met |
-| loop_gain_at_rest | at least 1.5 | 1.81 | ss_cold, bank 15 | met |
-| wake_duty_cycle | 40 to 60% with the real tank | 47.7% | ss_cold | met |
-| bank_switch_voltage | at most 1.98 V | 1.887 V | ff_hot | met on the schematic, by hand |
+| kaglo_core | 2026 um^2 (66.2 x 30.6 um) | 125.3 fF | clean, clean | match |
+| kaglo_tank | 7058 um^2 | 323.4 fF | clean, clean | match |
 
-The bank switch gates moved from VDD to their own rail after that run. The powerdown bench at
-ff_hot and the tuning bench at tt, ss_cold and ff_hot were then rerun by hand on the schematic
-for the rows marked "by hand", with the bench figures in doc/failures/bank_switch.md. The other
-rows were not rerun. The largest bank voltage is now the varactor's gate-to-tank voltage, with
-1.847 V on a switch.
+![kaglo_core](doc/kaglo_core.png)
 
-The same run at tt also gave these figures of the typical bench: core current 1.59 mA, differential
-peak amplitude 1457 mV, loaded tank resistance 1382 Ohm (V1 over the fundamental of the
-differential drain current), tank power V1^2/2R 0.77 mW against 0.80 mW from VDDRF, off device's
-lowest VGS -0.30 V, gamma 1.32. With both sources grounded the same core and code give VGS down to only
-+0.28 V, 1058 mV of amplitude and an estimate of -114.4 dBc/Hz against -119.4 dBc/Hz. Without the
-coupled coil the tank also runs at 2.857 GHz, which accounts for 1.4 dB of the 5.0 dB.
+![kaglo_tank](doc/kaglo_tank.png)
 
-A whole CI run (`bash .ci/run` in a fresh clone) took 487 s of wall time on eight cores. Wall time
-of each bench in a full sign-off run, with eight benches in parallel (the spec check took 508 s):
+The pictures are made by `make pictures` (layout/picture.py) from the layouts that `make layout`
+draws.
+
+### Power
+
+| supply | tt | ff_hot | ss_cold | bench |
+|---|---|---|---|---|
+| VDDRF (core) | 0.551 mW, 1.101 mA | 0.621 mW, 1.129 mA | 0.476 mW, 1.058 mA | typical at tt, phase_noise elsewhere |
+| VDD (bias, buffer, dummy, bank drivers) | 0.713 mW, 396 uA | 0.973 mW, 492 uA | 0.503 mW, 311 uA | same |
+
+### Tuning and noise
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| trim code and current at 27 C | 1, 1.095 mA | 1, 1.043 mA | 2, 1.143 mA | trim inside each bench |
+| trim authority (code 15 over code 0) | 1.022 | 1.029 | 1.014 | wake |
+| differential peak amplitude, bank 8 | 1441 mV | 1255 mV | 1610 mV | typical, phase_noise |
+| margin below 2.400 GHz, above 2.4835 GHz | 182, 196 MHz | 240, 104 MHz | 66, 292 MHz | tuning |
+| largest bank step, smallest mid-range span | 38.9, 73.1 MHz | 53.0, 88.3 MHz | 35.8, 75.9 MHz | tuning |
+| loaded Q, gamma | 5.11, 1.37 | 4.93, 1.46 | 5.21, 1.35 | typical, phase_noise |
+| pair's flicker corner at rest | 50.4 MHz | 46.8 MHz | 45.3 MHz | typical, phase_noise |
+
+At tt the typical bench also gave a VDDRF pushing of +158 MHz/V against a KVCO of -137 MHz/V at
+the hold point (VTUNE 0.9 V, bank 8). VDDRF noise under 11.3 nV/rtHz at 1 MHz keeps the pushed
+phase noise 10 dB under the specification's -108 dBc/Hz. With both sources grounded the same core
+and code give VGS down to only +0.27 V, 994 mV of amplitude and an estimate of -113.3 dBc/Hz against
+-117.5 dBc/Hz, at 2.79 GHz.
+
+The tank resistance R is V1 over the pair's current in phase with the tank voltage. With the coupled
+source coil, V1^2/2R (0.579 mW at tt) exceeds the power that VDDRF supplies (0.551 mW), so R read
+this way understates the tank's own loss resistance by at least 5%; in the estimate that moves the
+result by about 0.1 dB.
+
+### Run time
+
+A whole CI run (`bash .ci/run` in a fresh clone) took @CI@ s of wall time on eight cores. The three
+configurations run side by side. In the whole-macro configuration's run, with other work on the
+machine, each bench took about this long at each corner:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| typical | 251 s | | |
-| wake | 335 s | 332 s | 340 s |
-| tuning | 507 s | 491 s | 501 s |
-| phase_noise | 206 s | 187 s | 195 s |
-| powerdown | | | 3 s |
-| buffer | 9 s a sample | 9 s | |
-| buffer_loop | 1 s | | |
+| typical | 1005 s | | |
+| wake | 826 s | 823 s | 859 s |
+| tuning | 964 s | 968 s | 994 s |
+| phase_noise | 572 s | 392 s | 395 s |
+| powerdown | | | 7 s |
+| buffer | 15 s, 10 to 17 s a mismatch sample | 14 s | 14 s |
+| buffer_loop | 1 s or less | 1 s | 1 s or less |
+| core_oscillation (kaglo_core) | about 300 s for the three corners in parallel | | |
+| tank_resonance (kaglo_tank) | about 20 s for the three corners in parallel | | |
 
 ## Running it
 
@@ -121,11 +166,14 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 On a fresh machine:
 
 - `make typical` runs the whole macro at tt, 0.50 V and 27 C after the trim, and prints frequency,
-  amplitude, core power, the off device's lowest gate-source voltage and the phase-noise estimate,
-  also for the same core with its sources grounded.
-- `make check` netlists the schematics, runs the pytest cases and then
-  `signoff run signoff/kaglo.toml`. CI runs `bash .ci/run`, which installs the Python packages
-  and then calls `make check`.
+  amplitude, core and VDD power, pushing and KVCO, the off device's lowest gate-source voltage and
+  the phase-noise estimate, also for the same core with its sources grounded.
+- `make check` netlists the schematics, draws the layouts, runs the pytest cases and then
+  `signoff run` on signoff/kaglo_core.toml, signoff/kaglo_tank.toml and signoff/kaglo.toml. CI runs
+  `bash .ci/run`, which installs the Python packages and then calls `make check`.
+
+Hand runs of the benches simulate the drawn cells extracted when `make merged` has built them, as
+the sign-off run does; `KAGLO_VIEW=schematic` runs the schematics instead.
 
 Other targets:
 
@@ -136,19 +184,27 @@ Other targets:
 | `make wake CORNER=tt` | PD release at banks 8 and 15; prints the time to settled amplitude and frequency |
 | `make tuning CORNER=tt` | every bank code at VTUNE 0.3, 0.6, 0.9, 1.2 and 1.5 V in one transient |
 | `make phase-noise CORNER=tt` | the phase-noise estimate |
-| `make core-layout`, `make cal` | not built yet; they stop with an error |
+| `make layout` | draws kaglo_core and kaglo_tank in Magic batch mode into build/layout/ |
+| `make merged` | sign-off's extraction of each drawn cell, with each device's fingers merged |
+| `make core-layout` | draws both cells, signs each off alone (DRC, LVS, extraction and its own row) and reruns the whole-macro rows on the extracted netlists |
+| `make pictures` | the PNGs of the drawn cells in doc/ |
+| `python3 -m kaglo.crossings` | the blocks' shortest benches at the crossings (doc/crossings.md) |
+| `make cal` | not built yet; it stops with an error |
 
 The Python packages are numpy and pytest from PyPI; no module needs scipy yet, so it is not
-installed. ngspice, xschem, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine.
+installed. ngspice, xschem, Magic, Netgen, KLayout with its Python module, signoff and the SKY130 kit
+under `$PDK_ROOT` come with the machine.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | xschem/ | leaf schematics and symbols; `make_tank.py` types out the regular tank schematic |
-| netlist/ | the hand-written macro top with the lumped coils and estimated wire loads |
+| netlist/ | the hand-written macro top with the lumped coils and the estimated wire loads of the schematic cells |
+| layout/ | Magic Tcl that draws kaglo_core and kaglo_tank, and the picture script |
 | benches/ | plain ngspice decks (power-down, buffer, buffer loop, and the bias bench, which is run by hand with `ngspice -b bias.sp` in that folder) |
-| kaglo/ | measurements, raw-file reader, trim, phase-noise estimate and the whole-macro benches |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| kaglo/ | measurements, raw-file reader, trim, phase-noise estimate, the whole-macro benches, the finger merge and the crossings |
+| trim/ | codes.csv, written by `make trim` |
+| signoff/ | the three configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and notes on design failures |
+| doc/ | design review table, crossings, notes on design failures and the pictures of the drawn cells |

@@ -6,7 +6,7 @@ The table below is the output of `python3 -m kaglo.crossings --workers 3` on the
 
 Every crossing met every row that its benches stand for. Two figures fall short of the plan's budgets, which are not rows:
 
-- The loop gain at rest at bias code 0 and bank 15 falls to 1.31 at 70 C with both supplies low (fast and slow devices), and to 1.35 at the fast, hot crossing with high passives, against the plan's 1.5 for code 0. The core still starts at code 0 there, in 84 to 108 ns, with 1100 to 1470 mV of amplitude. The production trim writes a higher code at the slow corners, and the loop_gain_at_rest row holds the trimmed code at the three sign-off corners.
+- The loop gain at rest at bias code 0 and bank 15 falls to 1.31 at 70 C with both supplies low (fast and slow devices), and to 1.35 at the fast, hot crossing with high passives, against the plan's 1.5 for code 0. The core still starts at code 0 there, in 84 to 108 ns, with 1100 to 1470 mV of amplitude. The loop_gain_at_rest row holds the trimmed code at the three sign-off corners, and was not run at the crossings.
 - The bias cell draws up to 57.3 uA from VDD in its active state, inside the plan's 60 uA.
 
 Not run at the crossings: the whole-macro benches (typical, wake, tuning, phase_noise), so the off device's VGS, the wake-up time, the phase-noise estimate and the bank switch voltage were judged at the three sign-off corners only.
