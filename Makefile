@@ -42,22 +42,23 @@ xschem/kaglo_tank.sch: xschem/make_tank.py
 	$(PYTHON) xschem/make_tank.py
 
 # BENCHES BY HAND
-typical: netlist
+# They simulate the drawn cells extracted, as the sign-off run does.
+typical: netlist merged
 	CORNER=tt $(PYTHON) -m kaglo.bench typical
 
-trim: netlist
+trim: netlist merged
 	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench trim --codes trim/codes.csv
 
-corners: netlist
+corners: netlist merged
 	$(PYTHON) -m kaglo.bench corners --codes trim/codes.csv
 
-wake: netlist
+wake: netlist merged
 	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench wake
 
-tuning: netlist
+tuning: netlist merged
 	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench tuning
 
-phase-noise: netlist
+phase-noise: netlist merged
 	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench phase_noise
 
 # DRAWN CORE AND TANK

@@ -172,8 +172,8 @@ On a fresh machine:
   `signoff run` on signoff/kaglo_core.toml, signoff/kaglo_tank.toml and signoff/kaglo.toml. CI runs
   `bash .ci/run`, which installs the Python packages and then calls `make check`.
 
-Hand runs of the benches simulate the drawn cells extracted when `make merged` has built them, as
-the sign-off run does; `KAGLO_VIEW=schematic` runs the schematics instead.
+The make targets of the benches build the drawn cells' extraction first (`make merged`), so a hand
+run simulates what the sign-off run judges; `KAGLO_VIEW=schematic` runs the schematics instead.
 
 Other targets:
 
