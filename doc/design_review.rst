@@ -180,9 +180,10 @@ and ran short checks of single blocks (faults V1 to V4).
      - VDDRF pushes the frequency almost as hard as VTUNE tunes it.
      - serious
      - None in the circuit: the varactor's channel sits at VDDRF by the specification's topology.
-       KVCO was kept, because the band's edges at ss_cold and ff_hot need the varactor's whole
-       range with the drawn cells. The pushing and the VDDRF noise that keeps its phase noise
-       10 dB under -108 dBc/Hz are printed.
+       The varactor was kept: with the drawn cells the band's binding edges keep 104 MHz at
+       ss_cold and 66 MHz at ff_hot, against about 200 MHz of varactor range per code, so a cut
+       of a third would leave the bottom edge at ff_hot with little or none. The pushing and the
+       VDDRF noise that keeps its phase noise 10 dB under -108 dBc/Hz are printed.
      - typical bench prints vddrf_pushing_mhz_v, kvco_mhz_v and vddrf_noise_limit_nv_rthz. Run
        in CI, figures in the README.
    * - F3
