@@ -181,8 +181,8 @@ and ran short checks of single blocks (faults V1 to V4).
      - serious
      - None in the circuit: the varactor's channel sits at VDDRF by the specification's topology.
        The varactor was kept: with the drawn cells the band's binding edges keep 104 MHz at
-       ss_cold and 66 MHz at ff_hot, against about 200 MHz of varactor range per code, so a cut
-       of a third would leave the bottom edge at ff_hot with little or none. The pushing and the
+       ss_cold and 66 MHz at ff_hot, against 150 to 200 MHz of varactor range per code, so a cut
+       of a third would leave the bottom edge at ff_hot with about 20 MHz before re-centring. The pushing and the
        VDDRF noise that keeps its phase noise 10 dB under -108 dBc/Hz are printed.
      - typical bench prints vddrf_pushing_mhz_v, kvco_mhz_v and vddrf_noise_limit_nv_rthz. Run
        in CI, figures in the README.
