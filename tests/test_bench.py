@@ -113,9 +113,19 @@ def test_bank_steps_refuses_missing_codes():
         bench.bank_steps({0: [1, 2, 3, 4, 5], 2: [1, 2, 3, 4, 5]})
 
 
-def test_band_margins():
-    low, high = bench.band_margins({0: [2.38e9, 2.45e9], 1: [2.43e9, 2.50e9]})
-    assert low == pytest.approx(20e6) and high == pytest.approx(16.5e6)
+def test_band_margins_in_both_orders():
+    forward = bench.band_margins({0: [2.38e9, 2.45e9], 1: [2.43e9, 2.50e9]})
+    backward = bench.band_margins({0: [2.50e9, 2.43e9], 1: [2.45e9, 2.38e9]})
+    assert forward == pytest.approx((20e6, 16.5e6)) and backward == pytest.approx(forward)
+
+
+def test_band_margins_go_negative_inside_the_band():
+    assert bench.band_margins({0: [2.41e9, 2.47e9]}) == pytest.approx((-10e6, -13.5e6))
+
+
+def test_band_margins_refuse_no_frequencies():
+    with pytest.raises(ValueError):
+        bench.band_margins({})
 
 
 # RESONANCE
