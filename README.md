@@ -141,21 +141,22 @@ result by about 0.1 dB.
 
 ### Run time
 
-A whole CI run (`bash .ci/run` in a fresh clone) took @CI@ s of wall time on eight cores. The three
-configurations run side by side. In the whole-macro configuration's run, with other work on the
-machine, each bench took about this long at each corner:
+A whole CI run (`CI=true bash .ci/run` in a fresh clone beside a copy of the shared documents, with an
+empty HOME) took 909 s of wall time on eight cores, on the revision before the last edits of the
+documents and tests. The three configurations run side by side. In that run each bench took about
+this long at each corner:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| typical | 1005 s | | |
-| wake | 826 s | 823 s | 859 s |
-| tuning | 964 s | 968 s | 994 s |
-| phase_noise | 572 s | 392 s | 395 s |
-| powerdown | | | 7 s |
-| buffer | 15 s, 10 to 17 s a mismatch sample | 14 s | 14 s |
-| buffer_loop | 1 s or less | 1 s | 1 s or less |
-| core_oscillation (kaglo_core) | about 300 s for the three corners in parallel | | |
-| tank_resonance (kaglo_tank) | about 20 s for the three corners in parallel | | |
+| typical | 721 s | | |
+| wake | 608 s | 590 s | 614 s |
+| tuning | 713 s | 720 s | 726 s |
+| phase_noise | 410 s | 296 s | 299 s |
+| powerdown | | | 5 s |
+| buffer | 11 s, about 10 s a mismatch sample | 11 s | 10 s |
+| buffer_loop | 1 s or less | 1 s or less | 1 s |
+| core_oscillation (kaglo_core) | 218 s | 218 s | 222 s |
+| tank_resonance (kaglo_tank) | 19 s | 17 s | 17 s |
 
 ## Running it
 
