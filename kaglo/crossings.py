@@ -39,14 +39,10 @@ def crossing_deck(path, at):
 
 def drawn_cells():
     """The drawn core and tank as the whole macro simulates them: extracted, with their fingers merged."""
-    paths = [ROOT / "build/merged" / f"{name}.spice" for name in ("kaglo_core", "kaglo_tank")]
-    missing = [str(path) for path in paths if not path.exists()]
-    if missing:
-        raise RuntimeError(f"no extracted netlist {', '.join(missing)}: run make merged")
-    combined = ROOT / "build/crossings/drawn.spice"
-    combined.parent.mkdir(parents=True, exist_ok=True)
-    combined.write_text("".join(path.read_text() + "\n" for path in paths))
-    return combined
+    drawn = spice.drawn_netlist()
+    if drawn is None:
+        raise RuntimeError("no extracted netlist of the drawn cells: run make merged, with KAGLO_VIEW unset")
+    return drawn
 
 
 def run(crossing, bench, drawn):

@@ -97,7 +97,7 @@ def _signoff_cells():
     return {name.lower(): body for name, body in bodies if name.lower() in CELLS}
 
 
-def _drawn_netlist():
+def drawn_netlist():
     """Outside sign-off, the drawn cells as the whole macro signs them off, unless KAGLO_VIEW is schematic."""
     if os.environ.get("KAGLO_VIEW", "drawn") == "schematic":
         return None
@@ -117,7 +117,7 @@ def _drawn_netlist():
 def _netlist():
     """Sign-off's netlist, or for a hand run the drawn cells when make merged has built them."""
     if "SIGNOFF_NETLIST" not in os.environ:
-        drawn = _drawn_netlist()
+        drawn = drawn_netlist()
         if drawn:
             os.environ["SIGNOFF_NETLIST"] = str(drawn)
     return os.environ.get("SIGNOFF_NETLIST")
