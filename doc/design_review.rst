@@ -225,10 +225,12 @@ and ran short checks of single blocks (faults V1 to V4).
        four-bit search took it from 1.532 to 1.305 V at ss_cold, and repeated searches hold it
        near 1.12 to 1.34 V, which raises the bank's loss at bank 15 by 4 to 9%.
      - serious
-     - Not fixed yet. Replenish the rail from a defined current while PD is low, or make its
-       capacitor large against a search's gate charge.
-     - A run of the wake and loop-gain benches at ss_cold and bank 15 after a full search sequence.
-       Not built; listed in signoff/pending.
+     - RAIL now hangs from VDD through a 160 kOhm resistor against a sink of four long nfets, which
+       draws 0.6 to 1.1 uA, so the rail recovers from a bit turning on within half a microsecond
+       (doc/failures/rail_droop.md). The sink also runs in power-down, which now reads 1.21 uA at
+       ff_hot against 2 uA.
+     - rail bench in the tank's configuration: three searches on the drawn tank, lowest rail from
+       1 us after each bank change at least 99% of its rest level, at every corner. Covered.
    * - V2
      - trim/codes.csv still held the first cut's codes, which make corners reads.
      - minor

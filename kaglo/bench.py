@@ -122,8 +122,9 @@ XREFO iref referenced 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 p
     text += steps_source("TUNE", "vtune_source", vtune)
     text += "RTUNE vtune_source vtune 100\nCTUNE vtune 0 2p\n"
     text += f"""
-* PRESCALER INPUT AND ITS WIRE
-XPRESCALER out 0 0 vdd vdd prescaler sky130_fd_sc_hd__inv_1
+* PRESCALER INPUT AND ITS WIRE, ON ITS OWN SUPPLY SO THAT VDD CARRIES THE MACRO ALONE
+VPRESCALER prescaler_supply 0 {at.vdd}
+XPRESCALER out 0 0 prescaler_supply prescaler_supply prescaler sky130_fd_sc_hd__inv_1
 CWIRE out 0 10f
 CPRESCALER prescaler 0 5f
 

@@ -15,13 +15,15 @@ set resistor_length 160.0
 set inverter_n_width 0.42    ;# MIN, MDN
 set inverter_p_width 0.84    ;# MIP, MDP
 set inverter_length 0.15
-set rail_diode_width 4.0     ;# MRD
-set rail_bleeder_width 1.0   ;# MRB
-set rail_length 0.15
+set rail_resistor_length 160.0 ;# RRT
+set rail_sink_width 0.42     ;# MRS1 to MRS4, in series
+set rail_sink_length 16.0
+set rail_sink_count 4
 set rail_capacitor_side 16.0 ;# CR
 
 # DRAWING CHOICES
 set resistor_fingers 7       ;# odd, so the ends of the snake are at its top and bottom
+set rail_resistor_fingers 11 ;# short enough to stand beside the drivers
 set axis_gap 1.0             ;# from the axis to the unit arrays
 set tank_wire 2.0            ;# tank bus, spines and links to CF
 set line_width 0.4           ;# control and supply lines on met3
@@ -165,18 +167,20 @@ set pullup_box [device kaglo_tank_pullup nfet_01v8 [list w $pullup_width l $pull
 
 # Magic extracts a snake as its fingers times l, less 4.29 um, plus 0.13 um for each finger; l is set so that
 # the extracted length equals the schematic's.
+proc snake_height {length fingers} {
+    return [expr {2.0 * [snap_grid [expr {($length + 4.29 - 0.13 * $fingers) / $fingers / 2.0}]]}]
+}
 set resistor_type res_high_po_[string map {. p} [format %.2f $resistor_width]]
-set resistor_height [expr {2.0 * [snap_grid [expr {($resistor_length + 4.29 - 0.13 * $resistor_fingers) \
-    / $resistor_fingers / 2.0}]]}]
-set resistor_box [device kaglo_tank_resistor $resistor_type [list w $resistor_width l $resistor_height \
-    nx $resistor_fingers snake 1 guard 0]]
+set resistor_box [device kaglo_tank_resistor $resistor_type [list w $resistor_width \
+    l [snake_height $resistor_length $resistor_fingers] nx $resistor_fingers snake 1 guard 0]]
 
 set inverter_n_box [device kaglo_tank_inverter_n nfet_01v8 [list w $inverter_n_width \
     l $inverter_length nf 1]]
 set inverter_p_box [device kaglo_tank_inverter_p pfet_01v8 [list w $inverter_p_width \
     l $inverter_length nf 1]]
-set rail_diode_box [device kaglo_tank_rail_diode pfet_01v8 [list w $rail_diode_width l $rail_length nf 1]]
-set rail_bleeder_box [device kaglo_tank_rail_bleeder pfet_01v8 [list w $rail_bleeder_width l $rail_length nf 1]]
+set rail_resistor_box [device kaglo_tank_rail_resistor $resistor_type [list w $resistor_width \
+    l [snake_height $rail_resistor_length $rail_resistor_fingers] nx $rail_resistor_fingers snake 1 guard 0]]
+set rail_sink_box [device kaglo_tank_rail_sink nfet_01v8 [list w $rail_sink_width l $rail_sink_length nf 1]]
 set rail_capacitor_box [device kaglo_tank_rail_capacitor cap_mim_m3_1 [list w $rail_capacitor_side \
     l $rail_capacitor_side]]
 
@@ -575,7 +579,7 @@ set inverter_p_y [expr {$rail_y - $line_width / 2.0 - 0.6 - $inverter_p_half_h}]
 set inverter_n_y [expr {$inverter_p_y - $inverter_p_half_h - 0.5 - $inverter_n_half_h}]
 set vss_y [expr {$inverter_n_y - $inverter_n_half_h - 0.6 - $line_width / 2.0}]
 set device_half_w 0
-foreach box [list $inverter_n_box $inverter_p_box $rail_diode_box $rail_bleeder_box] {
+foreach box [list $inverter_n_box $inverter_p_box] {
     set device_half_w [expr {max($device_half_w, [half_width $box])}]
 }
 set device_step [expr {2.0 * $device_half_w + 1.6}]
@@ -595,8 +599,15 @@ if {$capacitor_plate_left - 1.4 < $drivers_right} {
 if {$rail_y < $capacitor_y - $capacitor_half_h + 1.0} {
     error "RAIL line misses the rail capacitor's top plate"
 }
-set ring_bottom [expr {min($vss_y - $line_width / 2.0, $capacitor_y - $capacitor_half_h) - 0.6 - $ring_width}]
-set cell_bottom $ring_bottom
+# The rail sink runs in a row of its own under the drivers and the capacitor, across the whole cell.
+set sink_half_w [half_width $rail_sink_box]
+set sink_half_h [half_height $rail_sink_box]
+set sink_y [expr {min($vss_y - $line_width / 2.0, $capacitor_y - $capacitor_half_h) - 0.6 - $sink_half_h}]
+set sink_pitch [expr {2.0 * $sink_half_w + 0.2}]
+if {$rail_sink_count * $sink_pitch > 2.0 * (-$cell_left - $ring_width - 0.6)} {
+    error "rail sink row is wider than the cell"
+}
+set cell_bottom [expr {$sink_y - $sink_half_h - 0.6 - $ring_width}]
 
 # Input inverters and gate drivers: bit, side, BANKB level, GATE level. GATE0 and GATE2 are
 # neighbours in the channel, so they turn in at different levels.
@@ -677,66 +688,74 @@ foreach {bit side bankb_level gate_level} {0 -1 0 1 1 -1 2 3 2 1 1 0 3 1 3 2} {
     stack $channel_x(BANKB$bit) $line_y(BANKB$bit) m2 m3
 }
 
-# RAIL DEVICES
-# Left of the drivers, tops in line with the driver pfets: the diode MRD, then the bleeder MRB.
-set cols [mos_columns $rail_length 1]
-set diode_x [expr {-($inner_x + 4 * $device_step)}]
-set bleeder_x [expr {-($inner_x + 5 * $device_step)}]
-set diode_y [expr {$inverter_p_y + $inverter_p_half_h - [half_height $rail_diode_box]}]
-set bleeder_y [expr {$inverter_p_y + $inverter_p_half_h - [half_height $rail_bleeder_box]}]
-foreach {cell x y width} [list kaglo_tank_rail_diode $diode_x $diode_y $rail_diode_width \
-    kaglo_tank_rail_bleeder $bleeder_x $bleeder_y $rail_bleeder_width] {
-    place $cell $x $y
-    foreach cx [list [expr {$x + [lindex $cols 0]}] [expr {$x + [lindex $cols 1]}]] {
-        patch m1 $cx $y 0.29 $width
-        patch via1 $cx $y 0.26 [expr {$width - 0.06}]
-    }
-    set spare [expr {$y - [gate_row $width pfet]}]
-    rect m1 [expr {$x - 0.5}] [expr {$spare - 0.115}] [expr {$x + 0.145}] [expr {$spare + 0.115}]
+# RAIL RESISTOR
+# Left of the drivers: top end to VDD, bottom end down to RAIL and the sink.
+set rail_resistor_half_w [half_width $rail_resistor_box]
+set rail_resistor_half_h [half_height $rail_resistor_box]
+set rail_resistor_x [expr {$cell_left + $ring_width + 2.2 + $rail_resistor_half_w}]
+set rail_resistor_y [expr {$drivers_top - 0.6 - $rail_resistor_half_h}]
+if {$rail_resistor_x + $rail_resistor_half_w + 0.8 > -$drivers_right} {
+    error "rail resistor overlaps the drivers"
 }
+if {$rail_resistor_y - $rail_resistor_half_h < $sink_y + $sink_half_h + 0.6} {
+    error "rail resistor overlaps the sink row"
+}
+place kaglo_tank_rail_resistor $rail_resistor_x $rail_resistor_y
+set top_x [expr {$rail_resistor_x + $rail_resistor_half_w - 0.175}]
+set top_y [expr {$rail_resistor_y + $rail_resistor_half_h - 1.08}]
+set rail_x [expr {$rail_resistor_x - $rail_resistor_half_w + 0.175}]
+set bottom_y [expr {$rail_resistor_y - $rail_resistor_half_h + 1.08}]
+foreach {ex ey} [list $top_x $top_y $rail_x $bottom_y] {
+    rect mcon [expr {$ex - 0.085}] [expr {$ey - 0.8}] [expr {$ex + 0.085}] [expr {$ey + 0.8}]
+    rect m1 [expr {$ex - 0.145}] [expr {$ey - 0.86}] [expr {$ex + 0.145}] [expr {$ey + 0.86}]
+    rect via1 [expr {$ex - 0.13}] [expr {$ey - 0.5}] [expr {$ex + 0.13}] [expr {$ey + 0.5}]
+}
+rect m2 [expr {$top_x - 0.16}] $vdd_y [expr {$top_x + 0.16}] [expr {$top_y + 0.53}]
+stack $top_x $vdd_y m2 m3
+rect m2 [expr {$rail_x - 0.16}] $sink_y [expr {$rail_x + 0.16}] $rail_y
+stack $rail_x $rail_y m2 m3
 
-# MRD: drain and gate to RAIL, source and n-well to VDD.
-set drain_x [expr {$diode_x + [lindex $cols 0]}]
-set source_x [expr {$diode_x + [lindex $cols 1]}]
-set gate_y [expr {$diode_y + [gate_row $rail_diode_width pfet]}]
-rect m1 [expr {$drain_x - 0.115}] [expr {$diode_y + $rail_diode_width / 2.0 - 0.1}] [expr {$drain_x + 0.115}] \
-    [expr {$gate_y + 0.115}]
-rect m2 [expr {$drain_x - 0.13}] [expr {$diode_y - $rail_diode_width / 2.0}] [expr {$drain_x + 0.13}] $rail_y
-stack [expr {$drain_x - 0.12}] $rail_y m2 m3
-rect m2 [expr {$source_x - 0.13}] [expr {$diode_y - $rail_diode_width / 2.0}] [expr {$source_x + 0.13}] $vdd_y
-stack [expr {$source_x + 0.12}] $vdd_y m2 m3
-set tie_x [expr {$diode_x + [lindex [ring_offset $rail_diode_box] 0]}]
-rect m1 $source_x [expr {$diode_y - 0.115}] $tie_x [expr {$diode_y + 0.115}]
-stack $tie_x $diode_y li m1
-
-# MRB: source and gate to RAIL, drain to VSS, n-well to VDD.
-set drain_x [expr {$bleeder_x + [lindex $cols 0]}]
-set source_x [expr {$bleeder_x + [lindex $cols 1]}]
-set gate_y [expr {$bleeder_y + [gate_row $rail_bleeder_width pfet]}]
-rect m1 [expr {$source_x - 0.115}] [expr {$bleeder_y + $rail_bleeder_width / 2.0 - 0.1}] \
-    [expr {$source_x + 0.115}] [expr {$gate_y + 0.115}]
-rect m2 [expr {$source_x - 0.13}] [expr {$bleeder_y - $rail_bleeder_width / 2.0}] [expr {$source_x + 0.13}] $rail_y
-stack [expr {$source_x + 0.12}] $rail_y m2 m3
-rect m2 [expr {$drain_x - 0.13}] [expr {$bleeder_y + $rail_bleeder_width / 2.0}] [expr {$drain_x + 0.13}] $vss_y
-stack [expr {$drain_x - 0.12}] $vss_y m2 m3
-set tie_x [expr {$bleeder_x - [lindex [ring_offset $rail_bleeder_box] 0]}]
-stack $tie_x $bleeder_y li m2
-rect m2 [expr {$tie_x - 0.16}] $bleeder_y [expr {$tie_x + 0.16}] $vdd_y
-stack $tie_x $vdd_y m2 m3
+# RAIL SINK
+# Four long nfets in series from RAIL to VSS, their gate strips joined by one met1 line up to VDD.
+set sink_left [expr {-($rail_sink_count - 1) / 2.0 * $sink_pitch}]
+set sink_ring [ring_offset $rail_sink_box]
+set contact_x [expr {$sink_half_w - 0.835}]
+set sink_gate_y [expr {$sink_y + $rail_sink_width / 2.0 + 0.275}]
+set gate_x [expr {$cell_left + $ring_width + 0.9}]
+for {set index 0} {$index < $rail_sink_count} {incr index} {
+    set x [expr {$sink_left + $index * $sink_pitch}]
+    place kaglo_tank_rail_sink $x $sink_y
+    # Ring down to the cell's ring.
+    set tie_y [expr {$sink_y - [lindex $sink_ring 1]}]
+    rect li [expr {$x - 0.5}] [expr {$cell_bottom + 0.1}] [expr {$x + 0.5}] $tie_y
+    if {$index > 0} {
+        rect m1 [expr {$x - $sink_pitch + $contact_x}] [expr {$sink_y - 0.115}] [expr {$x - $contact_x}] \
+            [expr {$sink_y + 0.115}]
+    }
+}
+set first_drain [expr {$sink_left - $contact_x}]
+rect m1 [expr {$first_drain - 0.1}] [expr {$sink_y - 0.115}] [expr {$rail_x + 0.1}] [expr {$sink_y + 0.115}]
+stack $rail_x $sink_y m1 m2
+set last_source [expr {$sink_left + ($rail_sink_count - 1) * $sink_pitch + $contact_x}]
+set ring_x [expr {$cell_left + $ring_width / 2.0}]
+rect m1 [expr {$last_source - 0.1}] [expr {$sink_y - 0.115}] [expr {-$ring_x}] [expr {$sink_y + 0.115}]
+rect m1 $gate_x [expr {$sink_gate_y - 0.115}] [expr {$last_source - 0.2}] [expr {$sink_gate_y + 0.115}]
+stack $gate_x $sink_gate_y m1 m2
+rect m2 [expr {$gate_x - 0.16}] $sink_gate_y [expr {$gate_x + 0.16}] $vdd_y
+stack $gate_x $vdd_y m2 m3
 
 # CR: top plate to RAIL by met4, bottom plate contact to the right side of the ring.
 place kaglo_tank_rail_capacitor $capacitor_x $capacitor_y
 set rail_end [expr {$capacitor_plate_left - 1.4 - 0.25}]
 stack $rail_end $rail_y m3 m4
 rect m4 [expr {$rail_end - 0.25}] [expr {$rail_y - 0.25}] $capacitor_x [expr {$rail_y + 0.25}]
-set ring_x [expr {$cell_left + $ring_width / 2.0}]
 rect m4 [expr {$capacitor_x + $capacitor_half_w - 0.5}] [expr {$capacitor_y - 0.25}] [expr {-$ring_x}] \
     [expr {$capacitor_y + 0.25}]
 stack [expr {-$ring_x}] $capacitor_y m1 m4
 
-# Driver lines: VDD from the left edge, RAIL from MRB to CR, VSS from the left side of the ring.
+# Driver lines: VDD from the left edge, RAIL from the rail resistor to CR, VSS from the left side of the ring.
 rect m3 $cell_left [expr {$vdd_y - $line_width / 2.0}] $drivers_right [expr {$vdd_y + $line_width / 2.0}]
-rect m3 [expr {$bleeder_x - 0.1}] [expr {$rail_y - $line_width / 2.0}] $rail_end [expr {$rail_y + $line_width / 2.0}]
+rect m3 [expr {$rail_x - 0.25}] [expr {$rail_y - $line_width / 2.0}] $rail_end [expr {$rail_y + $line_width / 2.0}]
 rect m3 $ring_x [expr {$vss_y - $line_width / 2.0}] $drivers_right [expr {$vss_y + $line_width / 2.0}]
 
 # SUBSTRATE RING

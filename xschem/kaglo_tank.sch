@@ -742,14 +742,23 @@ C {lab_pin.sym} 2000 470 0 0 {name=l179 lab=XN3}
 C {lab_pin.sym} 1980 440 0 0 {name=l180 lab=VSS}
 T {SWITCH GATE RAIL} 2300 -520 0 0 0.2 0.2 {}
 T {An on switch's drain ripples up to 80 mV below ground, so its gate must sit under VDD to keep
-gate-drain within 1.98 V. The drivers above each switch run from RAIL, which the pfet diode MRD holds
-against the pfet bleeder MRB. Both are pfets in the VDD well, so the drop stays at 0.1 to 0.2 V at every
-corner and the rail draws about 12 nA at ff_hot. Only leakage loads RAIL, and its level is the operating point's.
-MRD is 4 um, four times the bleeder, for a drop near 0.17 V at ff_hot. CR, 16 um square (0.52 pF), keeps
-the droop when bit 3 turns on under 0.1 V, because the rail then recovers only through MRD's subthreshold current.} 2300 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -380 0 0 {name=MRD
-W=4
-L=0.15
+gate-drain within 1.98 V. The drivers above each switch run from RAIL, which the resistor RRT drops
+below VDD by the current of the sink MRS1 to MRS4, four long nfets in series with their gates on VDD.
+The sink's current rises with process speed and VDD, so the drop is largest at ff_hot, where the stress is,
+and smallest at ss_cold, where the switches need gate drive. The sink draws 0.6 to 1.1 uA, also in power-down.
+Through RRT the rail recovers from a switch turning on with a time constant of about 80 ns with CR.} 2300 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -380 0 0 {name=RRT
+W=0.35
+L=160
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2400 -410 0 0 {name=l181 lab=VDD}
+C {lab_pin.sym} 2400 -350 0 0 {name=l182 lab=RAIL}
+C {lab_pin.sym} 2380 -380 0 0 {name=l183 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -380 0 0 {name=MRS1
+W=0.42
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -758,16 +767,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -410 0 0 {name=l181 lab=VDD}
-C {lab_pin.sym} 2380 -380 0 0 {name=l182 lab=RAIL}
-C {lab_pin.sym} 2420 -350 0 0 {name=l183 lab=RAIL}
-C {lab_pin.sym} 2420 -380 0 0 {name=l184 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -260 0 0 {name=MRB
-W=1
-L=0.15
+C {lab_pin.sym} 2620 -410 0 0 {name=l184 lab=RAIL}
+C {lab_pin.sym} 2580 -380 0 0 {name=l185 lab=VDD}
+C {lab_pin.sym} 2620 -350 0 0 {name=l186 lab=SINK1}
+C {lab_pin.sym} 2620 -380 0 0 {name=l187 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -260 0 0 {name=MRS2
+W=0.42
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -776,13 +785,49 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -290 0 0 {name=l185 lab=RAIL}
-C {lab_pin.sym} 2380 -260 0 0 {name=l186 lab=RAIL}
-C {lab_pin.sym} 2420 -230 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 2420 -260 0 0 {name=l188 lab=VDD}
+C {lab_pin.sym} 2620 -290 0 0 {name=l188 lab=SINK1}
+C {lab_pin.sym} 2580 -260 0 0 {name=l189 lab=VDD}
+C {lab_pin.sym} 2620 -230 0 0 {name=l190 lab=SINK2}
+C {lab_pin.sym} 2620 -260 0 0 {name=l191 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -140 0 0 {name=MRS3
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -170 0 0 {name=l192 lab=SINK2}
+C {lab_pin.sym} 2580 -140 0 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 2620 -110 0 0 {name=l194 lab=SINK3}
+C {lab_pin.sym} 2620 -140 0 0 {name=l195 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -20 0 0 {name=MRS4
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -50 0 0 {name=l196 lab=SINK3}
+C {lab_pin.sym} 2580 -20 0 0 {name=l197 lab=VDD}
+C {lab_pin.sym} 2620 10 0 0 {name=l198 lab=VSS}
+C {lab_pin.sym} 2620 -20 0 0 {name=l199 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -100 0 0 {name=CR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -130 0 0 {name=l189 lab=RAIL}
-C {lab_pin.sym} 2400 -70 0 0 {name=l190 lab=VSS}
+C {lab_pin.sym} 2400 -130 0 0 {name=l200 lab=RAIL}
+C {lab_pin.sym} 2400 -70 0 0 {name=l201 lab=VSS}

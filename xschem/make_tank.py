@@ -10,8 +10,9 @@ PULLUP = dict(W=0.42, L=0.15, nf=1)
 PULLUP_RESISTOR_LENGTH = 160
 INVERTER_N = dict(W=0.42, L=0.15, nf=1)
 INVERTER_P = dict(W=0.84, L=0.15, nf=1)
-RAIL_DIODE = dict(W=4, L=0.15, nf=1)  # four times the bleeder, for a drop near 0.17 V at ff_hot
-RAIL_BLEEDER = dict(W=1, L=0.15, nf=1)  # about 12 nA at ff_hot, more than every driver's leakage
+RAIL_RESISTOR_LENGTH = 160  # 160 kOhm, so the rail recovers from a switch turning on within 0.5 us
+RAIL_SINK = dict(W=0.42, L=16, nf=1)  # four in series, 0.6 to 1.1 uA, for a drop of 0.1 to 0.2 V
+RAIL_SINK_COUNT = 4
 RAIL_CAPACITOR_SIDE = 16  # 0.52 pF, so bit 3 turning on pulls the rail down by under 0.1 V
 
 FET_TAIL = """mult=1
@@ -104,13 +105,16 @@ for bit in range(4):
 # SWITCH GATE RAIL
 text(2300, -520, "SWITCH GATE RAIL")
 text(2300, -490, "An on switch's drain ripples up to 80 mV below ground, so its gate must sit under VDD to keep\n"
-     "gate-drain within 1.98 V. The drivers above each switch run from RAIL, which the pfet diode MRD holds\n"
-     "against the pfet bleeder MRB. Both are pfets in the VDD well, so the drop stays at 0.1 to 0.2 V at every\n"
-     "corner and the rail draws about 12 nA at ff_hot. Only leakage loads RAIL, and its level is the operating point's.\n"
-     "MRD is 4 um, four times the bleeder, for a drop near 0.17 V at ff_hot. CR, 16 um square (0.52 pF), keeps\n"
-     "the droop when bit 3 turns on under 0.1 V, because the rail then recovers only through MRD's subthreshold current.")
-fet("pfet", "MRD", 2400, -380, "RAIL", "RAIL", "VDD", "VDD", RAIL_DIODE)
-fet("pfet", "MRB", 2400, -260, "VSS", "RAIL", "RAIL", "VDD", RAIL_BLEEDER)
+     "gate-drain within 1.98 V. The drivers above each switch run from RAIL, which the resistor RRT drops\n"
+     "below VDD by the current of the sink MRS1 to MRS4, four long nfets in series with their gates on VDD.\n"
+     "The sink's current rises with process speed and VDD, so the drop is largest at ff_hot, where the stress is,\n"
+     "and smallest at ss_cold, where the switches need gate drive. The sink draws 0.6 to 1.1 uA, also in power-down.\n"
+     "Through RRT the rail recovers from a switch turning on with a time constant of about 80 ns with CR.")
+resistor("RRT", 2400, -380, "VDD", "RAIL", RAIL_RESISTOR_LENGTH)
+sink_nodes = ["RAIL"] + [f"SINK{index}" for index in range(1, RAIL_SINK_COUNT)] + ["VSS"]
+for index in range(RAIL_SINK_COUNT):
+    fet("nfet", f"MRS{index + 1}", 2600, -380 + 120 * index, sink_nodes[index], "VDD", sink_nodes[index + 1], "VSS",
+        RAIL_SINK)
 mim("CR", 2400, -100, "RAIL", "VSS", RAIL_CAPACITOR_SIDE)
 
 Path(__file__).with_name("kaglo_tank.sch").write_text("\n".join(lines) + "\n")

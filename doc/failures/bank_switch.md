@@ -79,10 +79,7 @@ gate-source voltage.
 
 ## Open points
 
-- When bit 3 turns on, the rail drops by 0.06 to 0.09 V and then recovers only through the diode's
-  subthreshold current: by about half in a microsecond at ff_hot, and by less than 5 mV in a
-  microsecond at tt and ss_cold (transients of the rail and its drivers alone). The stress can
-  only fall meanwhile. At ss_cold, with about 0.8 V of gate overdrive, we estimate that bit 3's
-  on-resistance is about a tenth higher until the rail recovers.
-- The chained tuning run sees that droop at each code change, so its figures include it. The
-  loop-gain and resonance benches take an operating point at each code, so they see the DC rail.
+- When bit 3 turned on, the rail dropped by 0.06 to 0.09 V and then recovered only through the
+  diode's subthreshold current, so band-select searches drained it. The rail has since been
+  rebuilt from a resistor and a sink (doc/failures/rail_droop.md); the figures above are from the
+  rail of attempt 2.
