@@ -42,6 +42,21 @@ than that before it counts. The rail bench (benches/rail.sp) steps three searche
 and holds the lowest rail from 1 us after each change to at least 99% of its rest level, in the
 tank's configuration at every corner.
 
+The chained tuning run steps every code and VTUNE point in one transient, so it saw the drained
+rail too. In the sign-off run before this fix, its ss_cold table had codes out of order (code 10
+above 9 and 12 above 11 at VTUNE 0.9 V), with switch gates down to 0.55 V and some switch drains
+0.05 to 0.46 V above ground. With the new rail, hand runs of the tuning bench on the drawn cells
+extracted (`make tuning`, `signoff sim ... tuning`) gave:
+
+| figure | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| codes in order at 0.9 V | no | yes | yes | yes |
+| min_vdiff_mv | 887.7 | 1212 | 1511 | 1515 |
+| coverage_pct | 100 | 100 | 100 | 100 |
+| largest_bank_step_mhz | 53.0 | 41.1 | 35.8 | 35.7 |
+| smallest_mid_range_span_mhz | 88.3 | 72.4 | 75.9 | 75.7 |
+| switch_voltage_v | | 1.754 | 1.845 | 1.846 |
+
 ## Cost
 
 The sink also runs in power-down, because the tank has no PD input: power-down current at ff_hot
