@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS := kaglo_core kaglo_tank kaglo_bias kaglo_buffer kaglo_dummy
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist layout merged typical trim corners wake tuning phase-noise core-layout pictures cal test check signoff
+.PHONY: netlist layout merged typical trim corners wake tuning phase-noise core-layout pictures plots cal test check signoff
 
 DRAWN := kaglo_core kaglo_tank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -71,6 +71,13 @@ core-layout: netlist layout merged
 pictures: layout
 	$(PYTHON) layout/picture.py build/layout/kaglo_core.gds doc/kaglo_core.png
 	$(PYTHON) layout/picture.py build/layout/kaglo_tank.gds doc/kaglo_tank.png
+
+# DATASHEET PLOTS
+# Drawn from the last sign-off run of signoff/kaglo.toml; nothing is simulated.
+RUN ?= build/signoff/kaglo
+
+plots:
+	$(PYTHON) -m kaglo.plots $(RUN) doc
 
 # NOT BUILT YET
 cal:
