@@ -192,6 +192,23 @@ def tuning_data(run):
     return corners
 
 
+def mid_range_slopes(points, table):
+    """Each code's mean df/dVTUNE across the mid-range, which spans the hold point, in MHz/V."""
+    low, high = bench.MID_RANGE
+    if low not in points or high not in points:
+        raise PlotError(f"the tuning table has no point at {low:g} or {high:g} V")
+    first, last = points.index(low), points.index(high)
+    return {code: (values[last] - values[first]) * 1e3 / (high - low) for code, values in table.items()}
+
+
+def codes_out_of_order(points, table, vtune=bench.HOLD_VTUNE):
+    """Codes whose frequency at vtune is not below that of the code under them."""
+    if vtune not in points:
+        raise PlotError(f"the tuning table has no point at {vtune:g} V")
+    at = points.index(vtune)
+    return [code for code in sorted(table)[1:] if table[code][at] >= table[code - 1][at]]
+
+
 # WAKE-UP
 def wake_cases(run):
     """tt at bank 8, and the corner and bank of the longest printed wake-up time if that is elsewhere,
@@ -370,7 +387,15 @@ def main(arguments=None):
     out = Path(options.out)
     try:
         name = run_name(options.run)
-        plots = [(draw_tuning, tuning_data(options.run), out / "tuning.png"),
+        tuning = tuning_data(options.run)
+        for corner, data in tuning.items():
+            slopes = mid_range_slopes(data["vtune"], data["table"])
+            shallow, steep = max(slopes, key=slopes.get), min(slopes, key=slopes.get)
+            disorder = codes_out_of_order(data["vtune"], data["table"])
+            print(f"{corner}: mid-range slope {slopes[shallow]:.4g} MHz/V at bank {shallow} to {slopes[steep]:.4g} "
+                  f"MHz/V at bank {steep}; codes above the code under them at {bench.HOLD_VTUNE} V: "
+                  f"{', '.join(map(str, disorder)) or 'none'}")
+        plots = [(draw_tuning, tuning, out / "tuning.png"),
                  (draw_wake, wake_data(options.run), out / "wake_up.png"),
                  (draw_noise, noise_data(options.run), out / "phase_noise.png")]
         for draw, data, path in plots:

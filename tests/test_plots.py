@@ -115,6 +115,28 @@ def test_tuning_table_refuses_a_garbled_line(old, new, message):
         plots.tuning_table(changed("tuning_ss_cold.log", old, new), "tuning_ss_cold.log")
 
 
+def test_mid_range_slopes_of_each_code():
+    points, table = plots.tuning_table(case("tuning_ss_cold.log"), "tuning_ss_cold.log")
+    slopes = plots.mid_range_slopes(points, table)
+    assert slopes[0] == pytest.approx((2.4703 - 2.5772) * 1e3 / 0.6)
+    assert slopes[13] == pytest.approx((2.2808 - 2.4260) * 1e3 / 0.6)
+    assert min(slopes, key=slopes.get) == 13
+    with pytest.raises(PlotError, match="no point at 0.6"):
+        plots.mid_range_slopes([0.3, 0.9, 1.2], {code: [2.5, 2.4, 2.3] for code in range(16)})
+
+
+def test_codes_out_of_order_at_the_hold_point():
+    points, table = plots.tuning_table(case("tuning_ss_cold.log"), "tuning_ss_cold.log")
+    assert plots.codes_out_of_order(points, table) == [10, 12]
+    assert plots.codes_out_of_order(points, table, 0.3) == [10, 12, 13]
+    falling = {code: [2.6 - 0.01 * code] for code in range(16)}
+    assert plots.codes_out_of_order([0.9], falling) == []
+    rising = {code: [2.4 + 0.01 * code] for code in range(16)}
+    assert plots.codes_out_of_order([0.9], rising) == list(range(1, 16))
+    with pytest.raises(PlotError, match="no point at 0.9"):
+        plots.codes_out_of_order([0.3], falling)
+
+
 # VIEW
 def view_folder(tmp_path, cells, log="phase_noise_tt.log"):
     (tmp_path / "cells.spice").write_text(case(cells))
