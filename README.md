@@ -60,7 +60,8 @@ extracted from their layouts, with the fingers of each device merged, and the ot
 schematics; "schematic" means the schematics with estimated wire loads. Whole-macro figures are
 taken after the trim. The phase noise is an estimate by equation 4 of "Ultra-Low Power, Low Phase
 Noise 10 GHz LC VCO in the Subthreshold Regime" (Section 3), with gamma from .noise at the bias
-point and Q from the tank's admittance, because ngspice has no periodic noise analysis.
+point and Q from the tank's admittance, because ngspice has no periodic noise analysis. The
+datasheet, with plots of the tuning, wake-up and phase-noise figures, is doc/datasheet.md.
 
 | row | limit | worst figure | at | view | status |
 |---|---|---|---|---|---|
@@ -189,12 +190,14 @@ Other targets:
 | `make merged` | sign-off's extraction of each drawn cell, with each device's fingers merged |
 | `make core-layout` | draws both cells, signs each off alone (DRC, LVS, extraction and its own row) and reruns the whole-macro rows on the extracted netlists |
 | `make pictures` | the PNGs of the drawn cells in doc/ |
+| `make plots` | the datasheet's PNGs in doc/, drawn from the last sign-off run in build/signoff/kaglo (`RUN=` names another) |
 | `python3 -m kaglo.crossings` | the blocks' shortest benches at the crossings (doc/crossings.md) |
 | `make cal` | not built yet; it stops with an error |
 
-The Python packages are numpy and pytest from PyPI; no module needs scipy yet, so it is not
-installed. ngspice, xschem, Magic, Netgen, KLayout with its Python module, signoff and the SKY130 kit
-under `$PDK_ROOT` come with the machine.
+The Python packages are numpy and pytest from PyPI, and matplotlib for `make plots` alone
+(`python3 -m pip install matplotlib`). The tests do not need matplotlib, so CI does not install it.
+No module needs scipy yet, so it is not installed. ngspice, xschem, Magic, Netgen, KLayout with its
+Python module, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine.
 
 ## Layout of the repository
 
@@ -208,4 +211,4 @@ under `$PDK_ROOT` come with the machine.
 | trim/ | codes.csv, written by `make trim` |
 | signoff/ | the three configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, crossings, notes on design failures and the pictures of the drawn cells |
+| doc/ | datasheet and its plots, design review table, crossings, notes on design failures and the pictures of the drawn cells |
