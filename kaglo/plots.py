@@ -390,7 +390,8 @@ def main(arguments=None):
         tuning = tuning_data(options.run)
         for corner, data in tuning.items():
             slopes = mid_range_slopes(data["vtune"], data["table"])
-            shallow, steep = max(slopes, key=slopes.get), min(slopes, key=slopes.get)
+            shallow = min(slopes, key=lambda code: abs(slopes[code]))
+            steep = max(slopes, key=lambda code: abs(slopes[code]))
             disorder = codes_out_of_order(data["vtune"], data["table"])
             print(f"{corner}: mid-range slope {slopes[shallow]:.4g} MHz/V at bank {shallow} to {slopes[steep]:.4g} "
                   f"MHz/V at bank {steep}; codes above the code under them at {bench.HOLD_VTUNE} V: "
@@ -403,6 +404,9 @@ def main(arguments=None):
             print(f"wrote {path}")
     except (PlotError, raw.RawError) as failure:
         print(f"plots failed: {failure}", file=sys.stderr)
+        return 1
+    except ModuleNotFoundError as failure:
+        print(f"plots failed: {failure}; install it with python3 -m pip install matplotlib", file=sys.stderr)
         return 1
     return 0
 

@@ -281,3 +281,9 @@ def test_parsing_needs_no_matplotlib():
                           text=True, cwd=Path(__file__).parent.parent, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "[0.3, 0.6, 0.9, 1.2, 1.5]"
+
+
+def test_command_fails_on_a_missing_run(tmp_path, capsys):
+    assert plots.main([str(tmp_path / "nothing"), str(tmp_path / "out")]) == 1
+    assert "plots failed: cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
