@@ -18,8 +18,9 @@ capacitance of both drawn cells.
 ## Where the figures come from
 
 Every figure in this sheet comes from the sign-off run of the revision before the model, and is
-quoted as the bench printed it. That run is three runs, one per configuration. Each is named by the
-first eight hex digits of the SHA-256 of its report.json, which `make plots` also prints in each plot.
+quoted as the bench printed it, unless the text says otherwise. That run holds one run of each
+configuration, each named by the first eight hex digits of the SHA-256 of its report.json, which
+`make plots` also prints under each plot.
 
 | configuration | report | verdict in report.json | benches |
 |---|---|---|---|
@@ -225,8 +226,8 @@ noise analysis. It takes gamma from .noise at the bias point and Q from the tank
 leaves out two sources that we know of.
 
 - Upconverted flicker noise. The pair's flicker corner at rest is 45.3 to 50.4 MHz (table above),
-  far above the 1 MHz offset, so the close-in phase noise can be worse than the estimate and will
-  rise faster than 20 dB a decade below some offset that no bench has found.
+  far above the 1 MHz offset, so the close-in phase noise can be worse than the estimate. Below some
+  offset, which no bench has found, it then rises at 30 dB a decade instead of 20.
 - Noise of the bias resistors turned into FM. signoff/pending's bias-fm-noise row gives about
   -113.9 dBc/Hz at 1 MHz from the gate resistors. That is a hand estimate at tt on an earlier
   revision of the core (12 um coupling capacitors, coupling 0.25 between the coils), and no bench
