@@ -148,7 +148,7 @@ are partly or wholly off. At tt the same gates fall to 1.17 V and the switches s
 the rail droop that signoff/pending lists as rail-droop, which doc/failures/bank_switch.md expects
 the chained tuning run to see at each code change. A band-select search that takes the codes to be
 in order can land on a wrong code at ss_cold. The coverage row is still met, because some code
-reaches every frequency of the band.
+reaches every frequency of the band (doc/failures/bank_order.md).
 
 ### Supply sensitivity
 
