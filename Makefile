@@ -7,7 +7,8 @@ CORNER ?= tt
 CELLS := kaglo_core kaglo_tank kaglo_bias kaglo_buffer kaglo_dummy
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist layout merged typical trim corners wake tuning phase-noise core-layout pictures cal test check signoff
+.PHONY: netlist layout merged typical trim corners wake tuning phase-noise core-layout pictures cal test check signoff \
+  search-test reset-test cosim flow
 
 DRAWN := kaglo_core kaglo_tank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -71,6 +72,30 @@ core-layout: netlist layout merged
 pictures: layout
 	$(PYTHON) layout/picture.py build/layout/kaglo_core.gds doc/kaglo_core.png
 	$(PYTHON) layout/picture.py build/layout/kaglo_tank.gds doc/kaglo_tank.png
+
+# BAND-SELECT LOGIC
+# Each target compiles afresh, so a patched copy of the RTL is never run from an old build.
+RTL := rtl/band_select.sv
+IVERILOG := iverilog -g2012 -Wall
+
+search-test:
+	@mkdir -p build/tb
+	$(IVERILOG) -o build/tb/band_select_tb.vvp -s band_select_tb $(RTL) tb/band_select_tb.sv
+	vvp -n build/tb/band_select_tb.vvp
+
+reset-test:
+	@mkdir -p build/tb
+	$(IVERILOG) -o build/tb/band_select_reset_tb.vvp -s band_select_reset_tb $(RTL) tb/band_select_reset_tb.sv
+	vvp -n build/tb/band_select_reset_tb.vvp
+
+cosim:
+	@mkdir -p build/cosim
+	$(IVERILOG) -o build/cosim/band_select_cosim.vvp -s band_select_cosim $(RTL) tb/band_select_cosim.sv
+	ngspice -b tests/cases/band_select_cosim.sp
+
+# NUM_CORES sets the flow's threads (2 by default).
+flow:
+	$(PYTHON) flow/band_select.py
 
 # NOT BUILT YET
 cal:
