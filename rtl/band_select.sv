@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module band_select #(
-  parameter int HOLD_CYCLES = 64,    // first settle, VTUNE onto the hold point
+  parameter int HOLD_CYCLES = 64,    // first settle, VTUNE onto the hold point (each 1 to 512)
   parameter int SETTLE_CYCLES = 16,  // settle after each bank change
   parameter int TIMEOUT_CYCLES = 64  // longest wait for the divided domain to stop
 ) (
