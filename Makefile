@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-export PDK_ROOT PDK
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
 
 PYTHON ?= python3
 CORNER ?= tt

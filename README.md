@@ -11,8 +11,10 @@ carries the buffer's input stage alone, loaded like the real one. PD stops every
 
 This is the second cut. The core (kaglo_core) and the tank (kaglo_tank) are drawn by Magic Tcl
 scripts and simulated from their extracted layouts, with capacitance only; the bias, buffer and
-dummy load are schematics, and the coils are lumped models in the macro top. The model and the
-band-select logic are not built yet. Everything still open is listed in `signoff/pending`.
+dummy load are schematics, and the coils are lumped models in the macro top. The band-select logic
+is RTL with its own benches and a routed layout from the stock OpenROAD flow; the model, and with it
+the band-select bench around the model, are not built yet. Everything still open is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -52,6 +54,115 @@ band-select logic are not built yet. Everything still open is listed in `signoff
 | IREF | analog | 10 uA | drawn out of the macro by the chip's reference |
 | OUT | VDD logic | | clock into the prescaler, held low in PD |
 
+## Band-select logic
+
+rtl/band_select.sv picks BANK[3:0] for one of the 40 Bluetooth LE channels (channel n is 2402 + 2n
+MHz). It runs on the 32 MHz reference and counts the divided VCO output (f/32, up to about 85 MHz)
+while the analog side holds VTUNE at the hold point of 0.9 V. A count window of 512 reference cycles
+(16 us) makes the count f/2 MHz, so the target for channel n is 1201 + n and one count is 2 MHz.
+
+A rising edge on start begins a search. The channel is captured, hold and busy rise, and after a
+first settle of 64 cycles, which lets VTUNE reach the hold point, the search counts five times:
+
+- Steps 0 to 3 are a successive approximation from the top bit. The trial bit is set, the VCO is
+  counted, and the bit is kept if the count is above the target, because a higher code adds
+  capacitance and lowers the frequency.
+- Step 3 leaves the pair of neighbouring codes that straddles the target, with one of them counted.
+  Step 4 counts the other one (one code above a kept bit, one below a cleared bit), and the code
+  whose count lies nearer the target wins, so VTUNE lands nearer the middle of 0.6 to 1.2 V. A tie
+  keeps step 3's code. If code 15 is still above the target the fifth count is skipped.
+
+Each later count follows a settle of 16 cycles after the bank change. At the end hold and busy fall,
+done rises and BANK keeps the chosen code until the next start.
+
+The counter runs on the divided clock. For each count the reference domain raises an enable, which
+a two-flop synchroniser brings into the divided domain, where the counter clears and counts. After
+512 cycles the reference domain drops the enable, the divided domain stops and drops its running
+flag one edge after the last count, and the flag returns through a two-flop synchroniser. Only when
+it reads low is the frozen count taken. Both ends of the window pass the same synchroniser, so the
+window is 512 cycles to within one divided period, and a count is exact to one.
+
+Reset is asserted asynchronously and released through a two-flop synchroniser in each domain, so
+every output is known during reset with either clock stopped (the VCO is powered down then).
+
+| port | direction | notes |
+|---|---|---|
+| reference_clock | in | 32 MHz |
+| reset_n | in | asynchronous, active low |
+| start | in | asynchronous, synchronised inside; a rising edge starts a search and is ignored while busy |
+| channel[5:0] | in | 0 to 39, captured two to three cycles after start rises, so held until busy rises; 40 to 63 aim above the band |
+| divided_clock | in | VCO over 32, may stop |
+| bank[3:0] | out | trial code during a search, then the chosen code; 8 after reset and after an error |
+| hold | out | high during a search, while VTUNE must stay at the hold point |
+| busy | out | high during a search |
+| done | out | high from the end of a search until the next start |
+| error | out | with done, the divided domain did not start or stop counting in time; bank returns to 8 |
+
+All outputs are registers on the reference clock. The parameters HOLD_CYCLES (64), SETTLE_CYCLES (16)
+and TIMEOUT_CYCLES (64) set the two settles and the longest wait for a stop, in reference cycles.
+
+| phase | reference cycles | time |
+|---|---|---|
+| start to busy | 2 to 3 | 0.1 us |
+| first settle, VTUNE onto the hold point | 64 | 2.0 us |
+| each later settle | 16 | 0.5 us |
+| count window | 512 | 16.0 us |
+| stop handshake and decision | about 4.6 | 0.14 us |
+| search from busy to done, five counts | 2711 | 84.7 us |
+| search when code 15 is still above the target, four counts | about 2175 | 68 us |
+
+The last two rows come from the d_cosim smoke deck (busy to done 84.72 us) and from the search bench
+(2179 cycles from start for the four-count case).
+
+The proposal for the logic was changed in four places. The fifth count takes the other code of the
+final pair instead of always the next higher one, because step 3 has already counted one of them.
+Start is synchronised and edge-detected, because it comes from another clock domain. The handshake
+also checks that the divided domain started and stopped counting, and the error output ends a
+search instead of letting it hang when the divided clock is missing. The flow's SDC bounds the
+crossings with a maximum delay instead of declaring the two clocks as asynchronous groups, because
+groups would cut those paths unbounded (doc/failures/crossing_groups.md).
+
+### Co-simulation wrapper
+
+tb/band_select_cosim.sv puts band_select behind one input vector and one output vector for
+ngspice's d_cosim. d_cosim connects the most significant bit first, so the bridge lists read in the
+same order as the vectors:
+
+| vector | bits, first listed first |
+|---|---|
+| inputs[9:0] | reference_clock, reset_n, start, channel[5], channel[4], channel[3], channel[2], channel[1], channel[0], divided_clock |
+| outputs[7:0] | bank[3], bank[2], bank[1], bank[0], hold, busy, done, error |
+
+`make cosim` compiles it with `iverilog -g2012 -o build/cosim/band_select_cosim.vvp -s
+band_select_cosim rtl/band_select.sv tb/band_select_cosim.sv` and runs the smoke deck
+tests/cases/band_select_cosim.sp, which loads it with
+
+```
+.model band_select d_cosim simulation="ivlng" sim_args=["build/cosim/band_select_cosim.vvp"] delay=300p
+```
+
+The path is relative to ngspice's working folder; under signoff a deck gives it from `$ROOT`. The
+adc_bridge in front has in_low equal to in_high (0.9 V), because a band between them reaches Icarus
+as x, and its delays are 10 ps. The dac_bridge behind has 0.5 ns edges, and d_cosim's own delay of
+300 ps stands for the registers' clock-to-output delay. Icarus starts every input at 0, so reset_n is
+asserted from time zero unless its bridge says otherwise. One ngspice run can hold only one Icarus
+d_cosim instance, so parallel cases run as separate ngspice processes.
+
+### Flow
+
+flow/band_select.py takes the RTL through the stock OpenROAD-flow-scripts at `$FLOW_HOME` on
+platform sky130hd (flow/config.mk) into build/flow/, and prints route_violations, setup_slack_ns
+and hold_slack_ns from the flow's own reports: the violations that the detailed router's DRC report
+lists (checked against its log's last count), the worst setup slack of 6_finish.rpt, and the worst
+slack among its min-delay paths, which include the removal checks. The flow repairs and times the
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty of the kit together, with a hold margin of 0.1
+ns. Its own repair after the clock tree is replaced by flow/post_cts.tcl, which reads the SDC again
+with the tree built. flow/band_select.sdc constrains the reference at 31.25 ns and the divided clock
+at 10 ns, with a 5% derate (early 0.95, late 1.05) on cells and nets, 0.2 and 0.05 ns of setup and
+hold uncertainty, and a bound of 10 ns with no hold check on every crossing and asynchronous input.
+The outputs are budgeted 6.25 ns against the reference. NUM_CORES sets the flow's threads (2 by
+default).
+
 ## Results
 
 Every figure below comes from one run of each configuration in signoff/ on this revision (the run
@@ -77,7 +188,11 @@ point and Q from the tank's admittance, because ngspice has no periodic noise an
 | buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | met |
 | core_amplitude (kaglo_core alone) | at least 250 mV | 1188 mV | ss_cold | core extracted | met |
 | tank_coverage (kaglo_tank alone) | 100% | 100% | all three | tank extracted | met |
-| model_frequency, band_select, reset, route_violations, setup_slack, hold_slack | | | | | not built yet |
+| model_frequency, band_select | | | | | not built yet |
+| reset | no unknown output | 0 outputs | tt (no corner bears on it) | RTL in Icarus | met |
+| route_violations | none | 0 | flow's own | band-select logic routed | met |
+| setup_slack | at least 0 ns | 3.030 ns | slow and fast Liberty | band-select logic routed, extracted | met |
+| hold_slack | at least 0 ns | 0.080 ns | slow and fast Liberty | band-select logic routed, extracted | met |
 | phase_noise_stretch | at most -112 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
 | wake_up_stretch | at most 100 ns | 92.2 ns | ss_cold | extracted | met |
 
@@ -94,6 +209,20 @@ The project's own rows:
 
 The trimmed current is held above 1.05 mA by the off device's VGS at ss_cold: the coupling between
 the coils that keeps it below zero there draws 1.10 mA at tt (doc/failures/core_power.md).
+
+The four logic rows come from `signoff sim signoff/kaglo.toml reset --corner tt` and `signoff sim
+signoff/kaglo.toml flow --corner tt` on this revision, not from a `make check` run. The flow's
+slacks are OpenSTA's on the routed layout with OpenRCX parasitics, worst over the slow and fast
+corners. The worst setup path is the divided-domain counter (10 ns clock, slow corner), and the worst
+min-delay path is the removal check from the divided domain's reset synchroniser to the counter at
+the fast corner.
+
+The logic's own benches, run by pytest (tests/test_band_select.py), gave:
+
+| bench | command | result |
+|---|---|---|
+| search bench in Icarus, 40 channels at three table offsets and a missing divided clock | `make search-test` | 122 passed, 0 failed; 2179 to 2716 cycles from start to done |
+| d_cosim smoke deck in ngspice | `make cosim` | bank_code 1, error_flag 0, search_us 84.72 |
 
 ### Drawn cells
 
@@ -158,6 +287,9 @@ this long at each corner:
 | core_oscillation (kaglo_core) | 218 s | 218 s | 222 s |
 | tank_resonance (kaglo_tank) | 19 s | 17 s | 17 s |
 
+The logic's benches were timed alone, outside that run: reset about 1 s and flow 223 s on two cores
+(`make flow`; detailed routing takes about 150 s of it).
+
 ## Running it
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It
@@ -190,11 +322,16 @@ Other targets:
 | `make core-layout` | draws both cells, signs each off alone (DRC, LVS, extraction and its own row) and reruns the whole-macro rows on the extracted netlists |
 | `make pictures` | the PNGs of the drawn cells in doc/ |
 | `python3 -m kaglo.crossings` | the blocks' shortest benches at the crossings (doc/crossings.md) |
+| `make search-test` | the band-select search bench in Icarus: every channel against a VCO table, and a missing divided clock |
+| `make reset-test` | the reset test in Icarus; prints unknown_outputs |
+| `make cosim` | compiles the d_cosim wrapper and runs one search in ngspice |
+| `make flow` | the band-select logic through OpenROAD-flow-scripts into build/flow/; prints route_violations, setup_slack_ns and hold_slack_ns |
 | `make cal` | not built yet; it stops with an error |
 
 The Python packages are numpy and pytest from PyPI; no module needs scipy yet, so it is not
-installed. ngspice, xschem, Magic, Netgen, KLayout with its Python module, signoff and the SKY130 kit
-under `$PDK_ROOT` come with the machine.
+installed. ngspice with d_cosim's Icarus library, xschem, Magic, Netgen, KLayout with its Python
+module, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, signoff and the
+SKY130 kit under `$PDK_ROOT` come with the machine.
 
 ## Layout of the repository
 
@@ -206,6 +343,9 @@ under `$PDK_ROOT` come with the machine.
 | benches/ | plain ngspice decks (power-down, buffer, buffer loop, and the bias bench, which is run by hand with `ngspice -b bias.sp` in that folder) |
 | kaglo/ | measurements, raw-file reader, trim, phase-noise estimate, the whole-macro benches, the finger merge and the crossings |
 | trim/ | codes.csv, written by `make trim` |
+| rtl/ | band_select.sv |
+| tb/ | the search bench, the reset test and the d_cosim wrapper |
+| flow/ | the flow script, its ORFS configuration, SDC and post-tree Tcl |
 | signoff/ | the three configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review table, crossings, notes on design failures and the pictures of the drawn cells |
