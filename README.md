@@ -287,8 +287,9 @@ this long at each corner:
 | core_oscillation (kaglo_core) | 218 s | 218 s | 222 s |
 | tank_resonance (kaglo_tank) | 19 s | 17 s | 17 s |
 
-The logic's benches were timed alone, outside that run: reset about 1 s and flow 223 s on two cores
-(`make flow`; detailed routing takes about 150 s of it).
+The logic's benches were timed alone, outside that run: reset about 1 s (`signoff sim`), and flow
+223 s with `make flow` and 225 s with `signoff sim`, on two cores (detailed routing takes about 150 s
+of it).
 
 ## Running it
 
