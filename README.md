@@ -73,14 +73,15 @@ first settle of 64 cycles, which lets VTUNE reach the hold point, the search cou
   keeps step 3's code. If code 15 is still above the target the fifth count is skipped.
 
 Each later count follows a settle of 16 cycles after the bank change. At the end hold and busy fall,
-done rises and BANK keeps the chosen code until the next start.
+done rises and BANK keeps the chosen code until the next start. Hold and busy move together in this
+cut; hold is meant for the VTUNE switch and busy for the controller.
 
 The counter runs on the divided clock. For each count the reference domain raises an enable, which
 a two-flop synchroniser brings into the divided domain, where the counter clears and counts. After
 512 cycles the reference domain drops the enable, the divided domain stops and drops its running
 flag one edge after the last count, and the flag returns through a two-flop synchroniser. Only when
 it reads low is the frozen count taken. Both ends of the window pass the same synchroniser, so the
-window is 512 cycles to within one divided period, and a count is exact to one.
+window is 512 cycles to within one divided period, and a count is right to within one.
 
 Reset is asserted asynchronously and released through a two-flop synchroniser in each domain, so
 every output is known during reset with either clock stopped (the VCO is powered down then).
