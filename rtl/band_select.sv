@@ -3,7 +3,7 @@
 
 module band_select #(
   parameter int HOLD_CYCLES = 64,    // first settle, VTUNE onto the hold point (each 1 to 512)
-  parameter int SETTLE_CYCLES = 16,  // settle after each bank change
+  parameter int SETTLE_CYCLES = 32,  // settle after each bank change; the switch gate rail needs 0.5 us
   parameter int TIMEOUT_CYCLES = 64  // longest wait for the divided domain to stop
 ) (
   input  logic       reference_clock,

@@ -72,7 +72,8 @@ first settle of 64 cycles, which lets VTUNE reach the hold point, the search cou
   whose count lies nearer the target wins, so VTUNE lands nearer the middle of 0.6 to 1.2 V. A tie
   keeps step 3's code. If code 15 is still above the target the fifth count is skipped.
 
-Each later count follows a settle of 16 cycles after the bank change. At the end hold and busy fall,
+Each later count follows a settle of 32 cycles (1 us) after the bank change, twice the time that
+the bank switches' gate rail takes to recover. At the end hold and busy fall,
 done rises and BANK keeps the chosen code until the next start. Hold and busy move together in this
 cut; hold is meant for the VTUNE switch and busy for the controller.
 
@@ -99,21 +100,21 @@ every output is known during reset with either clock stopped (the VCO is powered
 | done | out | high from the end of a search until the next start |
 | error | out | with done, the divided domain did not start or stop counting in time; bank returns to 8 |
 
-All outputs are registers on the reference clock. The parameters HOLD_CYCLES (64), SETTLE_CYCLES (16)
+All outputs are registers on the reference clock. The parameters HOLD_CYCLES (64), SETTLE_CYCLES (32)
 and TIMEOUT_CYCLES (64) set the two settles and the longest wait for a stop, in reference cycles.
 
 | phase | reference cycles | time |
 |---|---|---|
 | start to busy | 2 to 3 | 0.1 us |
 | first settle, VTUNE onto the hold point | 64 | 2.0 us |
-| each later settle | 16 | 0.5 us |
+| each later settle | 32 | 1.0 us |
 | count window | 512 | 16.0 us |
 | stop handshake and decision | about 4.6 | 0.14 us |
-| search from busy to done, five counts | 2711 | 84.7 us |
-| search when code 15 is still above the target, four counts | about 2175 | 68 us |
+| search from busy to done, five counts | 2774 | 86.7 us |
+| search when code 15 is still above the target, four counts | about 2224 | 69.5 us |
 
-The last two rows come from the d_cosim smoke deck (busy to done 84.72 us) and from the search bench
-(2179 cycles from start for the four-count case).
+The last two rows come from the d_cosim smoke deck (busy to done 86.69 us) and from the search bench
+(2228 cycles from start for the four-count case).
 
 The proposal for the logic was changed in four places. The fifth count takes the other code of the
 final pair instead of always the next higher one, because step 3 has already counted one of them.
@@ -223,8 +224,8 @@ The logic's own benches, run by pytest (tests/test_band_select.py), gave:
 
 | bench | command | result |
 |---|---|---|
-| search bench in Icarus, 40 channels at three table offsets and a missing divided clock | `make search-test` | 122 passed, 0 failed; 2179 to 2716 cycles from start to done |
-| d_cosim smoke deck in ngspice | `make cosim` | bank_code 1, error_flag 0, search_us 84.72 |
+| search bench in Icarus, 40 channels at three table offsets and a missing divided clock | `make search-test` | 122 passed, 0 failed; 2228 to 2780 cycles from start to done |
+| d_cosim smoke deck in ngspice | `make cosim` | bank_code 1, error_flag 0, search_us 86.69 |
 
 ### Drawn cells
 
