@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS := kaglo_core kaglo_tank kaglo_bias kaglo_buffer kaglo_dummy
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist layout merged typical trim corners wake tuning phase-noise core-layout pictures cal test check signoff
+.PHONY: netlist layout merged typical trim corners wake tuning phase-noise model core-layout pictures cal test check signoff
 
 DRAWN := kaglo_core kaglo_tank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -60,6 +60,11 @@ tuning: netlist merged
 
 phase-noise: netlist merged
 	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench phase_noise
+
+# MODEL
+# The tables come from the transistors at CORNER and are written beside the model, which is compiled into build/model.
+model: netlist merged
+	CORNER=$(CORNER) $(PYTHON) -m kaglo.model parameters --folder model --build build/model
 
 # DRAWN CORE AND TANK
 # Each drawn cell is signed off alone, then the whole macro runs again with both cells extracted.
