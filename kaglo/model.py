@@ -31,12 +31,12 @@ CHECK = (8, 0.75)
 CHECK_WINDOW = 10e-9
 
 # BANK SWITCH RAIL
-# The bank switches' gates are driven from this rail, which only leakage replenishes.
+# The bank switches' gates are driven from this rail, which droops as the codes switch.
 RAIL = "v(xdut.xtank.rail)"
 
 # SETTLING
-# A window whose frequency moves faster than this between its halves is listed as unsettled: over the
-# 5.5 ns from a point to its step it would move KVCO by about 10 MHz/V.
+# A window whose frequency moves faster than this (Hz/s) is listed as unsettled: over the 5.5 ns from a
+# point to its step it would move KVCO by about 10 MHz/V.
 DRIFT_LIMIT = 0.1e15
 
 # MODEL RUN

@@ -11,8 +11,9 @@ carries the buffer's input stage alone, loaded like the real one. PD stops every
 
 This is the second cut. The core (kaglo_core) and the tank (kaglo_tank) are drawn by Magic Tcl
 scripts and simulated from their extracted layouts, with capacitance only; the bias, buffer and
-dummy load are schematics, and the coils are lumped models in the macro top. The model and the
-band-select logic are not built yet. Everything still open is listed in `signoff/pending`.
+dummy load are schematics, and the coils are lumped models in the macro top. A Verilog-A model of
+the VCO takes its tables from the transistors; the band-select logic is not built yet. Everything
+still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -77,7 +78,8 @@ point and Q from the tank's admittance, because ngspice has no periodic noise an
 | buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | met |
 | core_amplitude (kaglo_core alone) | at least 250 mV | 1188 mV | ss_cold | core extracted | met |
 | tank_coverage (kaglo_tank alone) | 100% | 100% | all three | tank extracted | met |
-| model_frequency, band_select, reset, route_violations, setup_slack, hold_slack | | | | | not built yet |
+| model_frequency | at most 0.5% | 0.0028% (`signoff sim`, see Model) | tt, bank 8, VTUNE 0.75 V | model against extracted | met |
+| band_select, reset, route_violations, setup_slack, hold_slack | | | | | not built yet |
 | phase_noise_stretch | at most -112 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
 | wake_up_stretch | at most 100 ns | 92.2 ns | ss_cold | extracted | met |
 
@@ -158,6 +160,78 @@ this long at each corner:
 | core_oscillation (kaglo_core) | 218 s | 218 s | 222 s |
 | tank_resonance (kaglo_tank) | 19 s | 17 s | 17 s |
 
+The model bench was not part of that run. Run alone with `signoff sim signoff/kaglo.toml model
+--corner tt`, beside one short hand run of the model, it took 744 s of wall time, nearly all of it
+on one core.
+
+## Model
+
+The model (model/kaglo_vco.va, compiled by OpenVAF) integrates phase on an internal node through
+ddt, counted in cycles of the divided output, and drives both the tank output and the divided output
+from that one phase, with no events. Its frequency is a cubic Hermite in VTUNE on the frequency and
+KVCO of the two neighbouring table points, continued along the end slope outside 0.3 to 1.5 V, and
+linear between bank codes. Its amplitude is linear in both. Each bank input is a tanh threshold at
+VDD/2, so a real edge moves the code, and the frequency, smoothly.
+
+Every table entry is one parameter. kaglo/model.py writes them as an ngspice `.model` card from one
+transient of the whole macro on transistors after the trim. The transient visits the tuning bench's
+16 codes at VTUNE 0.3, 0.6, 0.9, 1.2 and 1.5 V, and after each point it steps VTUNE by 50 mV towards
+the middle of the range. KVCO is the frequency change over that step. The run holds 1.29 times the
+tuning bench's simulated time. It also prints how fast the frequency still moves inside each window,
+and that figure goes into the card's header.
+
+`make model CORNER=tt` writes model/kaglo_vco_tt.inc and compiles build/model/kaglo_vco.osdi. A deck
+loads the model with `pre_osdi build/model/kaglo_vco.osdi` in its `.control` section, includes the
+card and places it as `N1 vtune bank0 bank1 bank2 bank3 outp outn div freq kaglo_vco_tt`. Every input
+is sensed without load, and every output is a voltage against ground.
+
+| port | direction | meaning |
+|---|---|---|
+| vtune | input | tuning voltage |
+| bank0 to bank3 | input | bank code bits, logic 0 to `vdd`, threshold at `vdd`/2 |
+| outp, outn | output | tank output around `vcm`, with the table's differential peak amplitude; held at `vcm` when `full_rate` is 0 |
+| div | output | clock at f/32 from 0 to `vdd`, a tanh of the sine of phase/32 |
+| freq | output | instantaneous frequency in GHz, also for a `.dc` sweep of the tuning curve |
+
+| parameter | default | meaning |
+|---|---|---|
+| freq_k_j | none, must be given | frequency (Hz) at bank code k (0 to 15) and VTUNE point j (0 to 4) |
+| kvco_k_j | 0 | df/dVTUNE there (Hz/V) |
+| amplitude_k_j | none, must be given | differential peak amplitude there (V) |
+| vtune_0 to vtune_4 | 0.3, 0.6, 0.9, 1.2, 1.5 V | VTUNE points of the tables |
+| vdd | 1.8 V | bank input threshold and div level; the cards give the corner's VDD |
+| vcm | 0.5 V | tank common mode; the cards give the transistors' average |
+| full_rate | 1 | instance parameter; 0 holds the tank output so the time step follows div |
+| bank_width | 0.05 V | width of the bank inputs' tanh threshold |
+| div_steepness | 5 | gain of the tanh on the divided sine |
+| cycle_points, div_points | 32, 64 | time points per tank cycle at full rate, and per divided cycle otherwise |
+
+The model bench (`CORNER=tt python3 -m kaglo.model bench`, bench `model` in signoff/kaglo.toml) makes
+the tables and chains one more point off the grid into the same transient (bank 8 at VTUNE 0.75 V,
+midway between two table points). It then compiles the model in its run folder and runs it at that
+point. `signoff sim signoff/kaglo.toml model --corner tt` gave, with the drawn core and tank extracted
+and the other cells as schematics:
+
+| figure | transistors (extracted) | model | error |
+|---|---|---|---|
+| frequency | 2.45302 GHz | 2.45309 GHz | 0.0028% |
+| differential peak amplitude | 1410.9 mV | 1400.0 mV | 0.77% |
+
+The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude
+bows above that line. The error has no limit.
+
+The parameter cards at the three corners are committed. `make model` took 12 to 13 minutes of wall
+time at each corner with the three run side by side. At tt and ff_hot every window's frequency moved
+less than 0.02 MHz/ns. At ss_cold, 59 of the 160 windows from bank code 8 up moved faster than
+0.1 MHz/ns (8.1 MHz/ns at most), and bank 12 runs 40 MHz above bank 11 at VTUNE 0.3 V. Over the run
+the bank switch rail fell from 1.53 to 0.91 V (at tt from 1.66 to 1.15 V). The ss_cold card therefore
+holds the bank's unsettled state from code 8 up. The rows use the tt card alone.
+
+A hand run of the model with the tt card at bank 8, VTUNE 0.9 V and `full_rate` 0 over 500 us
+(2.43 million time points, 28 s) gave 38,038 rising edges at div against 38,038.8 expected cycles.
+The last edge fell 1.1 ps before 38,038 times 32/f, the same offset as the first edge, which comes
+from interpolating the crossing between time points.
+
 ## Running it
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It
@@ -185,6 +259,7 @@ Other targets:
 | `make wake CORNER=tt` | PD release at banks 8 and 15; prints the time to settled amplitude and frequency |
 | `make tuning CORNER=tt` | every bank code at VTUNE 0.3, 0.6, 0.9, 1.2 and 1.5 V in one transient |
 | `make phase-noise CORNER=tt` | the phase-noise estimate |
+| `make model CORNER=tt` | the model's tables from the transistors into model/kaglo_vco_tt.inc, and the model compiled into build/model/ |
 | `make layout` | draws kaglo_core and kaglo_tank in Magic batch mode into build/layout/ |
 | `make merged` | sign-off's extraction of each drawn cell, with each device's fingers merged |
 | `make core-layout` | draws both cells, signs each off alone (DRC, LVS, extraction and its own row) and reruns the whole-macro rows on the extracted netlists |
@@ -193,8 +268,8 @@ Other targets:
 | `make cal` | not built yet; it stops with an error |
 
 The Python packages are numpy and pytest from PyPI; no module needs scipy yet, so it is not
-installed. ngspice, xschem, Magic, Netgen, KLayout with its Python module, signoff and the SKY130 kit
-under `$PDK_ROOT` come with the machine.
+installed. ngspice, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module, signoff and the
+SKY130 kit under `$PDK_ROOT` come with the machine.
 
 ## Layout of the repository
 
@@ -203,6 +278,7 @@ under `$PDK_ROOT` come with the machine.
 | xschem/ | leaf schematics and symbols; `make_tank.py` types out the regular tank schematic |
 | netlist/ | the hand-written macro top with the lumped coils and the estimated wire loads of the schematic cells |
 | layout/ | Magic Tcl that draws kaglo_core and kaglo_tank, and the picture script |
+| model/ | the Verilog-A model and its parameter files at tt, ss_cold and ff_hot, written by `make model` |
 | benches/ | plain ngspice decks (power-down, buffer, buffer loop, and the bias bench, which is run by hand with `ngspice -b bias.sp` in that folder) |
 | kaglo/ | measurements, raw-file reader, trim, phase-noise estimate, the whole-macro benches, the finger merge and the crossings |
 | trim/ | codes.csv, written by `make trim` |
