@@ -176,9 +176,10 @@ VDD/2, so a real edge moves the code, and the frequency, smoothly.
 Every table entry is one parameter. kaglo/model.py writes them as an ngspice `.model` card from one
 transient of the whole macro on transistors after the trim. The transient visits the tuning bench's
 16 codes at VTUNE 0.3, 0.6, 0.9, 1.2 and 1.5 V, and after each point it steps VTUNE by 50 mV towards
-the middle of the range. KVCO is the frequency change over that step. The run holds 1.29 times the
-tuning bench's simulated time. It also prints how fast the frequency still moves inside each window,
-and that figure goes into the card's header.
+the middle of the range. KVCO is the frequency change over that step. With the trim, the run
+simulates 1.28 times as long as the tuning bench (1.30 with the model bench's check point). It also
+prints how fast the frequency still moves inside each window, and that figure goes into the card's
+header.
 
 `make model CORNER=tt` writes model/kaglo_vco_tt.inc and compiles build/model/kaglo_vco.osdi. A deck
 loads the model with `pre_osdi build/model/kaglo_vco.osdi` in its `.control` section, includes the
@@ -217,15 +218,16 @@ and the other cells as schematics:
 | frequency | 2.45302 GHz | 2.45309 GHz | 0.0028% |
 | differential peak amplitude | 1410.9 mV | 1400.0 mV | 0.77% |
 
-The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude
-bows above that line. The error has no limit.
+The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude at
+the check point lies above that line. The amplitude error has no limit.
 
 The parameter cards at the three corners are committed. `make model` took 12 to 13 minutes of wall
 time at each corner with the three run side by side. At tt and ff_hot every window's frequency moved
 less than 0.02 MHz/ns. At ss_cold, 59 of the 160 windows from bank code 8 up moved faster than
 0.1 MHz/ns (8.1 MHz/ns at most), and bank 12 runs 40 MHz above bank 11 at VTUNE 0.3 V. Over the run
-the bank switch rail fell from 1.53 to 0.91 V (at tt from 1.66 to 1.15 V). The ss_cold card therefore
-holds the bank's unsettled state from code 8 up. The rows use the tt card alone.
+the bank switch rail fell from 1.53 to 0.91 V (at tt from 1.66 to 1.11 V). The ss_cold card therefore
+holds the bank's unsettled state from code 8 up. The model row is judged at tt alone, on tables
+that its bench makes in its own run.
 
 A hand run of the model with the tt card at bank 8, VTUNE 0.9 V and `full_rate` 0 over 500 us
 (2.43 million time points, 28 s) gave 38,038 rising edges at div against 38,038.8 expected cycles.
