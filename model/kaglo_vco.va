@@ -5,7 +5,8 @@
 `define PHASE_SCALE 1e-9
 
 // TABLE ENTRIES
-// Frequency and amplitude default outside their range, so a missing entry stops the simulator at set-up.
+// OpenVAF refuses array parameters, so each entry is a parameter of its own. Frequency and amplitude
+// default outside their range, so a missing entry stops the simulator at set-up.
 `define POSITIVE(name) parameter real name = 0 from (0:inf);
 `define SLOPE(name) parameter real name = 0;
 
