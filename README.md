@@ -11,16 +11,10 @@ carries the buffer's input stage alone, loaded like the real one. PD stops every
 
 This is the second cut. The core (kaglo_core) and the tank (kaglo_tank) are drawn by Magic Tcl
 scripts and simulated from their extracted layouts, with capacitance only; the bias, buffer and
-<<<<<<< HEAD
-dummy load are schematics, and the coils are lumped models in the macro top. The band-select logic
-is RTL with its own benches and a routed layout from the stock OpenROAD flow; the model, and with it
-the band-select bench around the model, are not built yet. Everything still open is listed in
-`signoff/pending`.
-=======
 dummy load are schematics, and the coils are lumped models in the macro top. A Verilog-A model of
-the VCO takes its tables from the transistors; the band-select logic is not built yet. Everything
-still open is listed in `signoff/pending`.
->>>>>>> model
+the VCO takes its tables from the transistors. The band-select logic is RTL with its own benches and
+a routed layout from the stock OpenROAD flow; its bench co-simulated with the model is not built
+yet. Everything still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -197,16 +191,12 @@ datasheet, with plots of the tuning, wake-up and phase-noise figures, is doc/dat
 | buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | met |
 | core_amplitude (kaglo_core alone) | at least 250 mV | 1188 mV | ss_cold | core extracted | met |
 | tank_coverage (kaglo_tank alone) | 100% | 100% | all three | tank extracted | met |
-<<<<<<< HEAD
-| model_frequency, band_select | | | | | not built yet |
+| model_frequency | at most 0.5% | 0.0028% (`signoff sim`, see Model) | tt, bank 8, VTUNE 0.75 V | model against extracted | met |
+| band_select | | | | | not built yet |
 | reset | no unknown output | 0 outputs | tt (no corner bears on it) | RTL in Icarus | met |
 | route_violations | none | 0 | flow's own | band-select logic routed | met |
 | setup_slack | at least 0 ns | 3.030 ns | slow and fast Liberty | band-select logic routed, extracted | met |
 | hold_slack | at least 0 ns | 0.080 ns | slow and fast Liberty | band-select logic routed, extracted | met |
-=======
-| model_frequency | at most 0.5% | 0.0028% (`signoff sim`, see Model) | tt, bank 8, VTUNE 0.75 V | model against extracted | met |
-| band_select, reset, route_violations, setup_slack, hold_slack | | | | | not built yet |
->>>>>>> model
 | phase_noise_stretch | at most -112 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
 | wake_up_stretch | at most 100 ns | 92.2 ns | ss_cold | extracted | met |
 
@@ -301,11 +291,10 @@ this long at each corner:
 | core_oscillation (kaglo_core) | 218 s | 218 s | 222 s |
 | tank_resonance (kaglo_tank) | 19 s | 17 s | 17 s |
 
-<<<<<<< HEAD
 The logic's benches were timed alone, outside that run: reset about 1 s (`signoff sim`), and flow
 223 s with `make flow` and 225 s with `signoff sim`, on two cores (detailed routing takes about 150 s
 of it).
-=======
+
 The model bench was not part of that run. Run alone with `signoff sim signoff/kaglo.toml model
 --corner tt`, beside one short hand run of the model, it took 744 s of wall time, nearly all of it
 on one core.
@@ -379,7 +368,6 @@ A hand run of the model with the tt card at bank 8, VTUNE 0.9 V and `full_rate` 
 (2.43 million time points, 28 s) gave 38,038 rising edges at div against 38,038.8 expected cycles.
 The last edge fell 1.1 ps before 38,038 times 32/f, the same offset as the first edge, which comes
 from interpolating the crossing between time points.
->>>>>>> model
 
 ## Running it
 
@@ -421,17 +409,11 @@ Other targets:
 | `make flow` | the band-select logic through OpenROAD-flow-scripts into build/flow/; prints route_violations, setup_slack_ns and hold_slack_ns |
 | `make cal` | not built yet; it stops with an error |
 
-<<<<<<< HEAD
 The Python packages are numpy and pytest from PyPI, and matplotlib for `make plots` alone
 (`python3 -m pip install matplotlib`); the tests do not need matplotlib, so CI does not install it.
-ngspice with d_cosim's Icarus library, xschem, Magic, Netgen, KLayout with its Python module, Icarus
-Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, signoff and the SKY130 kit
-under `$PDK_ROOT` come with the machine.
-=======
-The Python packages are numpy and pytest from PyPI; no module needs scipy yet, so it is not
-installed. ngspice, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module, signoff and the
-SKY130 kit under `$PDK_ROOT` come with the machine.
->>>>>>> model
+ngspice with d_cosim's Icarus library, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module,
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, signoff and the SKY130
+kit under `$PDK_ROOT` come with the machine.
 
 ## Layout of the repository
 
