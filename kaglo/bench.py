@@ -374,6 +374,58 @@ def loop_gain(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False):
     return 1 - active[1] / passive[1], passive
 
 
+# GATE BIAS NOISE AS FREQUENCY NOISE
+BIAS_SHIFT = 2e-6
+BIAS_SETTLE = 80e-9
+BIAS_WINDOW = 40e-9
+GATES = "xdut.xcore.gp", "xdut.xcore.gn"
+
+
+def bias_sensitivity(at, code, bank):
+    """The frequency's sensitivity to the pair's gate bias: in steady state a small current into VBIAS
+    lifts it, then lowers it, and each level is read after it has settled."""
+    _, sigma = noise_sigma(at, code, bank, None)
+    up = STEADY_STOP
+    down = up + BIAS_SETTLE + BIAS_WINDOW
+    stop = down + BIAS_SETTLE + BIAS_WINDOW
+    text = deck("gate bias sensitivity", at, codes=[(0, code)], bank=bank, vtune=HOLD_VTUNE, sigma=sigma,
+                stop=stop, saves=[*TANK, "v(xdut.vbias)"])
+    shift = (f"ISHIFT 0 xdut.vbias PWL(0 0 {up:.6g} 0 {up + 1e-9:.6g} {BIAS_SHIFT:g} {down:.6g} {BIAS_SHIFT:g} "
+             f"{down + 1e-9:.6g} {-BIAS_SHIFT:g})\n")
+    text = text.replace("\n.save", "\n" + shift + ".save", 1)
+    data = simulate(f"bias_sensitivity_{at.name}", text)
+    t, v, vbias = vector(data, "time"), differential(data), vector(data, "v(xdut.vbias)")
+    readings = []
+    for start in (up + BIAS_SETTLE, down + BIAS_SETTLE):
+        end = start + BIAS_WINDOW
+        half = (start + end) / 2
+        drift = measure.average(t, vbias, half, end) - measure.average(t, vbias, start, half)
+        readings.append((measure.frequency(t, v, start, end), measure.average(t, vbias, start, end), drift))
+    (high_f, high_v, high_drift), (low_f, low_v, low_drift) = readings
+    if high_v - low_v < 1e-3:
+        raise BenchError(f"the bias moved by only {(high_v - low_v) * 1e3:.3g} mV")
+    if max(abs(high_drift), abs(low_drift)) > 0.1 * (high_v - low_v):
+        raise BenchError("the bias had not settled inside its windows")
+    return (high_f - low_f) / (high_v - low_v), high_v - low_v
+
+
+def bias_noise(at, code, bank):
+    """Common-mode noise density of the pair's gates at OFFSET, at rest, from .noise: the bias cell and the
+    gate resistors. Common mode is what moves the frequency; the two gates' own noise differs in sign."""
+    control = (f"op\nnoise v(gate_mean) INOISE lin 3 {0.9 * OFFSET:g} {1.1 * OFFSET:g}\nsetplot noise1\n"
+               "write run.raw onoise_spectrum")
+    text = deck("gate noise at rest", at, codes=[(0, code)], bank=bank, vtune=HOLD_VTUNE, stop=0,
+                saves=list(TANK), release=None, control=control)
+    mean = f"EMEANP gate_mean gate_half {GATES[0]} 0 0.5\nEMEANN gate_half 0 {GATES[1]} 0 0.5\n"
+    text = text.replace("\n.control", "\n" + mean + ".control", 1)
+    data = simulate(f"bias_noise_{at.name}_{code}_{bank}", text, minutes=5)
+    frequency = np.real(vector(data, "frequency"))
+    density = float(np.interp(OFFSET, frequency, np.abs(vector(data, "onoise_spectrum"))))
+    if not math.isfinite(density) or density <= 0:
+        raise BenchError(f"the gate noise run gave {density}")
+    return density
+
+
 # BENCHES
 def bench_trim(at, codes=None):
     code, readings = run_trim(at)
@@ -456,7 +508,21 @@ def bench_phase_noise(at):
     figures, _ = steady(at, code, TRIM_BANK)
     figures["vbias"] = rest_bias(at, code, TRIM_BANK)
     _, (_, _, slope) = loop_gain(at, code, TRIM_BANK)
-    say("estimate_dbc_hz", report_steady(at, figures, slope), 4)
+    value = report_steady(at, figures, slope)
+    say("estimate_dbc_hz", value, 4)
+
+    # GATE BIAS NOISE AS FREQUENCY NOISE
+    # Equation 4 leaves this out, so it is printed beside the estimate and not added to it.
+    sensitivity, shift = bias_sensitivity(at, code, TRIM_BANK)
+    density = bias_noise(at, code, TRIM_BANK)
+    bias_fm = phase_noise.fm_noise_dbc_hz(sensitivity, density, OFFSET)
+    say("bias_sensitivity_mhz_v", sensitivity / 1e6, 4)
+    say("bias_step_mv", shift * 1e3, 3)
+    say("gate_noise_nv_rthz", density * 1e9, 3)
+    say("bias_fm_dbc_hz", bias_fm, 4)
+    say("estimate_with_bias_fm_dbc_hz", phase_noise.power_sum_dbc_hz(value, bias_fm), 4)
+    print("bias_fm_dbc_hz: the gates' common-mode noise at rest (.noise) times the frequency's sensitivity to the "
+          "gate bias (steady state), as narrow-band FM")
 
 
 def bench_wake(at):

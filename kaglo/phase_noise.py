@@ -72,6 +72,25 @@ def supply_noise_limit(pushing_hz_v, limit_dbc_hz, offset=1e6) -> float:
     return math.sqrt(2 * offset**2 * 10 ** (limit_dbc_hz / 10)) / pushing
 
 
+def fm_noise_dbc_hz(sensitivity_hz_v, density_v_rthz, offset=1e6) -> float:
+    """Phase noise at offset from a noise voltage that tunes the oscillator, by the same narrow-band FM
+    relation: L = (K Sv)^2 / (2 fm^2)."""
+    for name, value in (("sensitivity", sensitivity_hz_v), ("density", density_v_rthz)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ValueError(f"{name} is not a number: {value!r}")
+    sensitivity = _positive("sensitivity", abs(float(sensitivity_hz_v)))
+    density = _positive("density", float(density_v_rthz))
+    offset = _positive("offset", offset)
+    return 10 * math.log10((sensitivity * density) ** 2 / (2 * offset**2))
+
+
+def power_sum_dbc_hz(*levels) -> float:
+    """Uncorrelated contributions in dBc/Hz added as powers."""
+    if not levels or any(isinstance(x, bool) or not isinstance(x, numbers.Real) or not math.isfinite(x) for x in levels):
+        raise ValueError(f"levels must be finite numbers: {levels!r}")
+    return 10 * math.log10(sum(10 ** (x / 10) for x in levels))
+
+
 def flicker_corner(frequencies, densities, white_frequency) -> float:
     """Highest frequency where the noise density is twice its white level, read at white_frequency."""
     f = np.asarray(frequencies, dtype=float)

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from kaglo.phase_noise import estimate_dbc_hz, flicker_corner, gamma_from_noise, loaded_quality, supply_noise_limit
+from kaglo.phase_noise import (estimate_dbc_hz, flicker_corner, fm_noise_dbc_hz, gamma_from_noise, loaded_quality,
+                               power_sum_dbc_hz, supply_noise_limit)
 
 # Typical tank across its two nodes
 # Q is 1550 Ohm over the reactance of 12 nH at 2.44 GHz.
@@ -135,3 +136,31 @@ def test_flicker_corner_refuses_bad_sweeps(case):
                  "falling": (f[::-1], s[::-1], 1e10), "outside": (f, s, 1e11)}[case]
     with pytest.raises(ValueError):
         flicker_corner(*arguments)
+
+
+# FREQUENCY NOISE FROM A TUNING NODE
+def test_fm_noise_inverts_the_supply_limit():
+    # The density that supply_noise_limit allows gives back its level.
+    density = supply_noise_limit(158e6, -118)
+    assert fm_noise_dbc_hz(158e6, density) == pytest.approx(-118, abs=1e-9)
+    assert fm_noise_dbc_hz(-158e6, density) == pytest.approx(-118, abs=1e-9)
+
+
+def test_fm_noise_by_hand():
+    # 220 MHz/V on 12.9 nV/rtHz at 1 MHz: (2838 Hz)^2 / 2e12 is -114.0 dBc/Hz.
+    assert fm_noise_dbc_hz(220e6, 12.9e-9) == pytest.approx(-113.96, abs=0.01)
+
+
+@pytest.mark.parametrize("value", [0.0, math.nan, None, "1e8", True])
+def test_fm_noise_refuses_a_bad_sensitivity(value):
+    with pytest.raises(ValueError):
+        fm_noise_dbc_hz(value, 1e-8)
+
+
+def test_power_sum():
+    assert power_sum_dbc_hz(-117, -117) == pytest.approx(-113.99, abs=0.01)
+    assert power_sum_dbc_hz(-110) == pytest.approx(-110)
+    with pytest.raises(ValueError):
+        power_sum_dbc_hz()
+    with pytest.raises(ValueError):
+        power_sum_dbc_hz(-110, math.nan)
