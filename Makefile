@@ -84,7 +84,7 @@ pictures: layout
 RUN ?= build/signoff/kaglo
 
 plots:
-	$(PYTHON) -m kaglo.plots $(RUN) doc
+	$(PYTHON) -m kaglo.plots $(RUN) doc $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # BAND-SELECT LOGIC
 # Each target compiles afresh, so a patched copy of the RTL is never run from an old build.

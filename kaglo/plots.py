@@ -383,10 +383,13 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaglo.plots")
     parser.add_argument("run", help="sign-off run folder of signoff/kaglo.toml, such as build/signoff/kaglo")
     parser.add_argument("out", help="folder for the PNGs")
+    parser.add_argument("--name", help="the run's name in the captions, such as the revision that made it")
     options = parser.parse_args(arguments)
     out = Path(options.out)
     try:
         name = run_name(options.run)
+        if options.name:
+            name = f"{name.split(', report')[0]} of {options.name}"
         tuning = tuning_data(options.run)
         for corner, data in tuning.items():
             slopes = mid_range_slopes(data["vtune"], data["table"])
