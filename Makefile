@@ -110,9 +110,9 @@ cosim:
 flow:
 	$(PYTHON) flow/band_select.py
 
-# NOT BUILT YET
+# The search of every channel co-simulated with the model on the committed tables at CORNER.
 cal:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+	CORNER=$(CORNER) $(PYTHON) -m kaglo.cal list
 
 # TESTS
 test:
