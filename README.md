@@ -13,8 +13,8 @@ This is the second cut. The core (kaglo_core) and the tank (kaglo_tank) are draw
 scripts and simulated from their extracted layouts, with capacitance only; the bias, buffer and
 dummy load are schematics, and the coils are lumped models in the macro top. A Verilog-A model of
 the VCO takes its tables from the transistors. The band-select logic is RTL with its own benches and
-a routed layout from the stock OpenROAD flow; its bench co-simulated with the model is not built
-yet. Everything still open is listed in `signoff/pending`.
+a routed layout from the stock OpenROAD flow, and its search is co-simulated with the model for every
+channel. Everything still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -165,6 +165,63 @@ hold uncertainty, and a bound of 10 ns with no hold check on every crossing and 
 The outputs are budgeted 6.25 ns against the reference. NUM_CORES sets the flow's threads (2 by
 default).
 
+### Band-select bench
+
+The bench `cal` (`python3 -m kaglo.cal bench`, kaglo/cal.py) runs the search for each of the 40
+channels in ngspice, with the logic in Icarus through d_cosim and the VCO as the model. In one run it
+takes the model's tables from the transistors at its corner (the trim, then the model bench's table
+transient), writes the card and compiles the model into its run folder, and compiles the RTL with
+the wrapper there too. `make cal` runs the same co-simulation against the committed card
+model/kaglo_vco_$(CORNER).inc (tt by default), without the transistor run.
+
+Each search deck holds one d_cosim instance and runs ten channels, one start every 90 us. The
+reference, reset, start and channel inputs come through 200 ohm with 1 ns edges, and the bridges are
+those of the smoke deck. BANK goes from the logic through the dac_bridge into the model's bank
+inputs. While hold is high a 1 kOhm switch ties VTUNE to the hold point of 0.9 V; otherwise a
+second switch gives it to the loop filter's output, parked at 0.3 V. The model's divided output
+drives the logic, and its full-rate output is off (`full_rate` 0) with 16 time points per divided
+cycle (`div_points`), which chose the same code for every channel as the default of 64 on the tt
+card in 9.7 s of wall time per search instead of 21.9 s. The four decks, each in its own folder, run
+at most three at once.
+
+Each search is read 89.5 us after its start: the bank code with done high and busy low, the error
+output's highest level since the start, and the time from start to done. A run that fails or times
+out, or a reading that is missing, printed twice or between the logic levels, fails the bench. A
+`.dc` sweep of VTUNE from 0.3 to 1.5 V in 1 mV steps through the model's freq port gives the tuning
+curve of all 16 codes in one more short run. A channel lands when its code's curve meets the
+channel's frequency at a VTUNE from 0.6 to 1.2 V and the error output stayed low. The bench prints
+each channel, each miss with the VTUNE that it needs (or "none"), the design review's R4 case and
+missed_channels.
+
+`signoff sim signoff/kaglo.toml cal --corner tt` (tables from the transistors with the drawn core
+and tank extracted, the model and the RTL) printed no miss:
+
+| channels | code | VTUNE |
+|---|---|---|
+| 0 to 3 | 10 | 0.882 to 0.835 V |
+| 4 to 12 | 9 | 0.961 to 0.845 V |
+| 13 to 25 | 8 | 0.948 to 0.762 V |
+| 26 to 38 | 7 | 1.016 to 0.860 V |
+| 39 | 6 | 0.937 V |
+
+The R4 case is channel 24 (2450 MHz), 0.90% below code 7 (2472.2 MHz at 0.9 V); the search chose
+code 8, at 0.781 V. Every search took 86.76 to 86.86 us from start to done. `make cal` on the
+committed tt card chose the same code for every channel, at VTUNE within 4 mV of these.
+
+The run took 15 min 21 s of wall time on a shared machine, most of it the trim and the table
+transient on one core; the four search runs took 77 to 84 s each. `make cal` took 3 min 7 s of wall
+time and about 6 minutes of CPU time.
+
+The planted fault tests/faults/bank_order.patch swaps BANK2 and BANK3 where the macro top wires the
+tank. In a patched copy, `signoff sim signoff/kaglo.toml cal --corner tt` took tables whose codes 4 to
+7 and 8 to 11 had traded places (code 4 at 2434.5 MHz and code 8 at 2523.4 MHz at 0.9 V), and the
+search missed channels 0 to 8 (missed_channels 9): channels 0 to 6 on code 12, whose curve stays
+below them (2399.3 MHz at 0.3 V), and channels 7 and 8 on code 11, at 1.216 and 1.207 V. Swapping
+BANK1 and BANK2 instead missed nothing in a `make cal` run on the committed tt card with those two
+bits' rows exchanged the same way: only channels 0 to 3 moved, from code 10 to code 9, the next code
+down in frequency, and landed at 0.972 to 1.011 V, so that swap moved the search by one step, which
+mid-range absorbs.
+
 ## Results
 
 Every figure below comes from one run of each configuration in signoff/ on this revision (the run
@@ -192,7 +249,7 @@ datasheet, with plots of the tuning, wake-up and phase-noise figures, is doc/dat
 | core_amplitude (kaglo_core alone) | at least 250 mV | 1188 mV | ss_cold | core extracted | met |
 | tank_coverage (kaglo_tank alone) | 100% | 100% | all three | tank extracted | met |
 | model_frequency | at most 0.5% | 0.0028% (`signoff sim`, see Model) | tt, bank 8, VTUNE 0.75 V | model against extracted | met |
-| band_select | | | | | not built yet |
+| band_select | no missed channel | 0 channels (`signoff sim`, see Band-select bench) | tt | RTL in Icarus with the model, tables from extracted | met |
 | reset | no unknown output | 0 outputs | tt (no corner bears on it) | RTL in Icarus | met |
 | route_violations | none | 0 | flow's own | band-select logic routed | met |
 | setup_slack | at least 0 ns | 3.030 ns | slow and fast Liberty | band-select logic routed, extracted | met |
@@ -215,7 +272,8 @@ The trimmed current is held above 1.05 mA by the off device's VGS at ss_cold: th
 the coils that keeps it below zero there draws 1.10 mA at tt (doc/failures/core_power.md).
 
 The four logic rows come from `signoff sim signoff/kaglo.toml reset --corner tt` and `signoff sim
-signoff/kaglo.toml flow --corner tt` on this revision, not from a `make check` run. The flow's
+signoff/kaglo.toml flow --corner tt` on this revision, and band_select from `signoff sim
+signoff/kaglo.toml cal --corner tt`, not from a `make check` run. The flow's
 slacks are OpenSTA's on the routed layout with OpenRCX parasitics, worst over the slow and fast
 corners. The worst setup path is the divided-domain counter (10 ns clock, slow corner), and the worst
 min-delay path is the removal check from the divided domain's reset synchroniser to the counter at
@@ -297,7 +355,7 @@ of it).
 
 The model bench was not part of that run. Run alone with `signoff sim signoff/kaglo.toml model
 --corner tt`, beside one short hand run of the model, it took 744 s of wall time, nearly all of it
-on one core.
+on one core. Nor was the band-select bench; its times are under Band-select bench.
 
 ## Model
 
@@ -407,7 +465,7 @@ Other targets:
 | `make reset-test` | the reset test in Icarus; prints unknown_outputs |
 | `make cosim` | compiles the d_cosim wrapper and runs one search in ngspice |
 | `make flow` | the band-select logic through OpenROAD-flow-scripts into build/flow/; prints route_violations, setup_slack_ns and hold_slack_ns |
-| `make cal` | not built yet; it stops with an error |
+| `make cal CORNER=tt` | the band-select search for every channel co-simulated with the model on the committed card; prints each channel's code and VTUNE, the misses and missed_channels |
 
 The Python packages are numpy and pytest from PyPI, and matplotlib for `make plots` alone
 (`python3 -m pip install matplotlib`); the tests do not need matplotlib, so CI does not install it.
@@ -424,7 +482,7 @@ kit under `$PDK_ROOT` come with the machine.
 | layout/ | Magic Tcl that draws kaglo_core and kaglo_tank, and the picture script |
 | model/ | the Verilog-A model and its parameter files at tt, ss_cold and ff_hot, written by `make model` |
 | benches/ | plain ngspice decks (power-down, buffer, buffer loop, and the bias bench, which is run by hand with `ngspice -b bias.sp` in that folder) |
-| kaglo/ | measurements, raw-file reader, trim, phase-noise estimate, the whole-macro benches, the finger merge and the crossings |
+| kaglo/ | measurements, raw-file reader, trim, phase-noise estimate, the whole-macro benches, the model, the band-select bench, the finger merge and the crossings |
 | trim/ | codes.csv, written by `make trim` |
 | rtl/ | band_select.sv |
 | tb/ | the search bench, the reset test and the d_cosim wrapper |
