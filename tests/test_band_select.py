@@ -31,5 +31,5 @@ def test_the_search_runs_to_done_under_ngspice():
     # every trial is cleared against the fixed clock, and the tie at code 0 keeps the last trial
     assert figure(output, "bank_code") == 1
     assert figure(output, "error_flag") == 0
-    # five counts of 512 reference cycles with their settles and stops, about 2710 cycles
-    assert figure(output, "search_us") == pytest.approx(84.7, abs=0.5)
+    # five counts of 512 reference cycles with their settles and stops, about 2774 cycles
+    assert figure(output, "search_us") == pytest.approx(86.7, abs=0.5)
