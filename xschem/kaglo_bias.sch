@@ -70,7 +70,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 0 0 0 {name=l12 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 520 30 0 1 {name=l13 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 520 30 0 1 {name=l13 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 520 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
 T {Base, 62 units give 31 uA at code 0, so code 0 has a loop gain at rest of at least 1.5 at bank 15 at every corner,
 because the trim writes code 0 at tt} 440 -80 0 0 0.2 0.2 {}
@@ -90,7 +90,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 720 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l16 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 720 30 0 1 {name=l17 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 720 30 0 1 {name=l17 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 720 0 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M5[3:0]
 L=1
@@ -108,7 +108,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 -30 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l20 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 920 30 0 1 {name=l21 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 920 30 0 1 {name=l21 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 920 0 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M6[7:0]
 L=1
@@ -126,7 +126,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1120 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l24 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 1120 30 0 1 {name=l25 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 1120 30 0 1 {name=l25 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1120 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M7[15:0]
 L=1
@@ -144,7 +144,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1320 -30 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l28 sig_type=std_logic lab=gate3}
-C {lab_pin.sym} 1320 30 0 1 {name=l29 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 1320 30 0 1 {name=l29 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1320 0 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {2, 4, 8 and 16 units, two units per LSB. Code 15 gives 1.48 times the base, enough to bring the core to 1.0 mA at ss.
 A larger step makes the carry into a high bit disturb VBIAS for longer than the trim's settling time.} 640 -80 0 0 0.2 0.2 {}
@@ -309,15 +309,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -30 0 1 {name=l63 sig_type=std_logic lab=VBIAS}
-C {lab_pin.sym} 1580 0 0 0 {name=l64 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 1620 -30 0 1 {name=l63 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1580 0 0 0 {name=l64 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1620 30 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {1/4 of a pair device, one of its 7 um fingers} 1660 -50 0 0 0.2 0.2 {}
+T {1/4 of a pair device, one of its 7 um fingers.
+The DAC and the replica set the node replica, which reaches VBIAS through the filter} 1660 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l67 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1600 230 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {1 pF, an RF ground for the gate resistors, 80 MHz corner with the replica at code 0} 1640 180 0 0 0.2 0.2 {}
+T {1 pF, the filter's capacitor and an RF ground for the gate resistors.
+The pair's gates add about 1.1 pF behind their resistors} 1640 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M17
 L=0.15
 W=0.42
@@ -340,7 +342,8 @@ T {Holds VBIAS at VSS in power-down} 1660 350 0 0 0.2 0.2 {}
 T {WAKE-UP} -60 620 0 0 0.3 0.3 {}
 T {At 31 uA into 1 pF the DAC alone would take about 25 ns to lift VBIAS. For a short window after PD falls,
 M24 and M25 charge VBIAS hard. The replica clamps the overshoot and then takes it back out in about two of its
-time constants, so the end point is set by the replica and the DAC only.} -60 650 0 0 0.2 0.2 {}
+time constants, so the end point is set by the replica and the DAC only. The filter's bypass stays closed
+for a longer window, set by TIMER below, so that the trim's code steps reach VBIAS at once.} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M18
 L=0.25
 W=1
@@ -500,9 +503,202 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1720 970 0 1 {name=l114 sig_type=std_logic lab=charge}
 C {lab_pin.sym} 1680 1000 0 0 {name=l115 sig_type=std_logic lab=late}
-C {lab_pin.sym} 1720 1030 0 1 {name=l116 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 1720 1030 0 1 {name=l116 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1720 1000 0 1 {name=l117 sig_type=std_logic lab=VDD}
 T {8 um, so VBIAS passes its final value inside the window at ss_cold.
+It charges replica, where M16 clamps the overshoot, and VBIAS through the bypass.
 M24 keeps the path off in power-down.} 1760 880 0 0 0.2 0.2 {}
 T {The inverters use L 0.25 pfets, because at ff and 70 C an L 0.15 pfet
 leaks about 30 nA per um with its gate off.} -60 1100 0 0 0.2 0.2 {}
+T {FILTER} 2040 -120 0 0 0.3 0.3 {}
+T {The replica's and the reference's flicker noise, 50 nV/rtHz at 1 MHz on VBIAS, would set the phase noise through
+the pair's gate bias. R2 and C1 with the gates pass under 50 kHz. No DC flows in R2, since VBIAS feeds only gates.} 2040 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 100 0 0 {name=R2
+W=0.35
+L=1600
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2100 70 0 0 {name=l118 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 2100 130 0 0 {name=l119 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2080 100 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {About 1.5 MOhm (1.3 to 1.7 over the corners), 4600 squares drawn as a meander. Its own noise current
+goes into C1 and the gates: about 6 nV/rtHz at 1 MHz} 2140 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M26
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 270 0 1 {name=l121 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 2080 300 0 0 {name=l122 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2120 330 0 1 {name=l123 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2120 300 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M27
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 270 0 1 {name=l125 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 2380 300 0 0 {name=l126 sig_type=std_logic lab=filtering}
+C {lab_pin.sym} 2420 330 0 1 {name=l127 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2420 300 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {Bypass, closed in power-down and until TIMER ends. 8 um each, so replica clamps VBIAS through it
+during the precharge at ss_cold; the pfet conducts where VBIAS overshoots above about 0.95 V} 2140 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M28
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 470 0 1 {name=l129 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2080 500 0 0 {name=l130 sig_type=std_logic lab=filtering}
+C {lab_pin.sym} 2120 530 0 1 {name=l131 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2120 500 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {Dummy, takes back the charge that the bypass leaves on VBIAS as it opens.
+1.5 um holds the step under 1 mV at tt, ss_cold and ff_hot} 2140 460 0 0 0.2 0.2 {}
+T {TIMER} -60 1220 0 0 0.3 0.3 {}
+T {One unit charges C3 after PD falls. bypass falls when timer reaches the inverter's threshold, 650 to 980 ns
+after PD falls over the corners and crossings, after the last step of the production trim at 510 ns.} -60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1370 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1400 0 0 {name=l134 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 20 1430 0 1 {name=l135 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 20 1400 0 1 {name=l136 sig_type=std_logic lab=VDD}
+T {One unit, 0.5 uA} 60 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M30
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1570 0 1 {name=l137 sig_type=std_logic lab=timer}
+C {lab_pin.sym} -20 1600 0 0 {name=l138 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 1630 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1600 0 1 {name=l140 sig_type=std_logic lab=VSS}
+T {Empties C3 in power-down} 60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1470 0 0 {name=l141 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 400 1530 0 0 {name=l142 sig_type=std_logic lab=VSS}
+T {About 0.5 pF, 1 V/us} 440 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=M31
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1370 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 1400 0 0 {name=l144 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 820 1430 0 1 {name=l145 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 820 1400 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M32
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1570 0 1 {name=l147 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 780 1600 0 0 {name=l148 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 820 1630 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1600 0 1 {name=l150 sig_type=std_logic lab=VSS}
+T {L 1 um, since its input crosses the threshold slowly.
+Its slow output edge lets most of the bypass's channel charge go to replica} 860 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1400 0 0 {name=M33
+L=0.25
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1370 0 1 {name=l151 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 1400 0 0 {name=l152 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1420 1430 0 1 {name=l153 sig_type=std_logic lab=filtering}
+C {lab_pin.sym} 1420 1400 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=M34
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1570 0 1 {name=l155 sig_type=std_logic lab=filtering}
+C {lab_pin.sym} 1380 1600 0 0 {name=l156 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1420 1630 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1600 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {filtering, the complement for M27 and M28} 1460 1480 0 0 0.2 0.2 {}
