@@ -503,10 +503,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1720 970 0 1 {name=l114 sig_type=std_logic lab=charge}
 C {lab_pin.sym} 1680 1000 0 0 {name=l115 sig_type=std_logic lab=late}
-C {lab_pin.sym} 1720 1030 0 1 {name=l116 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1720 1030 0 1 {name=l116 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1720 1000 0 1 {name=l117 sig_type=std_logic lab=VDD}
 T {8 um, so VBIAS passes its final value inside the window at ss_cold.
-It charges replica, where M16 clamps the overshoot, and VBIAS through the bypass.
 M24 keeps the path off in power-down.} 1760 880 0 0 0.2 0.2 {}
 T {The inverters use L 0.25 pfets, because at ff and 70 C an L 0.15 pfet
 leaks about 30 nA per um with its gate off.} -60 1100 0 0 0.2 0.2 {}
@@ -526,7 +525,7 @@ T {About 1.5 MOhm (1.3 to 1.7 over the corners), 4600 squares drawn as a meander
 goes into C1 and the gates: about 6 nV/rtHz at 1 MHz} 2140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M26
 L=0.15
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -544,7 +543,7 @@ C {lab_pin.sym} 2120 330 0 1 {name=l123 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 2120 300 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M27
 L=0.15
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -560,11 +559,11 @@ C {lab_pin.sym} 2420 270 0 1 {name=l125 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 2380 300 0 0 {name=l126 sig_type=std_logic lab=filtering}
 C {lab_pin.sym} 2420 330 0 1 {name=l127 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 2420 300 0 1 {name=l128 sig_type=std_logic lab=VDD}
-T {Bypass, closed in power-down and until TIMER ends. 8 um each, so replica clamps VBIAS through it
-during the precharge at ss_cold; the pfet conducts where VBIAS overshoots above about 0.95 V} 2140 200 0 0 0.2 0.2 {}
+T {Bypass, closed in power-down and until TIMER ends. 16 um each, so that the replica clamps the precharge's
+overshoot on VBIAS through it as fast as before at ss_cold; the pfet conducts above about 0.95 V, where the nfet stops} 2140 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M28
 L=0.15
-W=1.5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -581,7 +580,7 @@ C {lab_pin.sym} 2080 500 0 0 {name=l130 sig_type=std_logic lab=filtering}
 C {lab_pin.sym} 2120 530 0 1 {name=l131 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 2120 500 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {Dummy, takes back the charge that the bypass leaves on VBIAS as it opens.
-1.5 um holds the step under 1 mV at tt, ss_cold and ff_hot} 2140 460 0 0 0.2 0.2 {}
+2.5 um holds the step under 1.6 mV at tt, ss_cold and ff_hot} 2140 460 0 0 0.2 0.2 {}
 T {TIMER} -60 1220 0 0 0.3 0.3 {}
 T {One unit charges C3 after PD falls. bypass falls when timer reaches the inverter's threshold, 650 to 980 ns
 after PD falls over the corners and crossings, after the last step of the production trim at 510 ns.} -60 1250 0 0 0.2 0.2 {}
