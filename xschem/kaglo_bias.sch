@@ -509,21 +509,21 @@ T {8 um, so VBIAS passes its final value inside the window at ss_cold.
 M24 keeps the path off in power-down.} 1760 880 0 0 0.2 0.2 {}
 T {The inverters use L 0.25 pfets, because at ff and 70 C an L 0.15 pfet
 leaks about 30 nA per um with its gate off.} -60 1100 0 0 0.2 0.2 {}
-T {FILTER} 2040 -120 0 0 0.3 0.3 {}
+T {FILTER} 2640 -120 0 0 0.3 0.3 {}
 T {The replica's and the reference's flicker noise, 50 nV/rtHz at 1 MHz on VBIAS, would set the phase noise through
-the pair's gate bias. R2 and C1 with the gates pass under 50 kHz. No DC flows in R2, since VBIAS feeds only gates.} 2040 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 100 0 0 {name=R2
+the pair's gate bias. R2 and C1 with the gates pass under 50 kHz. No DC flows in R2, since VBIAS feeds only gates.} 2640 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 100 0 0 {name=R2
 W=0.35
 L=1600
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 70 0 0 {name=l118 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 2100 130 0 0 {name=l119 sig_type=std_logic lab=VBIAS}
-C {lab_pin.sym} 2080 100 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2700 70 0 0 {name=l118 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 2700 130 0 0 {name=l119 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2680 100 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {About 1.5 MOhm (1.3 to 1.7 over the corners), 4600 squares drawn as a meander. Its own noise current
-goes into C1 and the gates: about 6 nV/rtHz at 1 MHz} 2140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M26
+goes into C1 and the gates: 5.7 to 8.9 nV/rtHz on them at 1 MHz} 2740 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M26
 L=0.15
 W=16
 nf=1
@@ -537,11 +537,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 270 0 1 {name=l121 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 2080 300 0 0 {name=l122 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 2120 330 0 1 {name=l123 sig_type=std_logic lab=VBIAS}
-C {lab_pin.sym} 2120 300 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M27
+C {lab_pin.sym} 2720 270 0 1 {name=l121 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 2680 300 0 0 {name=l122 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2720 330 0 1 {name=l123 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2720 300 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=M27
 L=0.15
 W=16
 nf=1
@@ -555,13 +555,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 270 0 1 {name=l125 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 2380 300 0 0 {name=l126 sig_type=std_logic lab=filtering}
-C {lab_pin.sym} 2420 330 0 1 {name=l127 sig_type=std_logic lab=VBIAS}
-C {lab_pin.sym} 2420 300 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 270 0 1 {name=l125 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 2980 300 0 0 {name=l126 sig_type=std_logic lab=filtering}
+C {lab_pin.sym} 3020 330 0 1 {name=l127 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 3020 300 0 1 {name=l128 sig_type=std_logic lab=VDD}
 T {Bypass, closed in power-down and until TIMER ends. 16 um each, so that the replica clamps the precharge's
-overshoot on VBIAS through it as fast as before at ss_cold; the pfet conducts above about 0.95 V, where the nfet stops} 2140 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M28
+overshoot on VBIAS through it as fast as before at ss_cold; the pfet conducts above about 0.95 V, where the nfet stops} 2740 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 500 0 0 {name=M28
 L=0.15
 W=2.5
 nf=1
@@ -575,12 +575,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 470 0 1 {name=l129 sig_type=std_logic lab=VBIAS}
-C {lab_pin.sym} 2080 500 0 0 {name=l130 sig_type=std_logic lab=filtering}
-C {lab_pin.sym} 2120 530 0 1 {name=l131 sig_type=std_logic lab=VBIAS}
-C {lab_pin.sym} 2120 500 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 470 0 1 {name=l129 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2680 500 0 0 {name=l130 sig_type=std_logic lab=filtering}
+C {lab_pin.sym} 2720 530 0 1 {name=l131 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2720 500 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {Dummy, takes back the charge that the bypass leaves on VBIAS as it opens.
-2.5 um holds the step under 1.6 mV at tt, ss_cold and ff_hot} 2140 460 0 0 0.2 0.2 {}
+2.5 um holds the step under 1.6 mV at tt, ss_cold and ff_hot} 2740 460 0 0 0.2 0.2 {}
 T {TIMER} -60 1220 0 0 0.3 0.3 {}
 T {One unit charges C3 after PD falls. bypass falls when timer reaches the inverter's threshold, 650 to 980 ns
 after PD falls over the corners and crossings, after the last step of the production trim at 510 ns.} -60 1250 0 0 0.2 0.2 {}
@@ -700,4 +700,4 @@ C {lab_pin.sym} 1420 1570 0 1 {name=l155 sig_type=std_logic lab=filtering}
 C {lab_pin.sym} 1380 1600 0 0 {name=l156 sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 1420 1630 0 1 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1600 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {filtering, the complement for M27 and M28} 1460 1480 0 0 0.2 0.2 {}
+T {filtering, the complement for M27 and M28} 1460 1680 0 0 0.2 0.2 {}
