@@ -13,7 +13,8 @@ The first cut was then read by a reviewer with no part in it (faults F1 to F7). 
 repaired those, drew the core and tank, and changed the core, the bank switch drive and the dummy
 load. Those changes, with the buffer's second stage and the bias precharge of the first cut, were
 read by one more reviewer with no part in them, who had the specification and the changed design
-and ran short checks of single blocks (faults V1 to V4).
+and ran short checks of single blocks (faults V1 to V4). N1 was found when the phase_noise bench first
+printed the gate bias noise as frequency noise, and was not reviewed independently.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +130,10 @@ and ran short checks of single blocks (faults V1 to V4).
      - Equation 4 leaves out noise on the gate bias turned into frequency noise; the gate
        resistor alone gives about -113.9 dBc/Hz at 1 MHz.
      - minor
-     - None yet. The estimate is the specification's equation; the extra term is not printed.
-     - Listed in signoff/pending (bias-fm-noise).
+     - The estimate stays the specification's equation. The phase_noise bench now prints the
+       gate bias noise as FM beside it, which showed the bias cell's own noise above the gate
+       resistors' (N1).
+     - phase_noise_with_bias_fm row. Covered (N1).
    * - C7
      - The bench's VTUNE source of 1 kOhm without a shunt capacitor ripples by 0.4 V at 2 f0.
      - minor
@@ -247,3 +250,17 @@ and ran short checks of single blocks (faults V1 to V4).
      - minor
      - The note says so. The bias bench was not rerun with them.
      - wake bench with the real core. Covered.
+   * - N1
+     - The gates' common-mode noise at 1 MHz was 54.1 nV/rtHz at tt, mostly the flicker noise of
+       the replica M16 and of the 10 uA reference, which the replica turns into a voltage on
+       VBIAS. At -233 MHz/V it gave -101 dBc/Hz of FM, so the phase noise with it was -100.9
+       dBc/Hz against -108, while equation 4 alone gave -117.5.
+     - serious
+     - A 1.5 MOhm res_high_po (R2) between the replica and VBIAS, with C1 and the gates, has its
+       corner near 50 kHz. A 16 um nfet and pfet bypass it in power-down and for 660 to 990 ns after PD
+       falls, set by a timer of one mirror unit into 0.5 pF, so the trim and the wake-up see the
+       replica directly (doc/failures/bias_noise.md). The gates' noise is now 8.6 to 11.3 nV/rtHz,
+       set by R2's and the gate resistors' thermal noise.
+     - phase_noise_with_bias_fm row at every corner (-113.4 to -113.7 dBc/Hz); wake bench at
+       ss_cold and tt; bias bench by hand prints when the bypass opens and the step it leaves.
+       Covered.

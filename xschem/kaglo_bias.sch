@@ -511,7 +511,7 @@ T {The inverters use L 0.25 pfets, because at ff and 70 C an L 0.15 pfet
 leaks about 30 nA per um with its gate off.} -60 1100 0 0 0.2 0.2 {}
 T {FILTER} 2640 -120 0 0 0.3 0.3 {}
 T {The replica's and the reference's flicker noise, 50 nV/rtHz at 1 MHz on VBIAS, would set the phase noise through
-the pair's gate bias. R2 and C1 with the gates pass under 50 kHz. No DC flows in R2, since VBIAS feeds only gates.} 2640 -90 0 0 0.2 0.2 {}
+the pair's gate bias. R2, C1 and the gates have their corner near 50 kHz. No DC flows in R2, since VBIAS feeds only gates.} 2640 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 100 0 0 {name=R2
 W=0.35
 L=1600
@@ -582,8 +582,8 @@ C {lab_pin.sym} 2720 500 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {Dummy, takes back the charge that the bypass leaves on VBIAS as it opens.
 2.5 um holds the step under 1.6 mV at tt, ss_cold and ff_hot} 2740 460 0 0 0.2 0.2 {}
 T {TIMER} -60 1220 0 0 0.3 0.3 {}
-T {One unit charges C3 after PD falls. bypass falls when timer reaches the inverter's threshold, 650 to 980 ns
-after PD falls over the corners and crossings, after the last step of the production trim at 510 ns.} -60 1250 0 0 0.2 0.2 {}
+T {One unit charges C3 after PD falls. bypass falls when timer reaches the inverter's threshold, 660 to 990 ns
+after PD falls over the corners and two crossings, after the last code step of the production trim at 507 ns.} -60 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29
 L=1
 W=1

@@ -5,8 +5,8 @@ Its core is a tailless nfet_01v8 cross-coupled pair, 28 um per side in four 7 um
 near threshold on a 0.45 to 0.55 V supply. The sources return to ground through a centre-tapped
 coil that shares differential flux with the tank coil, so the off device's source rises while its
 gate falls and its gate-source voltage goes below zero. A 4-bit MIM bank and inversion-mode
-varactors tune a 20.5 nH tank, a replica bias with a 4-bit trim DAC sets the pair's rest current,
-and a self-biased inverter buffer drives the prescaler. The tank node on the buffer's far side
+varactors tune a 20.5 nH tank, a replica bias with a 4-bit trim DAC sets the pair's rest current
+through a low-pass filter, and a self-biased inverter buffer drives the prescaler. The tank node on the buffer's far side
 carries the buffer's input stage alone, loaded like the real one. PD stops everything in one step.
 
 This is the second cut. The core (kaglo_core) and the tank (kaglo_tank) are drawn by Magic Tcl
@@ -53,6 +53,30 @@ yet. Everything still open is listed in `signoff/pending`.
 | PD | VDD logic | | power-down, active high |
 | IREF | analog | 10 uA | drawn out of the macro by the chip's reference |
 | OUT | VDD logic | | clock into the prescaler, held low in PD |
+
+## Gate bias
+
+kaglo_bias mirrors IREF into a DAC of 0.5 uA pfet units that feeds a diode-connected replica of one
+pair finger. The replica's node reaches VBIAS through R2, 1.5 MOhm of res_high_po, and VBIAS carries
+C1 (1 pF) and the pair's gates behind their 20 kOhm resistors, so the filter's corner lies near
+50 kHz. It keeps the replica's and the reference's flicker noise off the gates, where it would turn
+into frequency noise (doc/failures/bias_noise.md). No DC flows in R2.
+
+In power-down an nfet holds VBIAS at VSS and a 16 um nfet and pfet bypass R2. When PD falls, a
+precharge window of 7 to 10 ns lifts VBIAS past its final value, the replica takes the overshoot
+back through the bypass, and a timer, one mirror unit charging 0.5 pF, opens the bypass later.
+
+| event after PD falls | time | source |
+|---|---|---|
+| precharge window ends | 7 to 10 ns | bias cell's note |
+| VBIAS within 1% (bias bench, pair gates without coupling capacitors) | 25.2 to 26.8 ns | bias bench, tt, ss_cold, ff_hot |
+| last code step of the production trim | 507 ns | trim schedule |
+| bypass opens | 660 to 990 ns | bias bench, tt, ss_cold, ff_hot and two crossings |
+
+A change of BIAS[3:0] after the bypass has opened reaches the gates with the filter's time constant
+of about 3 us, so a trim after that must wait about 15 us for each code, or assert PD between codes.
+When the bypass opens it leaves a step of at most 1.55 mV on VBIAS (ss_cold), about 0.4 MHz, which
+the filter takes out.
 
 ## Band-select logic
 
@@ -183,9 +207,9 @@ datasheet, with plots of the tuning, wake-up and phase-noise figures, is doc/dat
 | amplitude | at least 250 mV | 888 mV | ss_cold | extracted | met |
 | band_coverage | 100% | 100% | all three | extracted | met |
 | phase_noise | at most -108 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
-| wake_up | at most 200 ns | 92.2 ns | ss_cold | extracted | met |
+| wake_up | at most 200 ns | 91.2 ns (`signoff sim`, with the bias filter) | ss_cold | extracted | met |
 | core_power | at most 1.0 mW | 0.551 mW | tt | extracted | met |
-| powerdown_current | at most 2 uA | 0.097 uA | ff_hot | extracted | met |
+| powerdown_current | at most 2 uA | 1.21 uA (`signoff sim`, with the bias filter) | ff_hot | extracted | met |
 | duty_cycle | 40 to 60% | 52.2% | ss_cold | schematic (buffer) | met |
 | duty_cycle_mismatch | 40 to 60%, 30 seeds | 48.2% | tt, seed 27 | schematic (buffer) | met |
 | buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | met |
@@ -198,7 +222,7 @@ datasheet, with plots of the tuning, wake-up and phase-noise figures, is doc/dat
 | setup_slack | at least 0 ns | 3.030 ns | slow and fast Liberty | band-select logic routed, extracted | met |
 | hold_slack | at least 0 ns | 0.080 ns | slow and fast Liberty | band-select logic routed, extracted | met |
 | phase_noise_stretch | at most -112 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
-| wake_up_stretch | at most 100 ns | 92.2 ns | ss_cold | extracted | met |
+| wake_up_stretch | at most 100 ns | 91.2 ns (`signoff sim`, with the bias filter) | ss_cold | extracted | met |
 
 The project's own rows:
 
@@ -207,12 +231,19 @@ The project's own rows:
 | off_vgs_below_zero | off device's VGS below zero, in mV | 49.6 mV below zero | ss_cold | extracted | met |
 | loop_gain_at_rest | at least 1.5 | 1.57 | ss_cold, bank 15 | extracted | met |
 | wake_duty_cycle | 40 to 60% with the real tank | 48.2% | ss_cold | extracted | met |
-| trimmed_current | 0.95 to 1.05 mA at tt | 1.095 mA, code 1 | tt | extracted | not met, listed in signoff/pending |
+| trimmed_current | 0.95 to 1.05 mA at tt | 1.097 mA, code 4 (`signoff sim`, with the bias filter) | tt | extracted | not met, listed in signoff/pending |
 | bank_step_under_span | at least 0 MHz | 34.3 MHz | tt | extracted | met |
 | bank_switch_voltage | at most 1.98 V | 1.845 V | ff_hot | extracted | met |
+| phase_noise_with_bias_fm | at most -108 dBc/Hz | -113.4 dBc/Hz (estimate with the gate bias FM, `signoff sim`) | ff_hot | extracted | met |
 
 The trimmed current is held above 1.05 mA by the off device's VGS at ss_cold: the coupling between
 the coils that keeps it below zero there draws 1.10 mA at tt (doc/failures/core_power.md).
+
+Rows marked "with the bias filter" come from `signoff sim signoff/kaglo.toml BENCH --corner C` of the
+phase_noise, wake, typical and powerdown benches on the revision that added the gate bias filter,
+one bench at one corner at a time; doc/failures/bias_noise.md gives every figure they printed. The
+other whole-macro rows were not rerun with the filter. The wake bench gave 52.4 mV below zero for
+the off device, a loop gain at rest of 1.58 and a duty cycle of 48.25% at ss_cold.
 
 The four logic rows come from `signoff sim signoff/kaglo.toml reset --corner tt` and `signoff sim
 signoff/kaglo.toml flow --corner tt` on this revision, not from a `make check` run. The flow's

@@ -228,10 +228,12 @@ leaves out two sources that we know of.
 - Upconverted flicker noise. The pair's flicker corner at rest is 45.3 to 50.4 MHz (table above),
   far above the 1 MHz offset, so the close-in phase noise can be worse than the estimate. Below some
   offset, which no bench has found, it then rises at 30 dB a decade instead of 20.
-- Noise of the bias resistors turned into FM. signoff/pending's bias-fm-noise row gives about
-  -113.9 dBc/Hz at 1 MHz from the gate resistors. That is a hand estimate at tt on an earlier
-  revision of the core (12 um coupling capacitors, coupling 0.25 between the coils), and no bench
-  prints it.
+- Noise on the gate bias turned into FM. The phase_noise bench prints it beside the estimate, from
+  the gates' common-mode noise at rest (.noise) and the frequency's sensitivity to VBIAS in steady
+  state, and the project row phase_noise_with_bias_fm holds the sum of both to -108 dBc/Hz. With
+  the bias filter it is -115.6 to -116.5 dBc/Hz, and the sum -113.4 to -113.7 dBc/Hz
+  (`signoff sim` of the phase_noise bench at each corner on the revision with the filter; see
+  doc/failures/bias_noise.md).
 
 The README also notes that the tank resistance read from the pair's in-phase current understates the
 tank's own loss resistance by at least 5%, which moves the estimate by about 0.1 dB.
@@ -271,7 +273,6 @@ These rows are open in signoff/pending on this revision.
 - rail-droop is open. The bank switch rail is held by leakage alone, so band-select searches drain it,
   and no bench runs a search sequence. The ss_cold tuning table above shows its effect.
 - trim-authority is open. The trim moves the current by only a few percent.
-- bias-fm-noise is open. The bias resistors' FM noise is not in the estimate and is not printed.
 
 The README's results tables give the same figures by row, and doc/design_review.rst gives the
 review faults that each row covers.
