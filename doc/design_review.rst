@@ -262,5 +262,5 @@ printed the gate bias noise as frequency noise, and was not reviewed independent
        replica directly (doc/failures/bias_noise.md). The gates' noise is now 8.6 to 11.3 nV/rtHz,
        set by R2's and the gate resistors' thermal noise.
      - phase_noise_with_bias_fm row at every corner (-113.4 to -113.7 dBc/Hz); wake bench at
-       ss_cold and tt; bias bench by hand prints when the bypass opens and the step it leaves.
+       every corner; bias bench by hand prints when the bypass opens and the step it leaves.
        Covered.

@@ -37,8 +37,8 @@ with the replica's 1/gm has its corner near 80 MHz, far above the 1 MHz offset.
 
 The replica's noise can only be filtered after the replica. A res_high_po resistor R2 now joins the
 replica and DAC node (replica) to VBIAS, and C1 stays on VBIAS. The pair's gates add about 1.1 pF
-behind their resistors, and the corner lies near 50 kHz. Hand runs of the gate-noise deck at tt and code 1 gave the gates' common
-mode at 1 MHz for several sizes.
+behind their resistors, and the corner lies near 50 kHz. Hand runs of the gate-noise deck at tt and
+code 1 gave the gates' common mode at 1 MHz for several sizes.
 
 | R2 | C1 1 pF | 2 pF | 3 pF | 4 pF |
 |---|---|---|---|---|
@@ -53,9 +53,9 @@ third more resistor.
 
 Once the filter works, a code step reaches VBIAS only with its time constant of about 3 us, while
 the trim steps a code every 25 ns and wake-up needs VBIAS within tens of nanoseconds. A switch
-therefore bypasses R2 in power-down and for a window after PD falls, set by a new timer: one
-0.5 uA mirror unit charges 0.5 pF from PD release, and an inverter opens the bypass when that node
-crosses its threshold. The bias bench (benches/bias.sp) puts the final cell's opening 660 to 990 ns after PD
+therefore bypasses R2 in power-down and for a window after PD falls, set by a new timer: one 0.5 uA
+mirror unit charges 0.5 pF from PD release, and an inverter opens the bypass when that node crosses
+its threshold. The bias bench (benches/bias.sp) puts the final cell's opening 660 to 990 ns after PD
 release over tt, ss_cold, ff_hot and the crossings ff_hot_low and ss_cold_high, after the trim's
 last code step at 507 ns. The existing precharge window (7 to 10 ns) is far too short to cover the
 trim.
@@ -101,8 +101,8 @@ schematic, with the drawn core and tank extracted and the other cells as schemat
 | `signoff sim signoff/kaglo.toml typical --corner tt` (10 min 4 s) | tt | 2.4340 GHz, 0.554 mW, trim code 4 at 1.0966 mA (code 1 at 1.095 mA before), VDD 375 uA |
 | `signoff sim signoff/kaglo.toml powerdown --corner ff_hot` (11 s) | ff_hot | 1.21 uA; the deck by hand with the cell before the filter gave 0.02 nA less |
 
-The bias bench, `ngspice -b bias.sp` in benches/ (tt, 31 s), and the same deck at the other corners
-with the project's corner sections, gave:
+The bias bench, `ngspice -b bias.sp` in benches/ (tt, about 25 s), and the same deck at the other corners
+with its .lib line replaced by the corner sections of kaglo/spice.py, gave:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
