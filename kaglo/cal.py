@@ -31,11 +31,10 @@ OUTPUTS = ("bank3", "bank2", "bank1", "bank0", "hold", "busy", "done", "error_ou
 
 # SEARCH SCHEDULE
 # Icarus takes one d_cosim instance in an ngspice process, so the channels are split over a fixed
-# number of processes, each of which runs its searches one after the other, and at most three run at
-# once. A search takes about 86.8 us from start to done, so each gets a slot of 90 us and is read
-# 89.5 us after its start.
+# number of processes, each of which runs its searches one after the other, all four at once. A search
+# takes about 86.8 us from start to done, so each gets a slot of 90 us and is read 89.5 us after its start.
 PROCESSES = 4
-SIDE_BY_SIDE = 3
+SIDE_BY_SIDE = 4
 RESET_RELEASE = 0.2e-6
 FIRST_START = 1.0e-6
 SLOT = 90e-6

@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -28,6 +29,7 @@ STEP_WINDOW = 4e-9
 # CHECK POINT
 # Bank 8 at 0.75 V lies midway between two table points, where the interpolation is weakest.
 CHECK = (8, 0.75)
+CHUNKS = 4  # runs side by side, four bank codes each
 CHECK_WINDOW = 10e-9
 
 # BANK SWITCH RAIL
@@ -274,24 +276,60 @@ def assemble(windows, readings, vdd, vcm, source=""):
     return tables
 
 
+def chunk_schedules(windows, chunks=CHUNKS):
+    """The windows split by bank code into chunks that start alike, each shifted to begin where code 0
+    begins; check windows follow the last chunk's last window."""
+    codes = sorted({window.code for window in windows if window.role != "check"})
+    size = math.ceil(len(codes) / chunks)
+    groups = [codes[index:index + size] for index in range(0, len(codes), size)]
+    first = windows[0].start
+    schedules = []
+    for group in groups:
+        part = [window for window in windows if window.role != "check" and window.code in group]
+        shift = part[0].start - first
+        schedules.append([window._replace(start=window.start - shift, stop=window.stop - shift) for window in part])
+    last = schedules[-1]
+    for window in [window for window in windows if window.role == "check"]:
+        begin = last[-1].stop + bench.CODE_SETTLE + bench.POINT_SETTLE
+        last.append(window._replace(start=begin, stop=begin + (window.stop - window.start)))
+    return schedules
+
+
 def transistor_tables(at, checks=()):
-    """Trim, then one transient of the whole macro on transistors through every bank code and VTUNE point
+    """Trim, then transients of the whole macro on transistors through every bank code and VTUNE point
     of the tuning bench, each point followed by a 50 mV VTUNE step for KVCO, then each (code, vtune) of
-    checks. Returns Tables at corner at; raises on any failed simulation or measurement."""
+    checks. The codes run in CHUNKS transients side by side, each released from PD at the trimmed code.
+    Returns Tables at corner at; raises on any failed simulation or measurement."""
     view = spice.require_extracted(spice.DRAWN)
     print(f"core and tank: {view}")
     code, _ = bench.run_trim(at)
-    windows = table_schedule(checks)
-    banks, tune = levels(windows)
     sigma = bench.noise_sigma(at, code, 0, None)[1]
-    text = bench.deck("model tables", at, codes=[(0, code)], bank=banks, vtune=tune, sigma=sigma,
-                      stop=windows[-1].stop, saves=[*bench.TANK, RAIL])
-    data = bench.simulate("model_tables", text, minutes=40)
-    t, v = bench.vector(data, "time"), bench.differential(data)
-    middle = (bench.vector(data, bench.TANK[0]) + bench.vector(data, bench.TANK[1])) / 2
-    readings = [(measure.frequency(t, v, w.start, w.stop), measure.amplitude(t, v, w.start, w.stop)) for w in windows]
-    drifts = [drift(t, v, window) for window in windows]
-    vcm = float(np.mean([measure.average(t, middle, w.start, w.stop) for w in windows if w.role == "point"]))
+    schedules = chunk_schedules(table_schedule(checks))
+    texts = []
+    for index, windows in enumerate(schedules):
+        banks, tune = levels(windows)
+        texts.append(bench.deck(f"model tables, part {index + 1}", at, codes=[(0, code)], bank=banks, vtune=tune,
+                                sigma=sigma, stop=windows[-1].stop, saves=[*bench.TANK, RAIL]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(texts)) as pool:
+        runs = list(pool.map(lambda item: bench.simulate(f"model_tables_{item[0] + 1}", item[1], minutes=40),
+                             enumerate(texts)))
+    windows, readings, drifts, middles, rails = [], [], [], [], []
+    for part, data in zip(schedules, runs):
+        t, v = bench.vector(data, "time"), bench.differential(data)
+        middle = (bench.vector(data, bench.TANK[0]) + bench.vector(data, bench.TANK[1])) / 2
+        for window in part:
+            windows.append(window)
+            readings.append((measure.frequency(t, v, window.start, window.stop),
+                             measure.amplitude(t, v, window.start, window.stop)))
+            drifts.append(drift(t, v, window))
+            if window.role == "point":
+                middles.append(measure.average(t, middle, window.start, window.stop))
+        rail = bench.vector(data, RAIL)
+        rails.append(float(np.min(rail[t >= bench.TUNING_START])))
+        firsts = [window for window in part if window.role == "point" and window.vtune == bench.TUNING_POINTS[0]]
+        print(f"bank rail at each code's first point, codes {firsts[0].code} to {firsts[-1].code}: "
+              + " ".join(f"{np.interp(w.start, t, rail):.3f}" for w in firsts) + " V")
+    vcm = float(np.mean(middles))
     source = (f"corner {at.name}: {at.process}, VDD {at.vdd:g} V, VDDRF {at.vddrf:g} V, {at.temp:g} C, "
               f"trim code {code}, core and tank {view}")
     tables = assemble(windows, readings, at.vdd, vcm, source)
@@ -304,10 +342,7 @@ def transistor_tables(at, checks=()):
         print(f"bank {bank:2d}: " + " ".join(f"{value / 1e9:.4f}" for value in tables.frequency[bank]) + " GHz, "
               + " ".join(f"{value / 1e6:.0f}" for value in tables.kvco[bank]) + " MHz/V, "
               + " ".join(f"{value * 1e3:.0f}" for value in tables.amplitude[bank]) + " mV")
-    rail = bench.vector(data, RAIL)
-    firsts = [window for window in windows if window.role == "point" and window.vtune == bench.TUNING_POINTS[0]]
-    print("bank rail at each code's first point: " + " ".join(f"{np.interp(w.start, t, rail):.3f}" for w in firsts) + " V")
-    bench.say("bank_rail_min_v", float(np.min(rail[t >= bench.TUNING_START])), 4)
+    bench.say("bank_rail_min_v", min(rails), 4)
     for window in unsettled:
         print(f"unsettled: code {window.code}, VTUNE {window.vtune:g} V ({window.role}), "
               f"{drifts[windows.index(window)] / 1e15:.3f} MHz/ns")

@@ -206,7 +206,7 @@ second switch gives it to the loop filter's output, parked at 0.3 V. The model's
 drives the logic, and its full-rate output is off (`full_rate` 0) with 16 time points per divided
 cycle (`div_points`), which chose the same code for every channel as the default of 64 on the tt
 card in 9.7 s of wall time per search instead of 21.9 s. The four decks, each in its own folder, run
-at most three at once.
+side by side.
 
 Each search is read 89.5 us after its start: the bank code with done high and busy low, the error
 output's highest level since the start, and the time from start to done. A run that fails or times
@@ -397,13 +397,13 @@ KVCO of the two neighbouring table points, continued along the end slope outside
 linear between bank codes. Its amplitude is linear in both. Each bank input is a tanh threshold at
 VDD/2, so a real edge moves the code, and the frequency, smoothly.
 
-Every table entry is one parameter. kaglo/model.py writes them as an ngspice `.model` card from one
-transient of the whole macro on transistors after the trim. The transient visits the tuning bench's
-16 codes at VTUNE 0.3, 0.6, 0.9, 1.2 and 1.5 V, and after each point it steps VTUNE by 50 mV towards
-the middle of the range. KVCO is the frequency change over that step. With the trim, the run
-simulates 1.28 times as long as the tuning bench (1.30 with the model bench's check point). It also
-prints how fast the frequency still moves inside each window, and that figure goes into the card's
-header.
+Every table entry is one parameter. kaglo/model.py writes them as an ngspice `.model` card from
+transients of the whole macro on transistors after the trim. They visit the tuning bench's 16 codes
+at VTUNE 0.3, 0.6, 0.9, 1.2 and 1.5 V, and after each point they step VTUNE by 50 mV towards the
+middle of the range. KVCO is the frequency change over that step. The codes run in four transients
+side by side, four codes each, each released from PD at the trimmed code, which takes a quarter of
+the wall time of one long transient for about a fifth more simulated time. They also print how fast
+the frequency still moves inside each window, and that figure goes into the card's header.
 
 `make model CORNER=tt` writes model/kaglo_vco_tt.inc and compiles build/model/kaglo_vco.osdi. A deck
 loads the model with `pre_osdi build/model/kaglo_vco.osdi` in its `.control` section, includes the
