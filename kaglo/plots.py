@@ -13,6 +13,7 @@ from kaglo import bench, measure, phase_noise, raw, spice
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LIMITS = spice.ROOT / "signoff/kaglo.limits.toml"
+PROJECT_ROWS = spice.ROOT / "signoff/kaglo.toml"
 OFFSETS = np.logspace(5, 7, 41)
 
 # Printed figures are rounded to four or five digits, so the recomputed estimate may differ by a few hundredths.
@@ -171,15 +172,15 @@ def view(folder):
     return found
 
 
-def limit(row, key):
+def limit(row, key, path=LIMITS):
     try:
-        rows = tomllib.loads(read_text(LIMITS))["spec"]
-    except tomllib.TOMLDecodeError as error:
-        raise PlotError(f"{LIMITS} does not read: {error}") from None
+        rows = tomllib.loads(read_text(path))["spec"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise PlotError(f"{path} does not read: {error}") from None
     for entry in rows:
         if entry.get("name") == row and key in entry:
             return float(entry[key])
-    raise PlotError(f"{LIMITS} has no {key} for {row}")
+    raise PlotError(f"{path} has no {key} for {row}")
 
 
 # TUNING
@@ -280,8 +281,14 @@ def noise_data(run):
             raise PlotError(f"{source}: {error}") from None
         if abs(again - value) > ESTIMATE_TOLERANCE_DB:
             raise PlotError(f"{source} prints {value:g} dBc/Hz, its printed inputs give {again:.2f} dBc/Hz")
+        bias_fm = one(figures, "bias_fm_dbc_hz", source)
+        combined = one(figures, "estimate_with_bias_fm_dbc_hz", source)
+        summed = phase_noise.power_sum_dbc_hz(value, bias_fm)
+        if abs(summed - combined) > ESTIMATE_TOLERANCE_DB:
+            raise PlotError(f"{source} prints {combined:g} dBc/Hz with the bias FM, its two terms give {summed:.2f} dBc/Hz")
         corners[corner] = {"estimate": value, "line": line, "view": view(source.parent),
-                           "flicker_corner_mhz": one(figures, "flicker_corner_mhz", source)}
+                           "flicker_corner_mhz": one(figures, "flicker_corner_mhz", source),
+                           "bias_fm": bias_fm, "combined": combined}
     return corners
 
 
@@ -342,19 +349,26 @@ def draw_wake(cases, name, path):
     corners = ", ".join(f"{case['corner']} bank {case['bank']}" for case in cases)
     views = sorted({case["view"] for case in cases})
     save(shape, path, f"KAGLO wake-up after trim, VTUNE {bench.HOLD_VTUNE} V ({', '.join(views)})",
-         f"{name}, wake bench at {corners}; settled: amplitude within 10% and frequency within 0.5% of final")
+         f"{name}, wake bench at {corners};\nsettled: amplitude within 10% and frequency within 0.5% of final")
 
 
 def draw_noise(corners, name, path):
     specification, stretch = limit("phase_noise", "max"), limit("phase_noise_stretch", "max")
+    with_bias = limit("phase_noise_with_bias_fm", "max", PROJECT_ROWS)
     shape, (left, right) = figure(1, 2, width_ratios=[1, 2])
     for index, (corner, data) in enumerate(corners.items()):
-        left.plot(index, data["estimate"], "o", color=COLOURS[corner])
-        left.annotate(f"{data['estimate']:g}", (index, data["estimate"]), textcoords="offset points", xytext=(0, 6),
-                      ha="center", fontsize=8)
+        # Equation 4, the bias FM and their power sum, side by side at each corner.
+        points = [(index - 0.2, data["estimate"], "o", "equation 4"), (index, data["bias_fm"], "s", "gate bias FM"),
+                  (index + 0.2, data["combined"], "D", "sum of both")]
+        for place, level, marker, label in points:
+            left.plot(place, level, marker, color=COLOURS[corner], ms=5, label=label if index == 0 else None,
+                      markerfacecolor="white" if marker == "s" else COLOURS[corner])
+            left.annotate(f"{level:g}", (place, level), textcoords="offset points", xytext=(0, 6), ha="center",
+                          fontsize=6.5)
         right.semilogx(OFFSETS, data["line"], color=COLOURS[corner], lw=1, label=corner)
-    left.axhline(specification, color="tab:red", lw=1, ls="--", label="specification")
-    left.axhline(stretch, color="tab:orange", lw=1, ls=":", label="stretch")
+    left.axhline(specification, color="tab:red", lw=1, ls="--", label=f"specification, {specification:g}")
+    left.axhline(with_bias, color="tab:brown", lw=1, ls="-.", label=f"row with bias FM, {with_bias:g}")
+    left.axhline(stretch, color="tab:orange", lw=1, ls=":", label=f"stretch, {stretch:g}")
     right.plot(bench.OFFSET, specification, "v", color="tab:red", label=f"specification, {specification:g} at 1 MHz")
     right.plot(bench.OFFSET, stretch, "v", color="tab:orange", label=f"stretch, {stretch:g} at 1 MHz")
     corners_mhz = ", ".join(f"{corner} {data['flicker_corner_mhz']:g}" for corner, data in corners.items())
@@ -364,18 +378,19 @@ def draw_noise(corners, name, path):
         axis.grid(alpha=0.3, which="both")
     left.set_xticks(range(len(corners)), list(corners))
     left.set_xlim(-0.5, len(corners) - 0.5)
-    left.set_ylim(min(min(data["estimate"] for data in corners.values()), stretch) - 4, specification + 3)
+    lowest = min(min(data["estimate"], data["bias_fm"], data["combined"]) for data in corners.values())
+    left.set_ylim(min(lowest, stretch) - 4, specification + 6)
     left.set_ylabel("phase noise at 1 MHz (dBc/Hz)")
-    left.set_title("estimate at 1 MHz", fontsize=9)
-    left.legend(fontsize=7, loc="upper right")
+    left.set_title("at 1 MHz: equation 4, bias FM, sum", fontsize=9)
+    left.legend(fontsize=6.5, loc="upper right", ncols=2)
     right.set_xlabel("offset (Hz)")
     right.set_ylabel("phase noise (dBc/Hz)")
-    right.set_title("the same estimate from 100 kHz to 10 MHz ($1/f^2$)", fontsize=9)
+    right.set_title("equation 4 alone from 100 kHz to 10 MHz ($1/f^2$)", fontsize=9)
     right.legend(fontsize=7, loc="upper right")
     views = sorted({data["view"] for data in corners.values()})
-    save(shape, path, f"KAGLO phase-noise estimate by equation 4, after trim, bank 8 ({', '.join(views)})",
-         f"{name}, phase_noise bench at {', '.join(corners)}.\nAn estimate: it leaves out upconverted "
-         "flicker noise and the bias resistors' noise turned into FM.")
+    save(shape, path, f"KAGLO phase noise after trim, bank 8 ({', '.join(views)})",
+         f"{name}, phase_noise bench at {', '.join(corners)}.\nEstimates: equation 4 leaves out upconverted "
+         "flicker noise; the gate bias FM is drawn at 1 MHz alone, where the bench prints it.")
 
 
 # COMMAND LINE

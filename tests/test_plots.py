@@ -244,6 +244,8 @@ def test_noise_data_gives_the_printed_estimate_and_20_db_a_decade(tmp_path):
         assert data["line"][0] - data["line"][-1] == pytest.approx(40, abs=1e-9)
         assert data["view"] == "extracted"
     assert corners["tt"]["flicker_corner_mhz"] == 50.4
+    assert {corner: (data["bias_fm"], data["combined"]) for corner, data in corners.items()} == {
+        "tt": (-116, -113.6), "ss_cold": (-116.5, -113.7), "ff_hot": (-115.6, -113.4)}
 
 
 @pytest.mark.parametrize("old, new", [
@@ -259,10 +261,28 @@ def test_noise_data_refuses_an_estimate_that_its_inputs_do_not_give(tmp_path, ol
 
 
 @pytest.mark.parametrize("line", ["gamma = 1.46\n", "loaded_q = 4.933\n", "estimate_dbc_hz = -117\n",
-                                  "flicker_corner_mhz = 46.8\n"])
+                                  "flicker_corner_mhz = 46.8\n", "bias_fm_dbc_hz = -116.5\n",
+                                  "estimate_with_bias_fm_dbc_hz = -113.7\n"])
 def test_noise_data_refuses_a_missing_figure(tmp_path, line):
     run = run_folder(tmp_path, "phase_noise", {"ss_cold": changed("phase_noise_ss_cold.log", line, "")})
     with pytest.raises(PlotError, match="prints no"):
+        plots.noise_data(run)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("estimate_with_bias_fm_dbc_hz = -113.6", "estimate_with_bias_fm_dbc_hz = -110.6"),
+    ("bias_fm_dbc_hz = -116", "bias_fm_dbc_hz = -126"),
+])
+def test_noise_data_refuses_a_bias_fm_sum_that_its_terms_do_not_give(tmp_path, old, new):
+    run = run_folder(tmp_path, "phase_noise", {"tt": changed("phase_noise_tt.log", old, new)})
+    with pytest.raises(PlotError, match="its two terms give"):
+        plots.noise_data(run)
+
+
+def test_noise_data_refuses_a_garbled_bias_fm_line(tmp_path):
+    run = run_folder(tmp_path, "phase_noise", {"ff_hot": changed("phase_noise_ff_hot.log", "bias_fm_dbc_hz = -115.6",
+                                                                 "bias_fm_dbc_hz = nan")})
+    with pytest.raises(PlotError, match="bias_fm_dbc_hz"):
         plots.noise_data(run)
 
 
@@ -271,6 +291,7 @@ def test_limits_are_the_specifications():
     assert plots.limit("phase_noise_stretch", "max") == -112
     with pytest.raises(PlotError):
         plots.limit("phase_noise", "min")
+    assert plots.limit("phase_noise_with_bias_fm", "max", plots.PROJECT_ROWS) == -108
 
 
 # WITHOUT MATPLOTLIB
