@@ -217,24 +217,23 @@ channel's frequency at a VTUNE from 0.6 to 1.2 V and the error output stayed low
 each channel, each miss with the VTUNE that it needs (or "none"), the design review's R4 case and
 missed_channels.
 
-`signoff sim signoff/kaglo.toml cal --corner tt` (tables from the transistors with the drawn core
-and tank extracted, the model and the RTL) printed no miss:
+In the final CI run of revision cd4c994 the bench (tables from the transistors at tt with the drawn
+core and tank extracted, the model and the RTL) printed no miss:
 
 | channels | code | VTUNE |
 |---|---|---|
-| 0 to 3 | 10 | 0.882 to 0.835 V |
-| 4 to 12 | 9 | 0.961 to 0.845 V |
-| 13 to 25 | 8 | 0.948 to 0.762 V |
-| 26 to 38 | 7 | 1.016 to 0.860 V |
-| 39 | 6 | 0.937 V |
+| 0 to 2 | 10 | 0.871 to 0.839 V |
+| 3 to 12 | 9 | 0.966 to 0.834 V |
+| 13 to 25 | 8 | 0.940 to 0.750 V |
+| 26 to 38 | 7 | 1.011 to 0.851 V |
+| 39 | 6 | 0.929 V |
 
-The R4 case is channel 24 (2450 MHz), 0.90% below code 7 (2472.2 MHz at 0.9 V); the search chose
-code 8, at 0.781 V. Every search took 86.76 to 86.86 us from start to done. `make cal` on the
-committed tt card chose the same code for every channel, at VTUNE within 4 mV of these.
+The R4 case is channel 30 (2462 MHz), 0.90% below code 6 (2484.4 MHz at 0.9 V); the search chose
+code 7, at 0.960 V. Every search took 86.792 to 86.855 us from start to done.
 
-The run took 15 min 21 s of wall time on a shared machine, most of it the trim and the table
-transient on one core; the four search runs took 77 to 84 s each. `make cal` took 3 min 7 s of wall
-time and about 6 minutes of CPU time.
+The bench took 902 s of wall time in that run, beside the other benches, most of it the trim and the
+table transient; the four search runs took 77 to 86 s each (8.3 s a search). An earlier `make cal`
+on the committed tt card took 3 min 7 s of wall time and about 6 minutes of CPU time.
 
 The planted fault tests/faults/bank_order.patch swaps BANK2 and BANK3 where the macro top wires the
 tank. In a patched copy, `signoff sim signoff/kaglo.toml cal --corner tt` took tables whose codes 4 to
@@ -248,67 +247,63 @@ mid-range absorbs.
 
 ## Results
 
-Every figure below comes from one run of each configuration in signoff/ on this revision (the run
-that `make check` makes), unless a row says otherwise. "Extracted" means the drawn core and tank
-extracted from their layouts, with the fingers of each device merged, and the other cells as
-schematics; "schematic" means the schematics with estimated wire loads. Whole-macro figures are
-taken after the trim. The phase noise is an estimate by equation 4 of "Ultra-Low Power, Low Phase
-Noise 10 GHz LC VCO in the Subthreshold Regime" (Section 3), with gamma from .noise at the bias
-point and Q from the tank's admittance, because ngspice has no periodic noise analysis. The
-datasheet, with plots of the tuning, wake-up and phase-noise figures, is doc/datasheet.md.
+Every figure below comes from the final CI run of revision cd4c994 (`CI=true bash .ci/run` in a
+fresh clone beside a copy of the shared documents, with an empty HOME), which ran `make check`: one
+run of each configuration in signoff/. The run column names the configuration and the bench.
+"Extracted" means the drawn core and tank extracted from their layouts, with the fingers of each
+device merged, and the other cells as schematics; "schematic" means the schematics with estimated
+wire loads. Whole-macro figures are taken after the trim. The phase noise is an estimate by equation
+4 of "Ultra-Low Power, Low Phase Noise 10 GHz LC VCO in the Subthreshold Regime" (Section 3), with
+gamma from .noise at the bias point and Q from the tank's admittance, because ngspice has no periodic
+noise analysis. The datasheet, with plots of the tuning, wake-up and phase-noise figures, is
+doc/datasheet.md. signoff/kaglo.toml ended OPEN (23 of 24 rows met, trimmed_current missed and
+listed in signoff/pending, 3 of 3 faults caught); signoff/kaglo_core.toml and signoff/kaglo_tank.toml
+passed.
 
-| row | limit | worst figure | at | view | status |
-|---|---|---|---|---|---|
-| typical_frequency | 2.400 to 2.4835 GHz | 2.4353 GHz | tt | extracted | met |
-| output_swing | at least 90% of VDD | 96.8% | ss_cold | extracted | met |
-| amplitude | at least 250 mV | 888 mV | ss_cold | extracted | met |
-| band_coverage | 100% | 100% | all three | extracted | met |
-| phase_noise | at most -108 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
-| wake_up | at most 200 ns | 91.2 ns (`signoff sim`, with the bias filter) | ss_cold | extracted | met |
-| core_power | at most 1.0 mW | 0.551 mW | tt | extracted | met |
-| powerdown_current | at most 2 uA | 1.21 uA (`signoff sim`, with the bias filter) | ff_hot | extracted | met |
-| duty_cycle | 40 to 60% | 52.2% | ss_cold | schematic (buffer) | met |
-| duty_cycle_mismatch | 40 to 60%, 30 seeds | 48.2% | tt, seed 27 | schematic (buffer) | met |
-| buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | met |
-| core_amplitude (kaglo_core alone) | at least 250 mV | 1188 mV | ss_cold | core extracted | met |
-| tank_coverage (kaglo_tank alone) | 100% | 100% | all three | tank extracted | met |
-| model_frequency | at most 0.5% | 0.0028% (`signoff sim`, see Model) | tt, bank 8, VTUNE 0.75 V | model against extracted | met |
-| band_select | no missed channel | 0 channels (`signoff sim`, see Band-select bench) | tt | RTL in Icarus with the model, tables from extracted | met |
-| reset | no unknown output | 0 outputs | tt (no corner bears on it) | RTL in Icarus | met |
-| route_violations | none | 0 | flow's own | band-select logic routed | met |
-| setup_slack | at least 0 ns | 3.030 ns | slow and fast Liberty | band-select logic routed, extracted | met |
-| hold_slack | at least 0 ns | 0.080 ns | slow and fast Liberty | band-select logic routed, extracted | met |
-| phase_noise_stretch | at most -112 dBc/Hz | -117.0 dBc/Hz (estimate) | ss_cold | extracted | met |
-| wake_up_stretch | at most 100 ns | 91.2 ns (`signoff sim`, with the bias filter) | ss_cold | extracted | met |
+| row | limit | worst figure | at | view | run | status |
+|---|---|---|---|---|---|---|
+| typical_frequency | 2.400 to 2.4835 GHz | 2.434 GHz | tt | extracted | CI, kaglo, typical | met |
+| output_swing | at least 90% of VDD | 96.84% | ss_cold | extracted | CI, kaglo, wake | met |
+| amplitude | at least 250 mV | 1212 mV | ss_cold | extracted | CI, kaglo, tuning | met |
+| band_coverage | 100% | 100% | all three | extracted | CI, kaglo, tuning | met |
+| phase_noise | at most -108 dBc/Hz | -117 dBc/Hz (estimate) | ss_cold | extracted | CI, kaglo, phase_noise | met |
+| wake_up | at most 200 ns | 91.15 ns | ss_cold | extracted | CI, kaglo, wake | met |
+| core_power | at most 1.0 mW | 0.554 mW | tt | extracted | CI, kaglo, typical | met |
+| powerdown_current | at most 2 uA | 1.21 uA | ff_hot | extracted | CI, kaglo, powerdown | met |
+| duty_cycle | 40 to 60% | 52.2% | ss_cold | schematic (buffer) | CI, kaglo, buffer | met |
+| duty_cycle_mismatch | 40 to 60%, 30 seeds | 48.2% | tt, seed 27 | schematic (buffer) | CI, kaglo, buffer | met |
+| buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | CI, kaglo, buffer_loop | met |
+| model_frequency | at most 0.5% | 0.0326% | tt, bank 8, VTUNE 0.75 V | model against extracted | CI, kaglo, model | met |
+| band_select | no missed channel | 0 channels | tt | RTL in Icarus with the model, tables from extracted | CI, kaglo, cal | met |
+| reset | no unknown output | 0 outputs | tt (no corner bears on it) | RTL in Icarus | CI, kaglo, reset | met |
+| route_violations | none | 0 | flow's own | band-select logic routed | CI, kaglo, flow | met |
+| setup_slack | at least 0 ns | 3.030 ns | slow and fast Liberty | band-select logic routed, extracted | CI, kaglo, flow | met |
+| hold_slack | at least 0 ns | 0.080 ns | slow and fast Liberty | band-select logic routed, extracted | CI, kaglo, flow | met |
+| phase_noise_stretch | at most -112 dBc/Hz | -117 dBc/Hz (estimate) | ss_cold | extracted | CI, kaglo, phase_noise | met |
+| wake_up_stretch | at most 100 ns | 91.15 ns | ss_cold | extracted | CI, kaglo, wake | met |
+| core_amplitude (kaglo_core alone) | at least 250 mV | 1192 mV | ss_cold | core extracted | CI, kaglo_core, core_oscillation | met |
+| tank_coverage (kaglo_tank alone) | 100% | 100% | all three | tank extracted | CI, kaglo_tank, tank_resonance | met |
 
 The project's own rows:
 
-| row | limit | worst figure | at | view | status |
-|---|---|---|---|---|---|
-| off_vgs_below_zero | off device's VGS below zero, in mV | 49.6 mV below zero | ss_cold | extracted | met |
-| loop_gain_at_rest | at least 1.5 | 1.57 | ss_cold, bank 15 | extracted | met |
-| wake_duty_cycle | 40 to 60% with the real tank | 48.2% | ss_cold | extracted | met |
-| trimmed_current | 0.95 to 1.05 mA at tt | 1.097 mA, code 4 (`signoff sim`, with the bias filter) | tt | extracted | not met, listed in signoff/pending |
-| bank_step_under_span | at least 0 MHz | 34.3 MHz | tt | extracted | met |
-| bank_switch_voltage | at most 1.98 V | 1.845 V | ff_hot | extracted | met |
-| phase_noise_with_bias_fm | at most -108 dBc/Hz | -113.4 dBc/Hz (estimate with the gate bias FM, `signoff sim`) | ff_hot | extracted | met |
+| row | limit | worst figure | at | view | run | status |
+|---|---|---|---|---|---|---|
+| off_vgs_below_zero | off device's VGS below zero, in mV | 52.4 mV below zero | ss_cold | extracted | CI, kaglo, wake | met |
+| loop_gain_at_rest | at least 1.5 | 1.58 | ss_cold, bank 15 | extracted | CI, kaglo, wake | met |
+| wake_duty_cycle | 40 to 60% with the real tank | 48.25% | ss_cold | extracted | CI, kaglo, wake | met |
+| trimmed_current | 0.95 to 1.05 mA at tt | 1.0966 mA, code 4 | tt | extracted | CI, kaglo, typical | not met, listed in signoff/pending |
+| bank_step_under_span | at least 0 MHz | 31.32 MHz | ss_cold | extracted | CI, kaglo, tuning | met |
+| bank_switch_voltage | at most 1.98 V | 1.845 V | ff_hot | extracted | CI, kaglo, tuning | met |
+| phase_noise_with_bias_fm | at most -108 dBc/Hz | -113.4 dBc/Hz (estimate with the gate bias FM) | ff_hot | extracted | CI, kaglo, phase_noise | met |
+| rail_recovery | at least 99% of the rail at rest | 99.996% | ss_cold | tank extracted | CI, kaglo_tank, rail | met |
 
 The trimmed current is held above 1.05 mA by the off device's VGS at ss_cold: the coupling between
 the coils that keeps it below zero there draws 1.10 mA at tt (doc/failures/core_power.md).
 
-Rows marked "with the bias filter" come from `signoff sim signoff/kaglo.toml BENCH --corner C` of the
-phase_noise, wake, typical and powerdown benches on the revision that added the gate bias filter,
-one bench at one corner at a time; doc/failures/bias_noise.md gives every figure they printed. The
-other whole-macro rows were not rerun with the filter. The wake bench gave 52.4 mV below zero for
-the off device, a loop gain at rest of 1.58 and a duty cycle of 48.25% at ss_cold.
-
-The four logic rows come from `signoff sim signoff/kaglo.toml reset --corner tt` and `signoff sim
-signoff/kaglo.toml flow --corner tt` on this revision, and band_select from `signoff sim
-signoff/kaglo.toml cal --corner tt`, not from a `make check` run. The flow's
-slacks are OpenSTA's on the routed layout with OpenRCX parasitics, worst over the slow and fast
-corners. The worst setup path is the divided-domain counter (10 ns clock, slow corner), and the worst
-min-delay path is the removal check from the divided domain's reset synchroniser to the counter at
-the fast corner.
+The flow's slacks are OpenSTA's on the routed layout with OpenRCX parasitics, worst over the slow and
+fast corners. The worst setup path is the divided-domain counter (10 ns clock, slow corner), and the
+worst min-delay path is the removal check from the divided domain's reset synchroniser to the
+counter at the fast corner.
 
 The logic's own benches, run by pytest (tests/test_band_select.py), gave:
 
@@ -317,12 +312,16 @@ The logic's own benches, run by pytest (tests/test_band_select.py), gave:
 | search bench in Icarus, 40 channels at three table offsets and a missing divided clock | `make search-test` | 122 passed, 0 failed; 2228 to 2780 cycles from start to done |
 | d_cosim smoke deck in ngspice | `make cosim` | bank_code 1, error_flag 0, search_us 86.69 |
 
+These two figures are not from the sign-off run; the CI run's pytest step passed 555 cases.
+
 ### Drawn cells
 
 | cell | area | extracted wiring capacitance | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|---|
-| kaglo_core | 2026 um^2 (66.2 x 30.6 um) | 125.3 fF | clean, clean | match |
-| kaglo_tank | 7058 um^2 | 323.4 fF | clean, clean | match |
+| kaglo_core | 2026 um^2 (66.2 x 30.6 um) | 125.3 fF | no violation | match, 6 devices, 6 ports |
+| kaglo_tank | 7293 um^2 | 353.6 fF | no violation | match, 58 devices, 10 ports |
+
+From the CI run of revision cd4c994 (signoff/kaglo_core.toml and signoff/kaglo_tank.toml).
 
 ![kaglo_core](doc/kaglo_core.png)
 
@@ -333,60 +332,63 @@ draws.
 
 ### Power
 
-| supply | tt | ff_hot | ss_cold | bench |
+| supply | tt | ff_hot | ss_cold | run |
 |---|---|---|---|---|
-| VDDRF (core) | 0.551 mW, 1.101 mA | 0.621 mW, 1.129 mA | 0.476 mW, 1.058 mA | typical at tt, phase_noise elsewhere |
-| VDD (bias, buffer, dummy, bank drivers) | 0.713 mW, 396 uA | 0.973 mW, 492 uA | 0.503 mW, 311 uA | same |
+| VDDRF (core) | 0.554 mW, 1.108 mA | 0.621 mW, 1.128 mA | 0.475 mW, 1.056 mA | CI, kaglo, typical at tt, phase_noise elsewhere |
+| VDD (bias, buffer, dummy, bank drivers) | 0.675 mW, 375 uA | 0.917 mW, 463 uA | 0.473 mW, 292 uA | same |
+| both in power-down, bank 0 and bank 15 | not run | 1.13 uA, 1.21 uA | not run | CI, kaglo, powerdown |
+
+All extracted. In power-down nearly all of the current is VDD's, the bank switch rail's sink.
 
 ### Tuning and noise
 
-| figure | tt | ss_cold | ff_hot | bench |
+| figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| trim code and current at 27 C | 1, 1.095 mA | 1, 1.043 mA | 2, 1.143 mA | trim inside each bench |
-| trim authority (code 15 over code 0) | 1.022 | 1.029 | 1.014 | wake |
-| differential peak amplitude, bank 8 | 1441 mV | 1255 mV | 1610 mV | typical, phase_noise |
-| margin below 2.400 GHz, above 2.4835 GHz | 182, 196 MHz | 240, 104 MHz | 66, 292 MHz | tuning |
-| largest bank step, smallest mid-range span | 38.9, 73.1 MHz | 53.0, 88.3 MHz | 35.8, 75.9 MHz | tuning |
-| loaded Q, gamma | 5.11, 1.37 | 4.93, 1.46 | 5.21, 1.35 | typical, phase_noise |
-| pair's flicker corner at rest | 50.4 MHz | 46.8 MHz | 45.3 MHz | typical, phase_noise |
+| trim code and current at 27 C | 4, 1.097 mA | 1, 1.041 mA | 2, 1.142 mA | CI, kaglo, trim inside each bench |
+| trim authority (code 15 over code 0) | 1.02 | 1.028 | 1.014 | CI, kaglo, wake |
+| differential peak amplitude, bank 8 | 1445 mV | 1256 mV | 1610 mV | CI, kaglo, typical, phase_noise |
+| margin below 2.400 GHz, above 2.4835 GHz | 182, 195 MHz | 294, 104 MHz | 66, 292 MHz | CI, kaglo, tuning |
+| largest bank step, smallest mid-range span | 38.8, 71.6 MHz | 41.1, 72.4 MHz | 35.7, 75.6 MHz | CI, kaglo, tuning |
+| loaded Q, gamma | 5.11, 1.38 | 4.95, 1.46 | 5.21, 1.35 | CI, kaglo, typical, phase_noise |
+| pair's flicker corner at rest | 53.7 MHz | 46.8 MHz | 45.3 MHz | CI, kaglo, typical, phase_noise |
+| phase noise at 1 MHz: estimate, gate bias FM, both | -117.5, -116, -113.6 dBc/Hz | -117, -116.5, -113.7 dBc/Hz | -117.5, -115.6, -113.4 dBc/Hz | CI, kaglo, phase_noise |
 
-At tt the typical bench also gave a VDDRF pushing of +158 MHz/V against a KVCO of -137 MHz/V at
-the hold point (VTUNE 0.9 V, bank 8). VDDRF noise under 11.3 nV/rtHz at 1 MHz keeps the pushed
-phase noise 10 dB under the specification's -108 dBc/Hz. With both sources grounded the same core
-and code give VGS down to only +0.27 V, 994 mV of amplitude and an estimate of -113.3 dBc/Hz against
--117.5 dBc/Hz, at 2.79 GHz.
+All extracted. At tt the typical bench also gave a VDDRF pushing of +160 MHz/V against a KVCO of
+-137 MHz/V at the hold point (VTUNE 0.9 V, bank 8). VDDRF noise under 11.1 nV/rtHz at 1 MHz keeps
+the pushed phase noise 10 dB under the specification's -108 dBc/Hz. With both sources grounded the
+same core and code give VGS down to only +0.28 V, 1001 mV of amplitude and an estimate of -113.3
+dBc/Hz against -117.5 dBc/Hz, at 2.79 GHz.
 
 The tank resistance R is V1 over the pair's current in phase with the tank voltage. With the coupled
-source coil, V1^2/2R (0.579 mW at tt) exceeds the power that VDDRF supplies (0.551 mW), so R read
+source coil, V1^2/2R (0.582 mW at tt) exceeds the power that VDDRF supplies (0.554 mW), so R read
 this way understates the tank's own loss resistance by at least 5%; in the estimate that moves the
 result by about 0.1 dB.
 
 ### Run time
 
-A whole CI run (`CI=true bash .ci/run` in a fresh clone beside a copy of the shared documents, with an
-empty HOME) took 909 s of wall time on eight cores, on the revision before the last edits of the
-documents and tests. The three configurations run side by side. In that run each bench took about
-this long at each corner:
+The final CI run of revision cd4c994 took 2694 s of wall time on eight cores, as its log prints. The
+three configurations run side by side, and so do the benches inside each. Each bench took this long
+at each corner, from its run folder's command file to its last printed line:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| typical | 721 s | | |
-| wake | 608 s | 590 s | 614 s |
-| tuning | 713 s | 720 s | 726 s |
-| phase_noise | 410 s | 296 s | 299 s |
-| powerdown | | | 5 s |
-| buffer | 11 s, about 10 s a mismatch sample | 11 s | 10 s |
-| buffer_loop | 1 s or less | 1 s or less | 1 s |
-| core_oscillation (kaglo_core) | 218 s | 218 s | 222 s |
-| tank_resonance (kaglo_tank) | 19 s | 17 s | 17 s |
+| model | 764 s | | |
+| cal | 902 s | | |
+| typical | 901 s | | |
+| wake | 733 s | 674 s | 731 s |
+| tuning | 860 s | 862 s | 908 s |
+| phase_noise | 700 s | 523 s | 546 s |
+| powerdown | | | 8 s |
+| buffer | 14 s, 12 to 18 s a mismatch sample | 12 s | 15 s |
+| buffer_loop | 1 s or less | 1 s or less | 1 s or less |
+| reset | 1 s or less | | |
+| flow | 166 s | | |
+| core_oscillation (kaglo_core) | 261 s | 250 s | 264 s |
+| tank_resonance (kaglo_tank) | 20 s | 21 s | 20 s |
+| rail (kaglo_tank) | 18 s | 15 s | 18 s |
 
-The logic's benches were timed alone, outside that run: reset about 1 s (`signoff sim`), and flow
-223 s with `make flow` and 225 s with `signoff sim`, on two cores (detailed routing takes about 150 s
-of it).
-
-The model bench was not part of that run. Run alone with `signoff sim signoff/kaglo.toml model
---corner tt`, beside one short hand run of the model, it took 744 s of wall time, nearly all of it
-on one core. Nor was the band-select bench; its times are under Band-select bench.
+The spec check of signoff/kaglo.toml took 1814 s and its faults 859 s; those of kaglo_core took
+265 s and 4 s, and those of kaglo_tank 22 s and 4 s.
 
 ## Model
 
@@ -434,13 +436,13 @@ is sensed without load, and every output is a voltage against ground.
 The model bench (`CORNER=tt python3 -m kaglo.model bench`, bench `model` in signoff/kaglo.toml) makes
 the tables and chains one more point off the grid into the same transient (bank 8 at VTUNE 0.75 V,
 midway between two table points). It then compiles the model in its run folder and runs it at that
-point. `signoff sim signoff/kaglo.toml model --corner tt` gave, with the drawn core and tank extracted
+point. In the final CI run of revision cd4c994 it gave, at tt with the drawn core and tank extracted
 and the other cells as schematics:
 
 | figure | transistors (extracted) | model | error |
 |---|---|---|---|
-| frequency | 2.45302 GHz | 2.45309 GHz | 0.0028% |
-| differential peak amplitude | 1410.9 mV | 1400.0 mV | 0.77% |
+| frequency | 2.451237 GHz | 2.452036 GHz | 0.0326% |
+| differential peak amplitude | 1434.9 mV | 1425.1 mV | 0.68% |
 
 The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude at
 the check point lies above that line. The amplitude error has no limit.
