@@ -217,7 +217,7 @@ channel's frequency at a VTUNE from 0.6 to 1.2 V and the error output stayed low
 each channel, each miss with the VTUNE that it needs (or "none"), the design review's R4 case and
 missed_channels.
 
-In the final CI run of revision cd4c994 the bench (tables from the transistors at tt with the drawn
+In the CI run of revision cd4c994 the bench (tables from the transistors at tt with the drawn
 core and tank extracted, the model and the RTL) printed no miss:
 
 | channels | code | VTUNE |
@@ -247,7 +247,7 @@ mid-range absorbs.
 
 ## Results
 
-Every figure below comes from the final CI run of revision cd4c994 (`CI=true bash .ci/run` in a
+Every figure below comes from the CI run of revision cd4c994 (`CI=true bash .ci/run` in a
 fresh clone beside a copy of the shared documents, with an empty HOME), which ran `make check`: one
 run of each configuration in signoff/. The run column names the configuration and the bench.
 "Extracted" means the drawn core and tank extracted from their layouts, with the fingers of each
@@ -366,7 +366,7 @@ result by about 0.1 dB.
 
 ### Run time
 
-The final CI run of revision cd4c994 took 2694 s of wall time on eight cores, as its log prints. The
+The CI run of revision cd4c994 took 2694 s of wall time on eight cores, as its log prints. The
 three configurations run side by side, and so do the benches inside each. Each bench took this long
 at each corner, from its run folder's command file to its last printed line:
 
@@ -436,7 +436,7 @@ is sensed without load, and every output is a voltage against ground.
 The model bench (`CORNER=tt python3 -m kaglo.model bench`, bench `model` in signoff/kaglo.toml) makes
 the tables and chains one more point off the grid into the same transient (bank 8 at VTUNE 0.75 V,
 midway between two table points). It then compiles the model in its run folder and runs it at that
-point. In the final CI run of revision cd4c994 it gave, at tt with the drawn core and tank extracted
+point. In the CI run of revision cd4c994 it gave, at tt with the drawn core and tank extracted
 and the other cells as schematics:
 
 | figure | transistors (extracted) | model | error |

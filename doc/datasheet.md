@@ -17,7 +17,7 @@ capacitance of both drawn cells.
 
 ## Where the figures come from
 
-Every figure in this sheet comes from the final CI run of revision cd4c994 (`CI=true bash .ci/run`
+Every figure in this sheet comes from the CI run of revision cd4c994 (`CI=true bash .ci/run`
 in a fresh clone with an empty HOME), and is quoted as the bench printed it, unless the text says
 otherwise. That run holds one run of each configuration, each named by the first eight hex digits of
 the SHA-256 of its report.json, which `make plots` also prints under each plot.
