@@ -157,7 +157,7 @@ printed the gate bias noise as frequency noise, and was not reviewed independent
      - serious
      - The second inverter has its own coupling capacitor and feedback resistor, and both
        inverters use pfet_01v8_lvt for gain at ss_cold. Found and fixed after the reviews above,
-       and not reviewed independently (listed in signoff/pending).
+       and not reviewed independently.
      - buffer bench under 30-seed mismatch at every corner by hand (46.9 to 54.1%);
        duty_cycle_mismatch row; buffer_loop bench prints the margin of both loops. Covered.
    * - B2
