@@ -390,9 +390,9 @@ at each corner, from its run folder's command file to its last printed line:
 The spec check of signoff/kaglo.toml took 1814 s and its faults 859 s; those of kaglo_core took
 265 s and 4 s, and those of kaglo_tank 22 s and 4 s.
 
-That run was over the 30-minute budget, because sign-off starts the benches in the order of the
-rows in the locked table, so model and cal start only after the first eight benches, and it reruns
-cal for the band-select fault after every other bench. The model's tables now run as four transients
+That run was over the 30-minute budget. Sign-off started model and cal only when the first eight
+benches had finished (the run folders' times show it, whatever order signoff/kaglo.toml lists them
+in), and it reruns cal for the band-select fault after every other bench. The model's tables now run as four transients
 side by side. The CI run of revision 1176fb2, which differs from cd4c994 only in that and in running
 the four search decks at once, took 1883 s (31.4 minutes), still 83 s over the budget, with one
 simulation of another worker running beside it part of the time. In it the spec check took 1390 s
