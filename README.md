@@ -273,7 +273,7 @@ passed.
 | duty_cycle | 40 to 60% | 52.2% | ss_cold | schematic (buffer) | CI, kaglo, buffer | met |
 | duty_cycle_mismatch | 40 to 60%, 30 seeds | 48.2% | tt, seed 27 | schematic (buffer) | CI, kaglo, buffer | met |
 | buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | CI, kaglo, buffer_loop | met |
-| model_frequency | at most 0.5% | 0.0326% | tt, bank 8, VTUNE 0.75 V | model against extracted | CI, kaglo, model | met |
+| model_frequency | at most 0.5% | 0.0326% (0.0061% in the CI run of 1176fb2) | tt, bank 8, VTUNE 0.75 V | model against extracted | CI, kaglo, model | met |
 | band_select | no missed channel | 0 channels | tt | RTL in Icarus with the model, tables from extracted | CI, kaglo, cal | met |
 | reset | no unknown output | 0 outputs | tt (no corner bears on it) | RTL in Icarus | CI, kaglo, reset | met |
 | route_violations | none | 0 | flow's own | band-select logic routed | CI, kaglo, flow | met |
