@@ -76,7 +76,9 @@ back through the bypass, and a timer, one mirror unit charging 0.5 pF, opens the
 A change of BIAS[3:0] after the bypass has opened reaches the gates with the filter's time constant
 of about 3 us, so a trim after that must wait about 15 us for each code, or assert PD between codes.
 When the bypass opens it leaves a step of at most 1.55 mV on VBIAS (ss_cold), about 0.4 MHz, which
-the filter takes out.
+the filter takes out. In the whole-macro transients VBIAS then drifts by a few millivolts per
+microsecond at ngspice's default tolerances, ten times less with tight ones; signoff/pending lists
+it as bias-filter-drift.
 
 ## Band-select logic
 
@@ -215,7 +217,7 @@ datasheet, with plots of the tuning, wake-up and phase-noise figures, is doc/dat
 | buffer_stability | at least 60 deg | 70.2 deg | ss_cold | schematic (buffer) | met |
 | core_amplitude (kaglo_core alone) | at least 250 mV | 1188 mV | ss_cold | core extracted | met |
 | tank_coverage (kaglo_tank alone) | 100% | 100% | all three | tank extracted | met |
-| model_frequency | at most 0.5% | 0.0028% (`signoff sim`, see Model) | tt, bank 8, VTUNE 0.75 V | model against extracted | met |
+| model_frequency | at most 0.5% | 0.033% (`signoff sim`, with the bias filter, see Model) | tt, bank 8, VTUNE 0.75 V | model against extracted | met |
 | band_select | | | | | not built yet |
 | reset | no unknown output | 0 outputs | tt (no corner bears on it) | RTL in Icarus | met |
 | route_violations | none | 0 | flow's own | band-select logic routed | met |
@@ -386,6 +388,12 @@ and the other cells as schematics:
 
 The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude at
 the check point lies above that line. The amplitude error has no limit.
+
+With the gate bias filter the same command gave 2.4512 GHz on transistors against 2.4520 GHz from the
+model, 0.033%, and the bench's trim wrote code 4. Run with the cell before the filter on the same
+revision it gave 0.0009% at code 1. The filter's bypass opens about 0.8 us into the table run, and
+VBIAS then drifts at the simulator's default tolerances (doc/failures/bias_noise.md), which moves
+the later table points against the earlier ones.
 
 The parameter cards at the three corners are committed. `make model` took 12 to 13 minutes of wall
 time at each corner with the three run side by side. At tt and ff_hot every window's frequency moved

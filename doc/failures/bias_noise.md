@@ -131,6 +131,29 @@ R2's own noise and the gate resistors' now set the figure. The gate resistors gi
 R2 lowers its own term as the square root of its value; a larger C1 lowers it too but passes more
 of the gate resistors' noise.
 
+## VBIAS drift in long runs
+
+In the whole macro the bypass opens inside the tuning and model benches' transients. Hand runs of
+the benches' deck at tt (trim code 4, bank 8, VTUNE 0.9 V) saved VBIAS and the current at each
+device on it.
+
+| run | after the bypass opens |
+|---|---|
+| 2 us, bank 8 to 12 at 1.2 us, default tolerances | VBIAS rose from 701.2 to 705.9 mV by 1.95 us, and the frequency fell about 1 MHz/us |
+| 0.7 us, timer capacitor cut to 8 um square (bypass opens near 220 ns), default tolerances | VBIAS rose about 5 mV/us, fed by about 5 nA out of the core's gates |
+| the same to 0.45 us with reltol 1e-5, chgtol 1e-17, abstol 1e-14 | about 0.4 mV/us |
+| the same to 0.45 us with steps of at most 1 ps | about 0.5 mV/us |
+
+The kit's nfet_01v8 has no gate current (igcmod and igbmod are 0), so no DC current can leave the
+gates in a periodic steady state, and the tenfold fall with tighter tolerances points at the
+integration. With the cell before the filter the replica held VBIAS against it. Run by
+`signoff sim` with the benches' own tolerances, the tuning bench at ss_cold gave the same figures
+with both cells (band margins 294 and 103.8 MHz against 294 and 103.7 MHz, span less step 31.32
+against 31.3 MHz), and the model bench at tt gave an error of 0.033% at trim code 4 against 0.0009%
+at code 1 with the cell before the filter. No run has followed the filter to its settled state,
+which takes about 15 us, with tight tolerances, so a small real offset of VBIAS in oscillation is
+not ruled out; this is listed in signoff/pending (bias-filter-drift).
+
 ## What it costs
 
 The bypass stays closed for 660 to 990 ns after PD falls. After that a change of BIAS[3:0] reaches
