@@ -73,6 +73,9 @@ back through the bypass, and a timer, one mirror unit charging 0.5 pF, opens the
 | last code step of the production trim | 507 ns | trim schedule |
 | bypass opens | 660 to 990 ns | bias bench, tt, ss_cold, ff_hot and two crossings |
 
+The bias bench's figures come from the bias cell's schematic: `ngspice -b bias.sp` in benches/ at tt,
+and the same deck by hand with the project's other corner sections.
+
 A change of BIAS[3:0] after the bypass has opened reaches the gates with the filter's time constant
 of about 3 us, so a trim after that must wait about 15 us for each code, or assert PD between codes.
 When the bypass opens it leaves a step of at most 1.55 mV on VBIAS (ss_cold), about 0.4 MHz, which

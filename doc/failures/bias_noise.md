@@ -100,6 +100,11 @@ schematic, with the drawn core and tank extracted and the other cells as schemat
 | `signoff sim signoff/kaglo.toml wake --corner ff_hot` (8 min 11 s) | ff_hot | wake-up 53.4 and 58.2 ns, loop gain at rest 1.88 to 2.08, off VGS 346 mV below zero, duty 50.30 to 50.46% |
 | `signoff sim signoff/kaglo.toml typical --corner tt` (10 min 4 s) | tt | 2.4340 GHz, 0.554 mW, trim code 4 at 1.0966 mA (code 1 at 1.095 mA before), VDD 375 uA |
 | `signoff sim signoff/kaglo.toml powerdown --corner ff_hot` (11 s) | ff_hot | 1.21 uA; the deck by hand with the cell before the filter gave 0.02 nA less |
+| `signoff sim signoff/kaglo.toml tuning --corner ff_hot` (9 min 34 s) | ff_hot | band margins 66.5 and 291.6 MHz, span less step 39.9 MHz, switch voltage 1.845 V |
+| `signoff sim signoff/kaglo.toml tuning --corner ss_cold` (10 min 15 s) | ss_cold | band margins 294 and 103.8 MHz, span less step 31.3 MHz, switch voltage 1.754 V |
+| `signoff sim signoff/kaglo.toml model --corner tt` (11 min 39 s) | tt | model frequency error 0.033% |
+| `signoff sim signoff/kaglo_core.toml core_oscillation --corner ss_cold` (1 min 59 s) | ss_cold | core amplitude 1192 mV |
+| `signoff sim signoff/kaglo_tank.toml tank_resonance --corner tt` (8 s) | tt | tank coverage 100% |
 
 The bias bench, `ngspice -b bias.sp` in benches/ (tt, about 25 s), and the same deck at the other corners
 with its .lib line replaced by the corner sections of kaglo/spice.py, gave:
