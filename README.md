@@ -73,10 +73,15 @@ back through the bypass, and a timer, one mirror unit charging 0.5 pF, opens the
 | last code step of the production trim | 507 ns | trim schedule |
 | bypass opens | 660 to 990 ns | bias bench, tt, ss_cold, ff_hot and two crossings |
 
+The bias bench's figures come from the bias cell's schematic: `ngspice -b bias.sp` in benches/ at tt,
+and the same deck by hand with the project's other corner sections.
+
 A change of BIAS[3:0] after the bypass has opened reaches the gates with the filter's time constant
 of about 3 us, so a trim after that must wait about 15 us for each code, or assert PD between codes.
 When the bypass opens it leaves a step of at most 1.55 mV on VBIAS (ss_cold), about 0.4 MHz, which
-the filter takes out.
+the filter takes out. In the whole-macro transients VBIAS then drifts by a few millivolts per
+microsecond at ngspice's default tolerances, ten times less with tight ones; signoff/pending lists
+it as bias-filter-drift.
 
 ## Band-select logic
 
@@ -458,13 +463,18 @@ and the other cells as schematics:
 The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude at
 the check point lies above that line. The amplitude error has no limit.
 
-The parameter cards at the three corners are committed. `make model` took 12 to 13 minutes of wall
-time at each corner with the three run side by side. At tt and ff_hot every window's frequency moved
-less than 0.02 MHz/ns. At ss_cold, 59 of the 160 windows from bank code 8 up moved faster than
-0.1 MHz/ns (8.1 MHz/ns at most), and bank 12 runs 40 MHz above bank 11 at VTUNE 0.3 V. Over the run
-the bank switch rail fell from 1.53 to 0.91 V (at tt from 1.66 to 1.11 V). The ss_cold card therefore
-holds the bank's unsettled state from code 8 up. The model row is judged at tt alone, on tables
-that its bench makes in its own run.
+With the gate bias filter the same command gave 2.4512 GHz on transistors against 2.4520 GHz from the
+model, 0.033%, and the bench's trim wrote code 4. Run with the cell before the filter on the same
+revision it gave 0.0009% at code 1. The filter's bypass opens about 0.8 us into the table run, and
+VBIAS then drifts at the simulator's default tolerances (doc/failures/bias_noise.md), which moves
+the later table points against the earlier ones.
+
+The parameter cards at the three corners are committed. They were written by `make model` on the
+rebuilt bank switch rail, before the gate bias filter and with the tables still in one transient:
+every window's frequency moved less than 0.02 MHz/ns at each corner (0 of 160 windows over
+0.1 MHz/ns), as their headers say. An earlier set, made on the rail held by leakage, had 59 unsettled
+windows at ss_cold from bank code 8 up, and its codes out of order there. The model row is judged at
+tt alone, on tables that its bench makes in its own run.
 
 A hand run of the model with the tt card at bank 8, VTUNE 0.9 V and `full_rate` 0 over 500 us
 (2.43 million time points, 28 s) gave 38,038 rising edges at div against 38,038.8 expected cycles.

@@ -100,6 +100,11 @@ schematic, with the drawn core and tank extracted and the other cells as schemat
 | `signoff sim signoff/kaglo.toml wake --corner ff_hot` (8 min 11 s) | ff_hot | wake-up 53.4 and 58.2 ns, loop gain at rest 1.88 to 2.08, off VGS 346 mV below zero, duty 50.30 to 50.46% |
 | `signoff sim signoff/kaglo.toml typical --corner tt` (10 min 4 s) | tt | 2.4340 GHz, 0.554 mW, trim code 4 at 1.0966 mA (code 1 at 1.095 mA before), VDD 375 uA |
 | `signoff sim signoff/kaglo.toml powerdown --corner ff_hot` (11 s) | ff_hot | 1.21 uA; the deck by hand with the cell before the filter gave 0.02 nA less |
+| `signoff sim signoff/kaglo.toml tuning --corner ff_hot` (9 min 34 s) | ff_hot | band margins 66.5 and 291.6 MHz, span less step 39.9 MHz, switch voltage 1.845 V |
+| `signoff sim signoff/kaglo.toml tuning --corner ss_cold` (10 min 15 s) | ss_cold | band margins 294 and 103.8 MHz, span less step 31.3 MHz, switch voltage 1.754 V |
+| `signoff sim signoff/kaglo.toml model --corner tt` (11 min 39 s) | tt | model frequency error 0.033% |
+| `signoff sim signoff/kaglo_core.toml core_oscillation --corner ss_cold` (1 min 59 s) | ss_cold | core amplitude 1192 mV |
+| `signoff sim signoff/kaglo_tank.toml tank_resonance --corner tt` (8 s) | tt | tank coverage 100% |
 
 The bias bench, `ngspice -b bias.sp` in benches/ (tt, about 25 s), and the same deck at the other corners
 with its .lib line replaced by the corner sections of kaglo/spice.py, gave:
@@ -130,6 +135,29 @@ R2's own noise and the gate resistors' now set the figure. The gate resistors gi
 9.1 nV/rtHz each that they gave before, because VBIAS is no longer a low impedance at 1 MHz. A longer
 R2 lowers its own term as the square root of its value; a larger C1 lowers it too but passes more
 of the gate resistors' noise.
+
+## VBIAS drift in long runs
+
+In the whole macro the bypass opens inside the tuning and model benches' transients. Hand runs of
+the benches' deck at tt (trim code 4, bank 8, VTUNE 0.9 V) saved VBIAS and the current at each
+device on it.
+
+| run | after the bypass opens |
+|---|---|
+| 2 us, bank 8 to 12 at 1.2 us, default tolerances | VBIAS rose from 701.2 to 705.9 mV by 1.95 us, and the frequency fell about 1 MHz/us |
+| 0.7 us, timer capacitor cut to 8 um square (bypass opens near 220 ns), default tolerances | VBIAS rose about 5 mV/us, fed by about 5 nA out of the core's gates |
+| the same to 0.45 us with reltol 1e-5, chgtol 1e-17, abstol 1e-14 | about 0.4 mV/us |
+| the same to 0.45 us with steps of at most 1 ps | about 0.5 mV/us |
+
+The kit's nfet_01v8 has no gate current (igcmod and igbmod are 0), so no DC current can leave the
+gates in a periodic steady state, and the tenfold fall with tighter tolerances points at the
+integration. With the cell before the filter the replica held VBIAS against it. Run by
+`signoff sim` with the benches' own tolerances, the tuning bench at ss_cold gave the same figures
+with both cells (band margins 294 and 103.8 MHz against 294 and 103.7 MHz, span less step 31.32
+against 31.3 MHz), and the model bench at tt gave an error of 0.033% at trim code 4 against 0.0009%
+at code 1 with the cell before the filter. No run has followed the filter to its settled state,
+which takes about 15 us, with tight tolerances, so a small real offset of VBIAS in oscillation is
+not ruled out; this is listed in signoff/pending (bias-filter-drift).
 
 ## What it costs
 
