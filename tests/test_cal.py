@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from kaglo import cal, model, spice
+from tests.bench_logs import LOGS
 from tests.test_model import known_tables
 
 CASES = Path(__file__).parent / "cases"
@@ -13,7 +14,7 @@ VDD = 1.8
 
 # SEARCH READINGS
 def search_log():
-    return (CASES / "cal_search.log").read_text()
+    return LOGS["cal_search.log"]
 
 
 def test_reads_each_channels_code_error_and_time():

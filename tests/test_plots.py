@@ -8,12 +8,13 @@ import pytest
 
 from kaglo import plots
 from kaglo.plots import PlotError
+from tests.bench_logs import LOGS
 
 CASES = Path(__file__).parent / "cases"
 
 
 def case(name):
-    return (CASES / name).read_text()
+    return LOGS[name] if name in LOGS else (CASES / name).read_text()
 
 
 def changed(name, old, new):
@@ -295,10 +296,12 @@ def test_limits_are_the_specifications():
 
 
 # WITHOUT MATPLOTLIB
-def test_parsing_needs_no_matplotlib():
+def test_parsing_needs_no_matplotlib(tmp_path):
+    log = tmp_path / "tuning_ss_cold.log"
+    log.write_text(case("tuning_ss_cold.log"))
     code = ("import sys; sys.modules['matplotlib'] = None; from kaglo import plots; "
             "print(plots.tuning_table(open(sys.argv[1]).read(), 'case')[0])")
-    done = subprocess.run([sys.executable, "-c", code, str(CASES / "tuning_ss_cold.log")], capture_output=True,
+    done = subprocess.run([sys.executable, "-c", code, str(log)], capture_output=True,
                           text=True, cwd=Path(__file__).parent.parent, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "[0.3, 0.6, 0.9, 1.2, 1.5]"
