@@ -403,8 +403,8 @@ the four search decks at once, took 1883 s (31.4 minutes), still 83 s over the b
 simulation of another worker running beside it part of the time. In it the spec check took 1390 s
 and the faults 469 s; model took 564 s, cal 635 s, typical 751 s, and tuning 692 to 732 s. Every
 figure was the same as in the run of cd4c994 except model_frequency, 0.0061% against 0.0326%,
-because the tables' codes now start from their own release. Later revisions change only documents,
-comments, the plot script and its tests; pytest was run on them, not the whole of CI.
+because the tables' codes now start from their own release. The CI run of revision def2942, whose changes since
+1176fb2 are documents, comments, the plot script and its tests, took 1635 s, inside the budget.
 
 ## Model
 
