@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -145,6 +146,7 @@ def search_card(card, folder):
 
 
 # LOGIC BUILD
+LOCAL_LOGIC = f"{WRAPPER}.vvp"
 def compile_logic(folder):
     """Compile the RTL and its d_cosim wrapper with Icarus into folder; raises when Icarus fails."""
     target = Path(folder) / f"{WRAPPER}.vvp"
@@ -175,7 +177,12 @@ def pwl(levels, vdd):
 
 
 def search_deck(channels, logic, card, osdi, name, vdd):
-    """One ngspice run of the logic and the model through a search for each channel in turn."""
+    """One ngspice run of the logic and the model through a search for each channel in turn.
+
+    logic is the compiled wrapper's path as the deck gives it to d_cosim: relative to the run folder and in
+    lowercase, because ngspice lowercases it."""
+    if Path(logic).is_absolute() or logic != logic.lower():
+        raise CalError(f"d_cosim's path {logic} would not survive ngspice's lowercasing")
     stop = start_time(len(channels) - 1) + READ
     starts = [start_time(index) for index in range(len(channels))]
     start = [(0, 0)] + [step for moment in starts for step in ((moment, 1), (moment + START_WIDTH, 0))]
@@ -233,7 +240,7 @@ aref [ref reset_n start channel5 channel4 channel3 channel2 channel1 channel0 di
 
 alogic [d_ref d_reset d_start d_ch5 d_ch4 d_ch3 d_ch2 d_ch1 d_ch0 d_divided]
 + [d_bank3 d_bank2 d_bank1 d_bank0 d_hold d_busy d_done d_error] band_select
-.model band_select d_cosim simulation="ivlng" sim_args=["{Path(logic).resolve()}"] delay=300p
+.model band_select d_cosim simulation="ivlng" sim_args=["{logic}"] delay=300p
 
 aout [d_bank3 d_bank2 d_bank1 d_bank0 d_hold d_busy d_done d_error]
 + [{' '.join(OUTPUTS)}] to_analog
@@ -307,8 +314,11 @@ def run_searches(folder, logic, card, osdi, name, vdd, channels=range(CHANNELS),
     def one(index):
         where = Path(folder) / f"search_{index}"
         where.mkdir(parents=True, exist_ok=True)
+        # ngspice lowercases d_cosim's sim_args, so the logic sits beside the deck under a lowercase name.
+        local = where / LOCAL_LOGIC
+        shutil.copyfile(logic, local)
         began = time.monotonic()
-        output = spice.run(search_deck(groups[index], logic, card, osdi, name, vdd), where, "search",
+        output = spice.run(search_deck(groups[index], local.name, card, osdi, name, vdd), where, "search",
                            minutes=PROCESS_MINUTES)
         return read_searches(output, groups[index], vdd), time.monotonic() - began
 

@@ -65,10 +65,12 @@ def test_a_failed_search_run_fails_the_bench(tmp_path, monkeypatch):
                        for index, channel in enumerate(channels))
 
     monkeypatch.setattr(spice, "run", run)
+    logic = tmp_path / "logic.vvp"
+    logic.write_text("compiled logic")
     with pytest.raises(spice.SimulationError):
-        cal.run_searches(tmp_path, "logic.vvp", "card.inc", "model.osdi", "kaglo_vco_tt", VDD, side_by_side=2)
+        cal.run_searches(tmp_path, logic, "card.inc", "model.osdi", "kaglo_vco_tt", VDD, side_by_side=2)
     monkeypatch.setattr(cal, "split", lambda channels: [list(range(3)), list(range(3, 6))])
-    searches, seconds = cal.run_searches(tmp_path, "logic.vvp", "card.inc", "model.osdi", "kaglo_vco_tt", VDD,
+    searches, seconds = cal.run_searches(tmp_path, logic, "card.inc", "model.osdi", "kaglo_vco_tt", VDD,
                                          channels=range(6), side_by_side=2)
     assert [search.channel for search in searches] == list(range(6)) and len(seconds) == 2
 
@@ -90,6 +92,14 @@ def test_search_deck_holds_one_cosim_instance_and_equal_bridge_thresholds():
     assert re.search(r'simulation="ivlng" .* delay=300p', deck)
     assert re.search(r"^nvco .* full_rate=0$", deck, re.M)
     assert "start_source 0 pwl(0 0 1e-06 0 1.001e-06 1.8 1.5e-06 1.8 1.501e-06 0 9.1e-05 0 9.1001e-05 1.8" in deck
+
+
+def test_search_deck_refuses_a_cosim_path_that_ngspice_would_lowercase():
+    for logic in ("/work/Clone/build/logic.vvp", "Logic.vvp"):
+        with pytest.raises(cal.CalError, match="lowercasing"):
+            cal.search_deck([7], logic, "card.inc", "model.osdi", "kaglo_vco_tt", VDD)
+    deck = cal.search_deck([7], "../logic.vvp", "card.inc", "model.osdi", "kaglo_vco_tt", VDD)
+    assert 'sim_args=["../logic.vvp"]' in deck
 
 
 def test_search_card_sets_the_divided_points_once(tmp_path):
