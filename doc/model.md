@@ -1,0 +1,74 @@
+# Model
+
+The model (model/kaglo_vco.va, compiled by OpenVAF) integrates phase on an internal node through
+ddt, counted in cycles of the divided output, and drives both the tank output and the divided output
+from that one phase, with no events. Its frequency is a cubic Hermite in VTUNE on the frequency and
+KVCO of the two neighbouring table points, continued along the end slope outside 0.3 to 1.5 V, and
+linear between bank codes. Its amplitude is linear in both. Each bank input is a tanh threshold at
+VDD/2, so a real edge moves the code, and the frequency, smoothly.
+
+Every table entry is one parameter. kaglo/model.py writes them as an ngspice `.model` card from
+transients of the whole macro on transistors after the trim. They visit the tuning bench's 16 codes
+at VTUNE 0.3, 0.6, 0.9, 1.2 and 1.5 V, and after each point they step VTUNE by 50 mV towards the
+middle of the range. KVCO is the frequency change over that step. The codes run in four transients
+side by side, four codes each, each released from PD at the trimmed code, which takes a quarter of
+the wall time of one long transient for about a fifth more simulated time. They also print how fast
+the frequency still moves inside each window, and that figure goes into the card's header.
+
+`make model CORNER=tt` writes model/kaglo_vco_tt.inc and compiles build/model/kaglo_vco.osdi. A deck
+loads the model with `pre_osdi build/model/kaglo_vco.osdi` in its `.control` section, includes the
+card and places it as `N1 vtune bank0 bank1 bank2 bank3 outp outn div freq kaglo_vco_tt`. Every input
+is sensed without load, and every output is a voltage against ground.
+
+| port | direction | meaning |
+|---|---|---|
+| vtune | input | tuning voltage |
+| bank0 to bank3 | input | bank code bits, logic 0 to `vdd`, threshold at `vdd`/2 |
+| outp, outn | output | tank output around `vcm`, with the table's differential peak amplitude; held at `vcm` when `full_rate` is 0 |
+| div | output | clock at f/32 from 0 to `vdd`, a tanh of the sine of phase/32 |
+| freq | output | instantaneous frequency in GHz, also for a `.dc` sweep of the tuning curve |
+
+| parameter | default | meaning |
+|---|---|---|
+| freq_k_j | none, must be given | frequency (Hz) at bank code k (0 to 15) and VTUNE point j (0 to 4) |
+| kvco_k_j | 0 | df/dVTUNE there (Hz/V) |
+| amplitude_k_j | none, must be given | differential peak amplitude there (V) |
+| vtune_0 to vtune_4 | 0.3, 0.6, 0.9, 1.2, 1.5 V | VTUNE points of the tables |
+| vdd | 1.8 V | bank input threshold and div level; the cards give the corner's VDD |
+| vcm | 0.5 V | tank common mode; the cards give the transistors' average |
+| full_rate | 1 | instance parameter; 0 holds the tank output so the time step follows div |
+| bank_width | 0.05 V | width of the bank inputs' tanh threshold |
+| div_steepness | 5 | gain of the tanh on the divided sine |
+| cycle_points, div_points | 32, 64 | time points per tank cycle at full rate, and per divided cycle otherwise |
+
+The model bench (`CORNER=tt python3 -m kaglo.model bench`, bench `model` in signoff/kaglo.toml) makes
+the tables and chains one more point off the grid into the same transient (bank 8 at VTUNE 0.75 V,
+midway between two table points). It then compiles the model in its run folder and runs it at that
+point. In the CI run of revision cd4c994 it gave, at tt with the drawn core and tank extracted
+and the other cells as schematics:
+
+| figure | transistors (extracted) | model | error |
+|---|---|---|---|
+| frequency | 2.451237 GHz | 2.452036 GHz | 0.0326% |
+| differential peak amplitude | 1434.9 mV | 1425.1 mV | 0.68% |
+
+The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude at
+the check point lies above that line. The amplitude error has no limit.
+
+With the gate bias filter the same command gave 2.4512 GHz on transistors against 2.4520 GHz from the
+model, 0.033%, and the bench's trim wrote code 4. Run with the cell before the filter on the same
+revision it gave 0.0009% at code 1. The filter's bypass opens about 0.8 us into the table run, and
+VBIAS then drifts at the simulator's default tolerances (doc/failures/bias_noise.md), which moves
+the later table points against the earlier ones.
+
+The parameter cards at the three corners are committed. They were written by `make model` on the
+rebuilt bank switch rail, before the gate bias filter and with the tables still in one transient:
+every window's frequency moved less than 0.02 MHz/ns at each corner (0 of 160 windows over
+0.1 MHz/ns), as their headers say. An earlier set, made on the rail held by leakage, had 59 unsettled
+windows at ss_cold from bank code 8 up, and its codes out of order there. The model row is judged at
+tt alone, on tables that its bench makes in its own run.
+
+A hand run of the model with the tt card at bank 8, VTUNE 0.9 V and `full_rate` 0 over 500 us
+(2.43 million time points, 28 s) gave 38,038 rising edges at div against 38,038.8 expected cycles.
+The last edge fell 1.1 ps before 38,038 times 32/f, the same offset as the first edge, which comes
+from interpolating the crossing between time points.
