@@ -2,7 +2,9 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import sys
+import typing
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +46,11 @@ STEP_SETTLE = 20e-9
 STEP_WINDOW = 25e-9
 NOISE_MARGIN = 10
 
+# VDD steps move VBIAS through the DAC with the bias filter's bypass still closed, so they settle like
+# a bias step.
+VDD_SETTLE = 80e-9
+VDD_WINDOW = 40e-9
+
 TANK = "v(xdut.tankp)", "v(xdut.tankn)"
 # The source coil's halves carry the pair's source currents, whatever the core's view.
 SOURCE_COIL = "i(l.xdut.xcoils.l3)", "i(l.xdut.xcoils.l4)"
@@ -67,18 +74,30 @@ def bits(code):
 
 
 # DECK
-def steps_source(name, node, steps):
+def steps_source(name, node, steps, edge=EDGE):
     """A voltage source that holds each level from its time on, with real edges between levels."""
     if isinstance(steps, (int, float)):
         return f"V{name} {node} 0 dc {steps:g}\n"
     points, level = [f"0 {steps[0][1]:g}"], steps[0][1]
     for time, new in steps[1:]:
         if new != level:
-            points += [f"{time:.6g} {level:g}", f"{time + EDGE:.6g} {new:g}"]
+            points += [f"{time:.6g} {level:g}", f"{time + edge:.6g} {new:g}"]
             level = new
     if len(points) == 1:
         return f"V{name} {node} 0 dc {level:g}\n"
     return f"V{name} {node} 0 PWL({' '.join(points)})\n"
+
+
+def shift_source(steps):
+    """A current into VBIAS from zero, holding each level from its time on, with 1 ns edges."""
+    points, level = ["0 0"], 0.0
+    for time, new in steps:
+        if new != level:
+            if time <= 0:
+                raise BenchError("a bias shift must start from zero")
+            points += [f"{time:.6g} {level:g}", f"{time + SHIFT_EDGE:.6g} {new:g}"]
+            level = new
+    return f"ISHIFT 0 xdut.vbias PWL({' '.join(points)})\n" if len(points) > 1 else ""
 
 
 def logic(name, node, steps, vdd):
@@ -88,7 +107,7 @@ def logic(name, node, steps, vdd):
 
 
 def deck(title, at, *, codes, bank, vtune, stop, saves, sigma=0.0, temperature=None, release=RELEASE,
-         ground_sources=False, control=None, vddrf=None):
+         ground_sources=False, control=None, vddrf=None, vdd=None, shift=None):
     """The whole macro with its bench: supplies, reference, logic inputs, prescaler load and seeded noise.
 
     With release None, PD stays low for operating-point, AC and noise analyses, and the noise source
@@ -100,7 +119,7 @@ def deck(title, at, *, codes, bank, vtune, stop, saves, sigma=0.0, temperature=N
     text += f"""
 * SUPPLIES
 {steps_source("RF", "vddrf", at.vddrf if vddrf is None else vddrf).strip()}
-VDD vdd 0 {at.vdd}
+{steps_source("DD", "vdd", at.vdd if vdd is None else vdd).strip()}
 
 * REFERENCE OUTPUT OF THE CHIP, A MIRROR SINKING 10 UA FROM IREF
 VREFERENCE reference_supply 0 {at.vdd}
@@ -136,6 +155,8 @@ INOISE xdut.tankn xdut.tankp dc 0 {"ac 1" if release is None else seeded_noise(s
 """
     if ground_sources:
         text += "VGROUNDP xdut.srcp 0 0\nVGROUNDN xdut.srcn 0 0\n"
+    if shift:
+        text += shift_source(shift)
     if control is None:
         text += f".save {' '.join(saves)}\n"
         control = f"tran {STEP:g} {stop:g} 0 {LONGEST_STEP:g}\nwrite run.raw {' '.join(saves)}"
@@ -195,7 +216,13 @@ def window_end(code):
 
 
 def run_trim(at):
-    """The production trim at 27 C: release at code 0 with seeded noise, then step every code upward."""
+    code, readings, _ = trim_run(at)
+    return code, readings
+
+
+def trim_run(at):
+    """The production trim at 27 C: release at code 0 with seeded noise, then step every code upward. It
+    also gives the frequency in the chosen code's window."""
     print(f"trim at {TRIM_TEMPERATURE} C, bank {TRIM_BANK}, VTUNE {HOLD_VTUNE} V")
     density, sigma = noise_sigma(at, 0, TRIM_BANK, TRIM_TEMPERATURE)
     schedule = [(0, 0)] + [(window_end(code - 1), code) for code in range(1, 16)]
@@ -216,7 +243,8 @@ def run_trim(at):
     say("trim_current_ma", readings[code].current_ma)
     say("trim_authority", readings[15].current_ma / readings[0].current_ma, 4)
     say("trim_noise_ua", sigma * 1e6, 3)
-    return code, readings
+    stop = window_end(code)
+    return code, readings, measure.frequency(t, v, stop - (CODE_WINDOW - SETTLE), stop)
 
 
 def swing(t, v, start, stop):
@@ -228,30 +256,70 @@ def swing(t, v, start, stop):
 
 
 # STEADY STATE
+@dataclasses.dataclass(frozen=True)
+class Step:
+    """One state after the steady window, read over its window once it has settled. A level left as None
+    keeps its value at rest."""
+    label: str
+    settle: float = STEP_SETTLE
+    window: float = STEP_WINDOW
+    vddrf: float | None = None
+    vdd: float | None = None
+    vtune: float | None = None
+    bank: int | None = None
+    shift: float = 0.0  # current into VBIAS
+
+
+class Reading(typing.NamedTuple):
+    frequency: float
+    vbias: float  # mean over the window
+    drift: float  # second half of the window less the first
+
+
+def schedule(at, bank, vtune, steps):
+    """Each source's levels from time zero and every step's window, in the order of the steps."""
+    levels = {"vddrf": [(0, at.vddrf)], "vdd": [(0, at.vdd)], "vtune": [(0, vtune)], "bank": [(0, bank)],
+              "shift": [(0, 0.0)]}
+    rest = {"vddrf": at.vddrf, "vdd": at.vdd, "vtune": vtune, "bank": bank}
+    windows, time = [], STEADY_STOP
+    for step in steps:
+        if step.settle <= 0 or step.window <= 0:
+            raise BenchError(f"step {step.label} has no settling time or window")
+        for name, value in rest.items():
+            levels[name].append((time, value if getattr(step, name) is None else getattr(step, name)))
+        levels["shift"].append((time, step.shift))
+        windows.append((step.label, time + step.settle, time + step.settle + step.window))
+        time += step.settle + step.window
+    labels = [label for label, _, _ in windows]
+    if len(set(labels)) != len(labels):
+        raise BenchError(f"steps {labels} repeat a label")
+    return levels, windows, time
+
+
 def steady(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False, name="steady", steps=()):
-    """Steady state after release, then each (label, vddrf, vtune) step in turn, read for its frequency."""
+    """Steady state after release, then each step in turn, read for its frequency and VBIAS."""
     density, sigma = noise_sigma(at, code, bank, None, vtune)
-    saves = [*TANK, "i(vrf)", "i(vdd)", "v(out)", *SOURCE_COIL, *[node for pair in GATES_AND_SOURCES for node in pair]]
-    supply, tune, windows, time = [(0, at.vddrf)], [(0, vtune)], [], STEADY_STOP
-    for label, step_vddrf, step_vtune in steps:
-        supply.append((time, step_vddrf))
-        tune.append((time, step_vtune))
-        windows.append((label, time + STEP_SETTLE, time + STEP_SETTLE + STEP_WINDOW))
-        time += STEP_SETTLE + STEP_WINDOW
-    text = deck(name, at, codes=[(0, code)], bank=bank, vtune=tune, vddrf=supply, sigma=sigma, stop=time,
-                saves=saves, ground_sources=ground_sources)
+    saves = [*TANK, "i(vrf)", "i(vdd)", "v(out)", "v(xdut.vbias)", *SOURCE_COIL,
+             *[node for pair in GATES_AND_SOURCES for node in pair]]
+    levels, windows, stop = schedule(at, bank, vtune, steps)
+    text = deck(name, at, codes=[(0, code)], bank=levels["bank"], vtune=levels["vtune"], vddrf=levels["vddrf"],
+                vdd=levels["vdd"], shift=levels["shift"], sigma=sigma, stop=stop, saves=saves,
+                ground_sources=ground_sources)
     if ground_sources:
         # Without the source coil the pair may start too slowly from noise alone, so it gets a small kick.
         text = text.replace(".save", ".ic v(xdut.tankp)={0} v(xdut.tankn)={1}\n.save".format(at.vddrf + 0.02, at.vddrf - 0.02))
     data = simulate(name, text)
-    t, v = vector(data, "time"), differential(data)
+    t, v, vbias = vector(data, "time"), differential(data), vector(data, "v(xdut.vbias)")
     stop = STEADY_STOP
     start = stop - STEADY_WINDOW
     figures = {"frequency": measure.frequency(t, v, start, stop), "amplitude": measure.amplitude(t, v, start, stop),
                "current": measure.average(t, -vector(data, "i(vrf)"), start, stop),
-               "vdd_current": measure.average(t, -vector(data, "i(vdd)"), start, stop)}
+               "vdd_current": measure.average(t, -vector(data, "i(vdd)"), start, stop), "steps": {}}
     for label, window_start, window_stop in windows:
-        figures[label] = measure.frequency(t, v, window_start, window_stop)
+        half = (window_start + window_stop) / 2
+        drift = measure.average(t, vbias, half, window_stop) - measure.average(t, vbias, window_start, half)
+        figures["steps"][label] = Reading(measure.frequency(t, v, window_start, window_stop),
+                                          measure.average(t, vbias, window_start, window_stop), drift)
     # Only the pair's current in phase with the tank voltage delivers power: the capacitances on the
     # source nodes add a quadrature part to the coil current.
     drain = (vector(data, SOURCE_COIL[0]) + vector(data, SOURCE_COIL[1])) / 2
@@ -286,18 +354,74 @@ def pair_size():
     raise BenchError(f"no pair device M1 with W, L and nf in {path}")
 
 
-def device_noise(at, vbias):
-    """gamma = S_id / (4kT gm) of one pair device at its rest bias, clear of flicker noise at 1 GHz, and
-    the flicker corner, where the drain noise is twice that white level."""
+# PAIR GATE RESISTANCE
+# The kit's nfet leaves its gate resistance off, so the netlists carry each pair device's as drawn in
+# a card of its own in series with the gate.
+GATE_RESISTORS = ("RGATE1", "RGATE2")
+INCLUDE = re.compile(r"^\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.I | re.M)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE value with its scale suffix and any trailing unit letters, such as 1.5k or 190ohm."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        raise BenchError(f"{word!r} is not a SPICE value")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def simulated_cells():
+    """The text of the cells that the benches' decks include, as spice.cells() gives them."""
+    text = ""
+    for path in INCLUDE.findall(spice.cells()):
+        try:
+            text += Path(path).read_text() + "\n"
+        except OSError as error:
+            raise BenchError(f"cannot read the included netlist {path}: {error.strerror}") from None
+    return text
+
+
+def gate_resistance(text):
+    """The pair's gate resistance per device from the RGATE cards of the core subcircuit in a netlist."""
+    bodies = re.findall(r"^\.subckt\s+kaglo_core\b[^\n]*\n(.*?)^\.ends", text, re.I | re.M | re.S)
+    if len(bodies) != 1:
+        raise BenchError(f"the netlist holds {len(bodies)} kaglo_core subcircuits, not one")
+    cards = {}
+    for line in bodies[0].split("\n"):
+        words = line.split()
+        if not words or not words[0].upper().startswith("RGATE"):
+            continue
+        if len(words) != 4:
+            raise BenchError(f"gate resistor card {line.strip()!r} is not NAME NODE NODE OHMS")
+        name = words[0].upper()
+        if name in cards:
+            raise BenchError(f"kaglo_core holds {name} twice")
+        cards[name] = spice_number(words[3])
+    if sorted(cards) != list(GATE_RESISTORS):
+        raise BenchError(f"kaglo_core holds gate resistors {sorted(cards) or 'none'}, not {' and '.join(GATE_RESISTORS)}")
+    values = [cards[name] for name in GATE_RESISTORS]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"the gate resistors are {values} Ohm")
+    if not math.isclose(values[0], values[1], rel_tol=1e-6):
+        raise BenchError(f"the gate resistors differ: {values[0]:g} and {values[1]:g} Ohm")
+    return values[0]
+
+
+# PAIR DEVICE NOISE AT REST
+def device_noise(at, vbias, gate_ohms):
+    """One pair device at its rest bias behind its gate resistance: gamma = S_id / (4kT gm) clear of flicker
+    noise at 1 GHz, the flicker corner, where the drain noise is twice that white level, and the drain noise
+    spectrum with gm, from which the gate-referred noise is S_id / gm^2."""
     device = "@m.xpair.msky130_fd_pr__nfet_01v8"
     width, length, fingers = pair_size()
     finger = width / fingers
     text = f"""* pair device noise at rest
 {spice.header(at)}
 VG gate 0 dc {vbias:.6g} ac 1
+RGATE gate inner {gate_ohms:.6g}
 VD supply 0 {at.vddrf}
 VSENSE supply drain 0
-XPAIR drain gate 0 0 sky130_fd_pr__nfet_01v8 L={length:g} W={width:g} nf={fingers} ad={(fingers + 1) // 2 * finger * 0.29:.6g} as={(fingers + 2) // 2 * finger * 0.29:.6g} pd={2 * ((fingers + 1) // 2) * (finger + 0.29):.6g} ps={2 * ((fingers + 2) // 2) * (finger + 0.29):.6g} nrd={0.29 / width:.6g} nrs={0.29 / width:.6g} sa=0 sb=0 sd=0
+XPAIR drain inner 0 0 sky130_fd_pr__nfet_01v8 L={length:g} W={width:g} nf={fingers} ad={(fingers + 1) // 2 * finger * 0.29:.6g} as={(fingers + 2) // 2 * finger * 0.29:.6g} pd={2 * ((fingers + 1) // 2) * (finger + 0.29):.6g} ps={2 * ((fingers + 2) // 2) * (finger + 0.29):.6g} nrd={0.29 / width:.6g} nrs={0.29 / width:.6g} sa=0 sb=0 sd=0
 HSENSE sense 0 VSENSE 1
 .control
 op
@@ -314,17 +438,18 @@ write noise.raw onoise_spectrum
     gm = number_after(output, "transconductance")
     data = raw.read(where / "noise.raw")
     frequency, density = np.real(vector(data, "frequency")), np.abs(vector(data, "onoise_spectrum")) ** 2
-    white = float(np.exp(np.interp(math.log(1e9), np.log(frequency), np.log(density))))
-    gamma = phase_noise.gamma_from_noise(white, gm, at.temp + 273.15)
-    return gamma, phase_noise.flicker_corner(frequency, density, 1e9)
+    white = spectrum_at(frequency, density, 1e9, "drain noise")
+    return {"gamma": phase_noise.gamma_from_noise(white, gm, at.temp + 273.15),
+            "corner": phase_noise.flicker_corner(frequency, density, 1e9), "gm": gm,
+            "frequency": frequency, "gate_noise": np.sqrt(density) / gm}
 
 
-def estimate(at, figures, slope):
-    gamma, corner = device_noise(at, figures["vbias"])
+def estimate(at, figures, slope, gate_ohms):
+    device = device_noise(at, figures["vbias"], gate_ohms)
     quality = phase_noise.loaded_quality(figures["frequency"], figures["resistance"], slope)
-    value = phase_noise.estimate_dbc_hz(figures["resistance"], figures["amplitude"], figures["current"], gamma,
-                                        figures["frequency"], quality, OFFSET, at.temp + 273.15)
-    return value, gamma, quality, corner
+    value = phase_noise.estimate_dbc_hz(figures["resistance"], figures["amplitude"], figures["current"],
+                                        device["gamma"], figures["frequency"], quality, OFFSET, at.temp + 273.15)
+    return value, quality, device
 
 
 def number_after(output, name):
@@ -374,56 +499,73 @@ def loop_gain(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False):
     return 1 - active[1] / passive[1], passive
 
 
+def bank_resonances(at, code, vtune=HOLD_VTUNE):
+    """The tank's own resonance with PD asserted at every bank code, read as loop_gain reads its passive
+    sweep: frequency, conductance and dB/domega."""
+    control = f"alter VPD dc = {at.vdd}\n"
+    for bank in range(16):
+        control += "".join(f"alter VBANK{bit} dc = {level * at.vdd:g}\n" for bit, level in enumerate(bits(bank)))
+        control += f"op\nac lin 401 1.8g 3.2g\nwrite bank{bank}.raw {TANK[0]} {TANK[1]}\n"
+    text = deck("tank resonance with PD asserted at every bank code", at, codes=[(0, code)], bank=0, vtune=vtune,
+                stop=0, saves=list(TANK), release=None, control=control.strip())
+    where = spice.folder(f"bank_resonance_{at.name}_{vtune:g}")
+    spice.run(text, where, "bank_resonance", minutes=10)
+    found = {bank: resonance(raw.read(where / f"bank{bank}.raw")) for bank in range(16)}
+    for bank, (_, conductance, _) in found.items():
+        if conductance <= 0:
+            raise BenchError(f"the tank's conductance with PD asserted at bank {bank} is {conductance:g} S")
+    return found
+
+
 # GATE BIAS NOISE AS FREQUENCY NOISE
+# In steady state a small current into VBIAS lifts it, then lowers it, and each level is read once it
+# has settled, before the bias filter's bypass opens.
 BIAS_SHIFT = 2e-6
 BIAS_SETTLE = 80e-9
 BIAS_WINDOW = 40e-9
+SHIFT_EDGE = 1e-9
+BIAS_STEPS = (Step("bias_high", BIAS_SETTLE, BIAS_WINDOW, shift=BIAS_SHIFT),
+              Step("bias_low", BIAS_SETTLE, BIAS_WINDOW, shift=-BIAS_SHIFT))
 GATES = "xdut.xcore.gp", "xdut.xcore.gn"
+NOISE_OFFSETS = (1e5, 1e7)
 
 
-def bias_sensitivity(at, code, bank):
-    """The frequency's sensitivity to the pair's gate bias: in steady state a small current into VBIAS
-    lifts it, then lowers it, and each level is read after it has settled."""
-    _, sigma = noise_sigma(at, code, bank, None)
-    up = STEADY_STOP
-    down = up + BIAS_SETTLE + BIAS_WINDOW
-    stop = down + BIAS_SETTLE + BIAS_WINDOW
-    text = deck("gate bias sensitivity", at, codes=[(0, code)], bank=bank, vtune=HOLD_VTUNE, sigma=sigma,
-                stop=stop, saves=[*TANK, "v(xdut.vbias)"])
-    shift = (f"ISHIFT 0 xdut.vbias PWL(0 0 {up:.6g} 0 {up + 1e-9:.6g} {BIAS_SHIFT:g} {down:.6g} {BIAS_SHIFT:g} "
-             f"{down + 1e-9:.6g} {-BIAS_SHIFT:g})\n")
-    text = text.replace("\n.save", "\n" + shift + ".save", 1)
-    data = simulate(f"bias_sensitivity_{at.name}", text)
-    t, v, vbias = vector(data, "time"), differential(data), vector(data, "v(xdut.vbias)")
-    readings = []
-    for start in (up + BIAS_SETTLE, down + BIAS_SETTLE):
-        end = start + BIAS_WINDOW
-        half = (start + end) / 2
-        drift = measure.average(t, vbias, half, end) - measure.average(t, vbias, start, half)
-        readings.append((measure.frequency(t, v, start, end), measure.average(t, vbias, start, end), drift))
-    (high_f, high_v, high_drift), (low_f, low_v, low_drift) = readings
-    if high_v - low_v < 1e-3:
-        raise BenchError(f"the bias moved by only {(high_v - low_v) * 1e3:.3g} mV")
-    if max(abs(high_drift), abs(low_drift)) > 0.1 * (high_v - low_v):
+def bias_sensitivity(high, low):
+    """The frequency's sensitivity to the pair's common gate level, from the readings at the two shifts."""
+    step = high.vbias - low.vbias
+    if step < 1e-3:
+        raise BenchError(f"the bias moved by only {step * 1e3:.3g} mV")
+    if max(abs(high.drift), abs(low.drift)) > 0.1 * step:
         raise BenchError("the bias had not settled inside its windows")
-    return (high_f - low_f) / (high_v - low_v), high_v - low_v
+    return (high.frequency - low.frequency) / step, step
 
 
 def bias_noise(at, code, bank):
-    """Common-mode noise density of the pair's gates at OFFSET, at rest, from .noise: the bias cell and the
-    gate resistors. Common mode is what moves the frequency; the two gates' own noise differs in sign."""
-    control = (f"op\nnoise v(gate_mean) INOISE lin 3 {0.9 * OFFSET:g} {1.1 * OFFSET:g}\nsetplot noise1\n"
+    """Common-mode noise density of the pair's gates at rest, from .noise over the plotted offsets: the bias
+    cell and the gate resistors. Common mode is what moves the frequency; the two gates' own noise differs
+    in sign."""
+    control = (f"op\nnoise v(gate_mean) INOISE dec 10 {NOISE_OFFSETS[0]:g} {NOISE_OFFSETS[1]:g}\nsetplot noise1\n"
                "write run.raw onoise_spectrum")
     text = deck("gate noise at rest", at, codes=[(0, code)], bank=bank, vtune=HOLD_VTUNE, stop=0,
                 saves=list(TANK), release=None, control=control)
     mean = f"EMEANP gate_mean gate_half {GATES[0]} 0 0.5\nEMEANN gate_half 0 {GATES[1]} 0 0.5\n"
     text = text.replace("\n.control", "\n" + mean + ".control", 1)
     data = simulate(f"bias_noise_{at.name}_{code}_{bank}", text, minutes=5)
-    frequency = np.real(vector(data, "frequency"))
-    density = float(np.interp(OFFSET, frequency, np.abs(vector(data, "onoise_spectrum"))))
-    if not math.isfinite(density) or density <= 0:
-        raise BenchError(f"the gate noise run gave {density}")
-    return density
+    frequency, density = np.real(vector(data, "frequency")), np.abs(vector(data, "onoise_spectrum"))
+    return frequency, density, spectrum_at(frequency, density, OFFSET, "gate noise")
+
+
+def spectrum_at(frequency, density, offset, name):
+    """A noise spectrum's density at offset, interpolated in log-log."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise BenchError(f"the {name} spectrum is not two equal lists")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))) or np.any(frequency <= 0) \
+            or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BenchError(f"the {name} spectrum holds a value that is not positive, finite and rising")
+    if not frequency[0] <= offset <= frequency[-1]:
+        raise BenchError(f"the {name} spectrum does not reach {offset:g} Hz")
+    return float(np.exp(np.interp(math.log(offset), np.log(frequency), np.log(density))))
 
 
 # BENCHES
@@ -450,7 +592,7 @@ def bench_corners(at, codes):
                   f"off-device VGS down to {figures['off_vgs']:.3f} V")
 
 
-def report_steady(at, figures, slope):
+def report_steady(at, figures, slope, gate_ohms):
     """The steady-state figures and the phase-noise estimate that the typical and phase-noise benches share."""
     say("freq_ghz", figures["frequency"] / 1e9, 6)
     say("core_power_mw", figures["current"] * at.vddrf * 1e3)
@@ -461,36 +603,61 @@ def report_steady(at, figures, slope):
     say("tank_resistance_ohm", figures["resistance"])
     say("tank_power_mw", figures["amplitude"] ** 2 / (2 * figures["resistance"]) * 1e3)
     say("off_vgs_min_v", figures["off_vgs"], 3)
-    value, gamma, quality, corner = estimate(at, figures, slope)
-    say("gamma", gamma, 3)
+    value, quality, device = estimate(at, figures, slope, gate_ohms)
+    say("gamma", device["gamma"], 3)
+    print("gamma is S_id / (4kT gm) at 1 GHz of one pair device at rest with its gate resistance in series")
     say("loaded_q", quality, 4)
     print("loaded Q is omega0 R dB/domega / 2, with dB/domega from the tank's admittance at rest with PD asserted")
-    say("flicker_corner_mhz", corner / 1e6, 3)
+    say("flicker_corner_mhz", device["corner"] / 1e6, 3)
+    return value, device
+
+
+def supply_noise_limit(name, pushing):
+    limit = phase_noise.supply_noise_limit(pushing, -108 - NOISE_MARGIN, OFFSET)
+    say(f"{name.lower()}_noise_limit_nv_rthz", limit * 1e9, 3)
+    print(f"{name} noise at 1 MHz under {limit * 1e9:.3g} nV/rtHz keeps its phase noise {NOISE_MARGIN} dB "
+          "under the specification's -108 dBc/Hz")
+
+
+def pair_gate_resistance():
+    value = gate_resistance(simulated_cells())
+    say("pair_gate_resistance_ohm", value, 4)
     return value
 
 
 def bench_typical(at):
+    gate_ohms = pair_gate_resistance()
     code, _ = run_trim(at)
-    steps = [("tune_high", at.vddrf, HOLD_VTUNE + TUNE_STEP), ("tune_low", at.vddrf, HOLD_VTUNE - TUNE_STEP)]
+    # Only the VDD pin steps; the logic inputs, the reference and the prescaler keep their own supplies.
+    steps = [Step("tune_high", vtune=HOLD_VTUNE + TUNE_STEP), Step("tune_low", vtune=HOLD_VTUNE - TUNE_STEP),
+             Step("vdd_high", VDD_SETTLE, VDD_WINDOW, vdd=at.vdd + SUPPLY_STEP),
+             Step("vdd_low", VDD_SETTLE, VDD_WINDOW, vdd=at.vdd - SUPPLY_STEP)]
     figures, _ = steady(at, code, TRIM_BANK, steps=steps)
     figures["vbias"] = rest_bias(at, code, TRIM_BANK)
     _, (_, _, slope) = loop_gain(at, code, TRIM_BANK)
-    value = report_steady(at, figures, slope)
+    value, _ = report_steady(at, figures, slope, gate_ohms)
     say("phase_noise_estimate_dbc_hz", value, 4)
 
     # PUSHING AND TUNING GAIN
-    # A step of VDDRF inside the run settles over tens of nanoseconds, so pushing takes runs of its own.
+    # A step of VDDRF inside the run settles over tens of nanoseconds, so VDDRF pushing takes runs of its own.
+    supply = {}
     for label, sign in (("supply_high", 1), ("supply_low", -1)):
         here = dataclasses.replace(at, vddrf=at.vddrf + sign * SUPPLY_STEP)
-        figures[label] = steady(here, code, TRIM_BANK, name=label)[0]["frequency"]
-    pushing = (figures["supply_high"] - figures["supply_low"]) / (2 * SUPPLY_STEP)
-    gain = (figures["tune_high"] - figures["tune_low"]) / (2 * TUNE_STEP)
+        supply[label] = steady(here, code, TRIM_BANK, name=label)[0]["frequency"]
+    readings = figures["steps"]
+    pushing = (supply["supply_high"] - supply["supply_low"]) / (2 * SUPPLY_STEP)
+    gain = (readings["tune_high"].frequency - readings["tune_low"].frequency) / (2 * TUNE_STEP)
+    vdd_pushing = (readings["vdd_high"].frequency - readings["vdd_low"].frequency) / (2 * SUPPLY_STEP)
+    vdd_to_bias = (readings["vdd_high"].vbias - readings["vdd_low"].vbias) / (2 * SUPPLY_STEP)
     say("vddrf_pushing_mhz_v", pushing / 1e6, 4)
     say("kvco_mhz_v", gain / 1e6, 4)
-    limit = phase_noise.supply_noise_limit(pushing, -108 - NOISE_MARGIN, OFFSET)
-    say("vddrf_noise_limit_nv_rthz", limit * 1e9, 3)
-    print(f"VDDRF noise at 1 MHz under {limit * 1e9:.3g} nV/rtHz keeps its phase noise {NOISE_MARGIN} dB "
-          "under the specification's -108 dBc/Hz")
+    supply_noise_limit("VDDRF", pushing)
+    say("vdd_pushing_mhz_v", vdd_pushing / 1e6, 4)
+    supply_noise_limit("VDD", vdd_pushing)
+    say("vdd_to_vbias_mv_v", vdd_to_bias * 1e3, 3)
+    print(f"VDD pushing is read from steps of {SUPPLY_STEP * 1e3:g} mV inside the steady run, each after "
+          f"{VDD_SETTLE * 1e9:g} ns, with the bias filter's bypass closed, so it holds VBIAS's move at DC, which "
+          "the filter takes out at 1 MHz")
 
     # SAME CORE WITH ITS SOURCES GROUNDED
     grounded, _ = steady(at, code, TRIM_BANK, ground_sources=True, name="grounded")
@@ -499,35 +666,132 @@ def bench_typical(at):
     say("grounded_amplitude_mv", grounded["amplitude"] * 1e3)
     say("grounded_off_vgs_min_v", grounded["off_vgs"], 3)
     _, (_, _, grounded_slope) = loop_gain(at, code, TRIM_BANK, ground_sources=True)
-    say("grounded_phase_noise_estimate_dbc_hz", estimate(at, grounded, grounded_slope)[0], 4)
+    say("grounded_phase_noise_estimate_dbc_hz", estimate(at, grounded, grounded_slope, gate_ohms)[0], 4)
+
+
+# BANK CODE NEAREST THE CENTRE
+CENTRE = 2.44e9
+NEIGHBOUR_SETTLE = 25e-9
+NEIGHBOUR_WINDOW = 10e-9
+BANK_RUNS = 3
+
+
+def guess_bank(resonances, trim_frequency, trim_bank=TRIM_BANK, centre=CENTRE):
+    """The code whose resonance with PD asserted, scaled by the oscillation's ratio to it at the trim's bank,
+    lies nearest centre, and that ratio."""
+    if trim_bank not in resonances or sorted(resonances) != list(range(len(resonances))):
+        raise BenchError(f"the resonances hold codes {sorted(resonances)}, not a run from 0 with {trim_bank}")
+    ratio = trim_frequency / resonances[trim_bank][0]
+    return min(sorted(resonances), key=lambda bank: abs(ratio * resonances[bank][0] - centre)), ratio
+
+
+def neighbour_steps(bank, codes=16):
+    return tuple(Step(f"bank{other}", NEIGHBOUR_SETTLE, NEIGHBOUR_WINDOW, bank=other)
+                 for other in (bank - 1, bank + 1) if 0 <= other < codes)
+
+
+def nearest_bank(frequencies, centre=CENTRE):
+    """Of the codes read, the one nearest centre; a tie goes to the lower code."""
+    if not frequencies:
+        raise BenchError("no bank code was read")
+    return min(sorted(frequencies), key=lambda bank: abs(frequencies[bank] - centre))
+
+
+def bank_step(frequencies, bank, centre=CENTRE):
+    """The step from bank to its neighbour on the centre's side, or to the other neighbour at the end of the
+    bank; it fails if the centre lies further from bank than that step."""
+    neighbours = [other for other in (bank - 1, bank + 1) if other in frequencies]
+    if bank not in frequencies or not neighbours:
+        raise BenchError(f"bank {bank} and a neighbour were not both read")
+    here = frequencies[bank]
+    toward = [other for other in neighbours if (frequencies[other] - here) * (centre - here) > 0]
+    step = abs(frequencies[(toward or neighbours)[0]] - here)
+    if abs(here - centre) > step:
+        raise BenchError(f"bank {bank} at {here / 1e9:.5g} GHz lies {abs(here - centre) / 1e6:.4g} MHz from "
+                         f"{centre / 1e9:g} GHz, more than its step of {step / 1e6:.4g} MHz")
+    return step
+
+
+def steady_nearest(at, code, resonances, trim_frequency):
+    """The steady run at the code nearest the centre at VTUNE's hold point, with the gate bias steps and the
+    neighbouring codes chained after the steady window."""
+    bank, ratio = guess_bank(resonances, trim_frequency)
+    print(f"resonance with PD asserted at bank {TRIM_BANK}: {resonances[TRIM_BANK][0] / 1e9:.5g} GHz, trim's "
+          f"oscillation there at 27 C: {trim_frequency / 1e9:.5g} GHz; bank {bank} is the guess for "
+          f"{CENTRE / 1e9:g} GHz")
+    for _ in range(BANK_RUNS):
+        figures, _ = steady(at, code, bank, steps=BIAS_STEPS + neighbour_steps(bank), name=f"steady_bank{bank}")
+        frequencies = {bank: figures["frequency"]}
+        frequencies |= {int(label[len("bank"):]): reading.frequency for label, reading in figures["steps"].items()
+                        if label.startswith("bank")}
+        print("frequency at VTUNE 0.9 V: " + ", ".join(f"bank {other} {frequencies[other] / 1e9:.5g} GHz"
+                                                      for other in sorted(frequencies)))
+        nearest = nearest_bank(frequencies)
+        if nearest == bank:
+            return bank, bank_step(frequencies, bank), figures
+        bank = nearest
+    raise BenchError(f"no bank code proved nearest {CENTRE / 1e9:g} GHz in {BANK_RUNS} runs")
 
 
 def bench_phase_noise(at):
     print(f"core and tank: {spice.require_extracted(['kaglo_core', 'kaglo_tank'])}")
-    code, _ = run_trim(at)
-    figures, _ = steady(at, code, TRIM_BANK)
-    figures["vbias"] = rest_bias(at, code, TRIM_BANK)
-    _, (_, _, slope) = loop_gain(at, code, TRIM_BANK)
-    value = report_steady(at, figures, slope)
+    gate_ohms = pair_gate_resistance()
+    code, _, trim_frequency = trim_run(at)
+    resonances = bank_resonances(at, code)
+    bank, step, figures = steady_nearest(at, code, resonances, trim_frequency)
+    say("bank_code", bank, 3)
+    say("bank_step_mhz", step / 1e6, 4)
+    print(f"bank {bank} gives {figures['frequency'] / 1e9:.5g} GHz at VTUNE {HOLD_VTUNE} V, the nearest to "
+          f"{CENTRE / 1e9:g} GHz, {(figures['frequency'] - CENTRE) / 1e6:+.4g} MHz from it, with a step of "
+          f"{step / 1e6:.4g} MHz to its neighbour; every figure below is at that code")
+    figures["vbias"] = rest_bias(at, code, bank)
+    value, device = report_steady(at, figures, resonances[bank][2], gate_ohms)
     say("estimate_dbc_hz", value, 4)
 
     # GATE BIAS NOISE AS FREQUENCY NOISE
-    # Equation 4 leaves this out, so it is printed beside the estimate and not added to it.
-    sensitivity, shift = bias_sensitivity(at, code, TRIM_BANK)
-    density = bias_noise(at, code, TRIM_BANK)
+    sensitivity, shift = bias_sensitivity(figures["steps"]["bias_high"], figures["steps"]["bias_low"])
+    offsets, common_mode, density = bias_noise(at, code, bank)
     bias_fm = phase_noise.fm_noise_dbc_hz(sensitivity, density, OFFSET)
     say("bias_sensitivity_mhz_v", sensitivity / 1e6, 4)
     say("bias_step_mv", shift * 1e3, 3)
     say("gate_noise_nv_rthz", density * 1e9, 3)
     say("bias_fm_dbc_hz", bias_fm, 4)
-    say("estimate_with_bias_fm_dbc_hz", phase_noise.power_sum_dbc_hz(value, bias_fm), 4)
     print("bias_fm_dbc_hz: the gates' common-mode noise at rest (.noise) times the frequency's sensitivity to the "
           "gate bias (steady state), as narrow-band FM")
+
+    # PAIR FLICKER NOISE AS FREQUENCY NOISE
+    pair_noise = spectrum_at(device["frequency"], device["gate_noise"], OFFSET, "gate-referred noise")
+    flicker_fm = phase_noise.pair_flicker_fm_dbc_hz(sensitivity, [pair_noise, pair_noise], OFFSET)
+    say("pair_gate_noise_nv_rthz", pair_noise * 1e9, 3)
+    say("pair_flicker_fm_dbc_hz", flicker_fm, 4)
+    print("pair_flicker_fm_dbc_hz: each pair device's gate-referred noise at rest (drain noise from .noise over "
+          "gm^2, the same for both devices) times the sensitivity to one gate, taken as half of the common-mode "
+          "sensitivity, the two devices added as powers")
+
+    # BUDGET
+    budget = phase_noise.power_sum_dbc_hz(value, bias_fm, flicker_fm)
+    say("budget_dbc_hz", budget, 4)
+    print("budget_dbc_hz: equation 4, the gate bias FM and the pair's flicker FM added as powers")
+    write_spectra(spice.folder("budget") / "spectra.csv", offsets, common_mode, device["frequency"],
+                  device["gate_noise"])
+
+
+SPECTRA_COLUMNS = ("offset_hz", "pair_gate_noise_v_rthz", "gate_common_mode_noise_v_rthz")
+
+
+def write_spectra(path, offsets, common_mode, frequency, gate_noise):
+    """The budget's noise densities over the offsets for the plot: one pair device's gate-referred noise
+    and the gates' common-mode noise, both at rest."""
+    lines = [",".join(SPECTRA_COLUMNS)]
+    for offset, density in zip(offsets, common_mode):
+        pair = spectrum_at(frequency, gate_noise, offset, "gate-referred noise")
+        lines.append(f"{offset:.6g},{pair:.6g},{density:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def bench_wake(at):
     code, _ = run_trim(at)
-    times, swings, duties, margins = [], [], [], []
+    times, swings, duties, margins, waits = [], [], [], [], []
     for bank in (8, 15):
         density, sigma = noise_sigma(at, code, bank, None)
         say(f"noise_density_bank{bank}_pa_rthz", density * 1e12, 3)
@@ -548,10 +812,26 @@ def bench_wake(at):
         say(f"time_bank{bank}_ns", times[-1] * 1e9, 4)
         say("duty_pct", duties[-1], 4)
         say("loop_gain", loop_gain(at, code, bank)[0], 3)
+
+        # OUT WHILE THE CORE STARTS
+        final = measure.amplitude(t, v, start, stop)
+        swing_time = measure.first_reach(t, np.abs(v), final / 2, release)
+        waits.append((measure.edges(t, out, at.vdd / 2, release, swing_time),
+                      measure.highest(t, out, release, swing_time), measure.average(t, out, release, swing_time)))
+        say(f"swing_half_bank{bank}_ns", (swing_time - release) * 1e9, 4)
+        say(f"out_edges_bank{bank}", waits[-1][0], 3)
+        say(f"out_wait_max_bank{bank}_v", waits[-1][1], 3)
+        say(f"out_wait_mean_bank{bank}_v", waits[-1][2], 3)
     say("loop_gain_code0_bank15", loop_gain(at, 0, 15)[0], 3)
     say("time_ns", measure.worst(times, "max") * 1e9, 4)
     say("out_swing_pct", measure.worst(swings, "min"), 4)
     say("off_vgs_below_zero_mv", measure.worst(margins, "min") * 1e3, 3)
+    say("out_edges_before_swing", measure.worst([wait[0] for wait in waits], "max"), 3)
+    say("out_wait_max_v", measure.worst([wait[1] for wait in waits], "max"), 3)
+    say("out_wait_mean_v", measure.worst([wait[2] for wait in waits], "max"), 3)
+    print("out_edges_before_swing: OUT's crossings of VDD/2 from PD release until the tank's differential swing "
+          "first reaches half of its final amplitude; out_wait_max_v and out_wait_mean_v are OUT's highest and "
+          "mean level over that time; each the larger of banks 8 and 15")
 
 
 # DRAWN CORE AND TANK
@@ -652,6 +932,51 @@ def bank_steps(frequencies, points=TUNING_POINTS, hold=HOLD_VTUNE, mid_range=MID
     return max(steps), min(spans)
 
 
+# TUNING GAIN
+# The slope of a monotone cubic (PCHIP) through each code's five points. At a point it is a weighted
+# harmonic mean of the two neighbouring chords, so it reads a little under the slope where the curve bends.
+GAIN_FLOOR = 40e6
+GAIN_GRID = 1e-3
+
+
+def tuning_gain(frequencies, codes, points=TUNING_POINTS, mid_range=MID_RANGE, hold=HOLD_VTUNE, floor=GAIN_FLOOR):
+    """KVCO of each code at the hold point and its least and largest magnitude inside mid-range; over the
+    codes given, the least magnitude inside mid-range, the largest over the least there, and the widest
+    VTUNE range where every code's magnitude is at least floor."""
+    from scipy.interpolate import PchipInterpolator
+
+    codes = sorted(codes)
+    if not codes or any(code not in frequencies for code in codes):
+        raise BenchError(f"codes {codes} are not all in the tuning table")
+    points = np.asarray(points, dtype=float)
+    if len(points) < 3 or np.any(np.diff(points) <= 0):
+        raise BenchError(f"VTUNE points {list(points)} are not three or more rising values")
+    grid = np.linspace(points[0], points[-1], round((points[-1] - points[0]) / GAIN_GRID) + 1)
+    inside = (grid >= mid_range[0] - GAIN_GRID / 2) & (grid <= mid_range[1] + GAIN_GRID / 2)
+    per_code, magnitudes = {}, []
+    for code in codes:
+        values = np.asarray(frequencies[code], dtype=float)
+        if values.shape != points.shape or not np.all(np.isfinite(values)):
+            raise BenchError(f"bank {code} has {len(values)} frequencies for {len(points)} VTUNE points")
+        slope = PchipInterpolator(points, values).derivative()
+        magnitude = np.abs(slope(grid))
+        magnitudes.append(magnitude)
+        per_code[code] = {"hold": float(slope(hold)), "least": float(np.min(magnitude[inside])),
+                          "largest": float(np.max(magnitude[inside]))}
+    least = min(values["least"] for values in per_code.values())
+    largest = max(values["largest"] for values in per_code.values())
+
+    # Widest run of grid points where every code holds the floor
+    held = np.all(np.array(magnitudes) >= floor, axis=0)
+    edges = np.diff(np.concatenate(([0], held.astype(int), [0])))
+    starts, stops = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1) - 1
+    if len(starts) == 0:
+        raise BenchError(f"no VTUNE point holds {floor / 1e6:g} MHz/V for every code")
+    widest = int(np.argmax(grid[stops] - grid[starts]))
+    return {"codes": per_code, "least": least, "spread": largest / least if least > 0 else None,
+            "range": (float(grid[starts[widest]]), float(grid[stops[widest]]))}
+
+
 def bench_tuning(at):
     print(f"core and tank: {spice.require_extracted(['kaglo_core', 'kaglo_tank'])}")
     code, _ = run_trim(at)
@@ -691,6 +1016,25 @@ def bench_tuning(at):
     say("largest_bank_step_mhz", step / 1e6, 4)
     say("smallest_mid_range_span_mhz", span / 1e6, 4)
     say("span_less_step_mhz", (span - step) / 1e6, 4)
+
+    # TUNING GAIN OF THE CODES THAT REACH THE BAND
+    gain = tuning_gain(frequencies, range(16))
+    for bank, values in gain["codes"].items():
+        print(f"bank {bank:2d} KVCO: {values['hold'] / 1e6:.1f} MHz/V at {HOLD_VTUNE} V, magnitude "
+              f"{values['least'] / 1e6:.1f} to {values['largest'] / 1e6:.1f} MHz/V over {MID_RANGE[0]} to "
+              f"{MID_RANGE[1]} V{'' if bank in reaching else ', does not reach the band'}")
+    reached = tuning_gain(frequencies, reaching)
+    say("least_kvco_mhz_v", reached["least"] / 1e6, 4)
+    if reached["spread"] is None:
+        print("kvco_spread has no value: a code's gain vanishes inside mid-range")
+    else:
+        say("kvco_spread", reached["spread"], 3)
+    say("kvco_floor_low_v", reached["range"][0], 3)
+    say("kvco_floor_high_v", reached["range"][1], 3)
+    print(f"KVCO is the slope of a monotone cubic (PCHIP) through each code's {len(TUNING_POINTS)} points, read "
+          f"every {GAIN_GRID * 1e3:g} mV; least_kvco_mhz_v and kvco_spread are over {MID_RANGE[0]} to "
+          f"{MID_RANGE[1]} V and the codes that reach the band, and kvco_floor_low_v to kvco_floor_high_v is the "
+          f"widest VTUNE range where every such code has at least {GAIN_FLOOR / 1e6:g} MHz/V")
     pullups = [vector(data, node)[after] for node in PULLUP_NODES]
     pullup_gate = [vector(data, INVERTED_BANK[int(node[-2])])[after] - vector(data, node)[after] for node in PULLUP_NODES]
     varactor = [np.abs(vector(data, "v(vtune)")[after] - vector(data, node)[after]) for node in TANK]

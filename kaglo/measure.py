@@ -246,6 +246,40 @@ def duty(t, v, level, start, stop) -> float:
     return float(100.0 * high / (rises[-1] - rises[0]))
 
 
+def first_reach(t, y, level, start) -> float:
+    """First time from start at which y reaches level, interpolated between time points."""
+    t, y = _waveform(t, y)
+    level = _number("level", level)
+    start, _ = _window(t, start, t[-1])
+    if np.interp(start, t, y) >= level:
+        return start
+    after = np.flatnonzero((t > start) & (y >= level))
+    if len(after) == 0:
+        raise MeasureError(f"signal never reaches {level:g} after {start:g}")
+    k = after[0]
+    if t[k - 1] < start:
+        before_time, before = start, np.interp(start, t, y)
+    else:
+        before_time, before = t[k - 1], y[k - 1]
+    return float(before_time + (level - before) / (y[k] - before) * (t[k] - before_time))
+
+
+def edges(t, v, level, start, stop) -> int:
+    """Crossings of level, rising and falling, inside the window."""
+    t, v = _waveform(t, v)
+    level = _number("level", level)
+    start, stop = _window(t, start, stop)
+    times = np.concatenate((_crossing_times(t, v, level, "rise"), _crossing_times(t, v, level, "fall")))
+    return int(np.count_nonzero((times >= start) & (times <= stop)))
+
+
+def highest(t, y, start, stop) -> float:
+    """Largest value inside the window, its ends interpolated."""
+    t, y = _waveform(t, y)
+    start, stop = _window(t, start, stop)
+    return float(np.max(_segment(t, y, start, stop)[1]))
+
+
 def average(t, y, start, stop) -> float:
     t, y = _waveform(t, y)
     start, stop = _window(t, start, stop)

@@ -84,6 +84,23 @@ def fm_noise_dbc_hz(sensitivity_hz_v, density_v_rthz, offset=1e6) -> float:
     return 10 * math.log10((sensitivity * density) ** 2 / (2 * offset**2))
 
 
+def pair_flicker_fm_dbc_hz(common_mode_sensitivity_hz_v, gate_densities_v_rthz, offset=1e6) -> float:
+    """Phase noise at offset from the pair devices' gate-referred noise, each device through half of the
+    common-mode sensitivity, the devices added as powers."""
+    if isinstance(common_mode_sensitivity_hz_v, bool) or not isinstance(common_mode_sensitivity_hz_v, numbers.Real):
+        raise ValueError(f"sensitivity is not a number: {common_mode_sensitivity_hz_v!r}")
+    if isinstance(gate_densities_v_rthz, (str, bytes)):
+        raise ValueError(f"densities are not a list: {gate_densities_v_rthz!r}")
+    try:
+        densities = list(gate_densities_v_rthz)
+    except TypeError:
+        raise ValueError(f"densities are not a list: {gate_densities_v_rthz!r}") from None
+    if not densities:
+        raise ValueError("no device densities")
+    half = common_mode_sensitivity_hz_v / 2
+    return power_sum_dbc_hz(*(fm_noise_dbc_hz(half, density, offset) for density in densities))
+
+
 def power_sum_dbc_hz(*levels) -> float:
     """Uncorrelated contributions in dBc/Hz added as powers."""
     if not levels or any(isinstance(x, bool) or not isinstance(x, numbers.Real) or not math.isfinite(x) for x in levels):

@@ -14,7 +14,6 @@ from kaglo import bench, measure, phase_noise, raw, spice
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LIMITS = spice.ROOT / "signoff/kaglo.limits.toml"
 PROJECT_ROWS = spice.ROOT / "signoff/kaglo.toml"
-OFFSETS = np.logspace(5, 7, 41)
 
 # Printed figures are rounded to four or five digits, so the recomputed estimate may differ by a few hundredths.
 ESTIMATE_TOLERANCE_DB = 0.1
@@ -260,8 +259,43 @@ def wake_case(run, corner, bank, time_ns):
 
 
 # PHASE NOISE
+def spectra(folder):
+    """The budget's noise densities over offset that the bench wrote: one pair device's gate-referred noise
+    and the gates' common-mode noise, in V/rtHz."""
+    path = Path(folder) / "budget" / "spectra.csv"
+    lines = [line for line in read_text(path).split("\n") if line.strip()]
+    if not lines or lines[0].strip() != ",".join(bench.SPECTRA_COLUMNS):
+        raise PlotError(f"{path} does not start with the columns {', '.join(bench.SPECTRA_COLUMNS)}")
+    words = [line.split(",") for line in lines[1:]]
+    if len(words) < 3 or any(len(row) != len(bench.SPECTRA_COLUMNS) for row in words):
+        raise PlotError(f"{path} holds {len(words)} rows, not three or more of {len(bench.SPECTRA_COLUMNS)} values")
+    try:
+        rows = np.array([[float(word) for word in row] for row in words])
+    except ValueError:
+        raise PlotError(f"{path} holds a garbled value") from None
+    if not np.all(np.isfinite(rows)) or np.any(rows <= 0) or np.any(np.diff(rows[:, 0]) <= 0):
+        raise PlotError(f"{path} holds a value that is not positive and finite, or offsets that do not rise")
+    if not rows[0, 0] <= bench.OFFSET <= rows[-1, 0]:
+        raise PlotError(f"{path} does not reach {bench.OFFSET:g} Hz")
+    return rows[:, 0], rows[:, 1], rows[:, 2]
+
+
+def crossover(offsets, rising, falling):
+    """Highest offset at which the first line still lies above the second, interpolated in log offset;
+    None if it lies above everywhere or nowhere."""
+    difference = np.asarray(rising) - np.asarray(falling)
+    above = np.flatnonzero(difference[:-1] >= 0)
+    above = above[difference[above + 1] < 0]
+    if len(above) == 0:
+        return None
+    i = above[-1]
+    share = difference[i] / (difference[i] - difference[i + 1])
+    return float(10 ** (math.log10(offsets[i]) + share * (math.log10(offsets[i + 1]) - math.log10(offsets[i]))))
+
+
 def noise_data(run):
-    """The printed estimate at 1 MHz, and equation 4 again from the printed inputs over the offsets."""
+    """Each term of the budget over offset, from the printed figures and the spectra that the bench wrote,
+    each checked against its printed value at 1 MHz."""
     corners = {}
     for corner in CORNERS:
         text, source, at = bench_log(run, "phase_noise", corner)
@@ -274,21 +308,35 @@ def noise_data(run):
                   "frequency": one(figures, "freq_ghz", source) * 1e9,
                   "quality": one(figures, "loaded_q", source),
                   "temperature": at["temperature"] + 273.15}
+        sensitivity = one(figures, "bias_sensitivity_mhz_v", source) * 1e6
+        offsets, pair, common_mode = spectra(source.parent)
         try:
             again = phase_noise.estimate_dbc_hz(**inputs, offset=bench.OFFSET)
-            line = np.array([phase_noise.estimate_dbc_hz(**inputs, offset=offset) for offset in OFFSETS])
+            lines = {"equation 4": np.array([phase_noise.estimate_dbc_hz(**inputs, offset=offset) for offset in offsets]),
+                     "gate bias FM": np.array([phase_noise.fm_noise_dbc_hz(sensitivity, density, offset)
+                                               for offset, density in zip(offsets, common_mode)]),
+                     "pair flicker FM": np.array([phase_noise.pair_flicker_fm_dbc_hz(sensitivity, [density, density], offset)
+                                                  for offset, density in zip(offsets, pair)])}
         except ValueError as error:
             raise PlotError(f"{source}: {error}") from None
+        lines["budget"] = 10 * np.log10(sum(10 ** (line / 10) for line in lines.values()))
         if abs(again - value) > ESTIMATE_TOLERANCE_DB:
             raise PlotError(f"{source} prints {value:g} dBc/Hz, its printed inputs give {again:.2f} dBc/Hz")
-        bias_fm = one(figures, "bias_fm_dbc_hz", source)
-        combined = one(figures, "estimate_with_bias_fm_dbc_hz", source)
-        summed = phase_noise.power_sum_dbc_hz(value, bias_fm)
-        if abs(summed - combined) > ESTIMATE_TOLERANCE_DB:
-            raise PlotError(f"{source} prints {combined:g} dBc/Hz with the bias FM, its two terms give {summed:.2f} dBc/Hz")
-        corners[corner] = {"estimate": value, "line": line, "view": view(source.parent),
+        at_offset = {name: float(np.interp(math.log(bench.OFFSET), np.log(offsets), line)) for name, line in lines.items()}
+        levels = {"equation 4": value, "gate bias FM": one(figures, "bias_fm_dbc_hz", source),
+                  "pair flicker FM": one(figures, "pair_flicker_fm_dbc_hz", source),
+                  "budget": one(figures, "budget_dbc_hz", source)}
+        for name, figure_name in (("gate bias FM", "bias_fm_dbc_hz"), ("pair flicker FM", "pair_flicker_fm_dbc_hz")):
+            if abs(at_offset[name] - levels[name]) > ESTIMATE_TOLERANCE_DB:
+                raise PlotError(f"{source} prints {figure_name} {levels[name]:g} dBc/Hz, the spectra in "
+                                f"{source.parent}/budget give {at_offset[name]:.2f} dBc/Hz at 1 MHz")
+        summed = phase_noise.power_sum_dbc_hz(levels["equation 4"], levels["gate bias FM"], levels["pair flicker FM"])
+        if abs(summed - levels["budget"]) > ESTIMATE_TOLERANCE_DB:
+            raise PlotError(f"{source} prints budget_dbc_hz {levels['budget']:g}, its three terms give {summed:.2f} dBc/Hz")
+        corners[corner] = {"levels": levels, "offsets": offsets, "lines": lines, "view": view(source.parent),
+                           "bank": int(one(figures, "bank_code", source)), "frequency": inputs["frequency"],
                            "flicker_corner_mhz": one(figures, "flicker_corner_mhz", source),
-                           "bias_fm": bias_fm, "combined": combined}
+                           "takeover": crossover(offsets, lines["pair flicker FM"], lines["equation 4"])}
     return corners
 
 
@@ -352,45 +400,60 @@ def draw_wake(cases, name, path):
          f"{name}, wake bench at {corners};\nsettled: amplitude within 10% and frequency within 0.5% of final")
 
 
+TERMS = {"equation 4": ("o", "-", 0.9), "gate bias FM": ("s", "-.", 0.9), "pair flicker FM": ("^", "--", 0.9),
+         "budget": ("D", "-", 2.0)}
+
+
 def draw_noise(corners, name, path):
     specification, stretch = limit("phase_noise", "max"), limit("phase_noise_stretch", "max")
-    with_bias = limit("phase_noise_with_bias_fm", "max", PROJECT_ROWS)
+    budget_row = limit("phase_noise_budget", "max", PROJECT_ROWS)
+    budget_stretch = limit("phase_noise_budget_stretch", "max", PROJECT_ROWS)
     shape, (left, right) = figure(1, 2, width_ratios=[1, 2])
     for index, (corner, data) in enumerate(corners.items()):
-        # Equation 4, the bias FM and their power sum, side by side at each corner.
-        points = [(index - 0.2, data["estimate"], "o", "equation 4"), (index, data["bias_fm"], "s", "gate bias FM"),
-                  (index + 0.2, data["combined"], "D", "sum of both")]
-        for place, level, marker, label in points:
-            left.plot(place, level, marker, color=COLOURS[corner], ms=5, label=label if index == 0 else None,
-                      markerfacecolor="white" if marker == "s" else COLOURS[corner])
-            left.annotate(f"{level:g}", (place, level), textcoords="offset points", xytext=(0, 6), ha="center",
-                          fontsize=6.5)
-        right.semilogx(OFFSETS, data["line"], color=COLOURS[corner], lw=1, label=corner)
-    left.axhline(specification, color="tab:red", lw=1, ls="--", label=f"specification, {specification:g}")
-    left.axhline(with_bias, color="tab:brown", lw=1, ls="-.", label=f"row with bias FM, {with_bias:g}")
-    left.axhline(stretch, color="tab:orange", lw=1, ls=":", label=f"stretch, {stretch:g}")
+        # Each term and the budget side by side at each corner
+        for place, (term, (marker, style, width)) in zip(np.linspace(-0.3, 0.3, len(TERMS)) + index, TERMS.items()):
+            level = data["levels"][term]
+            left.plot(place, level, marker, color=COLOURS[corner], ms=5, label=term if index == 0 else None,
+                      markerfacecolor="white" if term != "budget" else COLOURS[corner])
+            left.annotate(f"{level:.1f}", (place, level), textcoords="offset points", xytext=(0, 6), ha="center",
+                          fontsize=6)
+            right.semilogx(data["offsets"], data["lines"][term], color=COLOURS[corner], ls=style, lw=width)
+        if data["takeover"]:
+            level = float(np.interp(math.log(data["takeover"]), np.log(data["offsets"]), data["lines"]["equation 4"]))
+            right.plot(data["takeover"], level, "x", color=COLOURS[corner], ms=8, mew=1.5)
+    left.axhline(specification, color="tab:red", lw=1, ls="--",
+                 label=f"specification and budget row, {specification:g}" if budget_row == specification
+                 else f"specification, {specification:g}")
+    left.axhline(stretch, color="tab:orange", lw=1, ls=":",
+                 label=f"stretch rows, {stretch:g}" if budget_stretch == stretch else f"stretch, {stretch:g}")
     right.plot(bench.OFFSET, specification, "v", color="tab:red", label=f"specification, {specification:g} at 1 MHz")
     right.plot(bench.OFFSET, stretch, "v", color="tab:orange", label=f"stretch, {stretch:g} at 1 MHz")
-    corners_mhz = ", ".join(f"{corner} {data['flicker_corner_mhz']:g}" for corner, data in corners.items())
-    right.text(0.02, 0.03, f"pair's flicker corner at rest (MHz):\n{corners_mhz}", transform=right.transAxes,
-               fontsize=7.5)
+    for term, (_, style, width) in TERMS.items():
+        right.plot([], [], color="0.3", ls=style, lw=width, label=term)
+    for corner in corners:
+        right.plot([], [], color=COLOURS[corner], lw=4, label=corner)
+    right.plot([], [], "x", color="0.3", label="pair flicker FM meets equation 4")
     for axis in (left, right):
         axis.grid(alpha=0.3, which="both")
-    left.set_xticks(range(len(corners)), list(corners))
+    left.set_xticks(range(len(corners)), [f"{corner}\nbank {data['bank']}" for corner, data in corners.items()],
+                    fontsize=7.5)
     left.set_xlim(-0.5, len(corners) - 0.5)
-    lowest = min(min(data["estimate"], data["bias_fm"], data["combined"]) for data in corners.values())
-    left.set_ylim(min(lowest, stretch) - 4, specification + 6)
+    lowest = min(min(data["levels"].values()) for data in corners.values())
+    left.set_ylim(min(lowest, stretch) - 9, specification + 3)
     left.set_ylabel("phase noise at 1 MHz (dBc/Hz)")
-    left.set_title("at 1 MHz: equation 4, bias FM, sum", fontsize=9)
-    left.legend(fontsize=6.5, loc="upper right", ncols=2)
+    left.set_title("budget terms at 1 MHz", fontsize=9)
+    left.legend(fontsize=6, loc="lower center", ncols=2)
     right.set_xlabel("offset (Hz)")
     right.set_ylabel("phase noise (dBc/Hz)")
-    right.set_title("equation 4 alone from 100 kHz to 10 MHz ($1/f^2$)", fontsize=9)
-    right.legend(fontsize=7, loc="upper right")
+    right.set_title("each term over offset: equation 4 $1/f^2$, pair flicker FM $1/f^3$", fontsize=9)
+    highest = max(float(np.max(line)) for data in corners.values() for line in data["lines"].values())
+    right.set_ylim(top=highest + 20)
+    right.legend(fontsize=6.5, loc="upper right", ncols=3)
     views = sorted({data["view"] for data in corners.values()})
-    save(shape, path, f"KAGLO phase noise after trim, bank 8 ({', '.join(views)})",
-         f"{name}, phase_noise bench at {', '.join(corners)}.\nEstimates: equation 4 leaves out upconverted "
-         "flicker noise; the gate bias FM is drawn at 1 MHz alone, where the bench prints it.")
+    codes = ", ".join(f"{corner} bank {data['bank']} at {data['frequency'] / 1e9:.4g} GHz" for corner, data in corners.items())
+    save(shape, path, f"KAGLO phase-noise budget after trim, bank code nearest 2.44 GHz ({', '.join(views)})",
+         f"{name}, phase_noise bench at {codes}.\nEstimates: equation 4 from the printed inputs, the FM terms from "
+         "the bench's .noise spectra at rest and the printed gate-level sensitivity.")
 
 
 # COMMAND LINE
@@ -414,9 +477,14 @@ def main(arguments=None):
             print(f"{corner}: mid-range slope {slopes[shallow]:.4g} MHz/V at bank {shallow} to {slopes[steep]:.4g} "
                   f"MHz/V at bank {steep}; codes above the code under them at {bench.HOLD_VTUNE} V: "
                   f"{', '.join(map(str, disorder)) or 'none'}")
+        noise = noise_data(options.run)
+        for corner, data in noise.items():
+            takeover = f"{data['takeover'] / 1e6:.3g} MHz" if data["takeover"] else "not between the plotted offsets"
+            print(f"{corner}: bank {data['bank']}, budget {data['levels']['budget']:.4g} dBc/Hz at 1 MHz; the pair's "
+                  f"flicker FM lies above equation 4 up to {takeover}")
         plots = [(draw_tuning, tuning, out / "tuning.png"),
                  (draw_wake, wake_data(options.run), out / "wake_up.png"),
-                 (draw_noise, noise_data(options.run), out / "phase_noise.png")]
+                 (draw_noise, noise, out / "phase_noise.png")]
         for draw, data, path in plots:
             draw(data, name, path)
             print(f"wrote {path}")

@@ -33,6 +33,9 @@ Note: Simulation executed from .control section
 """,
     "phase_noise_ff_hot.log": """bench phase_noise at ff_hot: ff, VDD 1.98 V, VDDRF 0.55 V, 70.0 C, transistors
 core and tank: extracted
+pair_gate_resistance_ohm = 187.4
+bank_code = 11
+bank_step_mhz = 35.1
 freq_ghz = 2.54181
 core_current_ma = 1.1285
 amplitude_mv = 1610.1
@@ -42,11 +45,18 @@ loaded_q = 5.206
 loaded Q is omega0 R dB/domega / 2, with dB/domega from the tank's admittance at rest with PD asserted
 flicker_corner_mhz = 45.3
 estimate_dbc_hz = -117.5
+bias_sensitivity_mhz_v = -207.9
+gate_noise_nv_rthz = 11.3
 bias_fm_dbc_hz = -115.6
-estimate_with_bias_fm_dbc_hz = -113.4
+pair_gate_noise_nv_rthz = 20.3
+pair_flicker_fm_dbc_hz = -113.5
+budget_dbc_hz = -110.5
 """,
     "phase_noise_ss_cold.log": """bench phase_noise at ss_cold: ss, VDD 1.62 V, VDDRF 0.45 V, 0.0 C, transistors
 core and tank: extracted
+pair_gate_resistance_ohm = 187.4
+bank_code = 4
+bank_step_mhz = 39.2
 freq_ghz = 2.33147
 core_current_ma = 1.0581
 amplitude_mv = 1255.2
@@ -56,11 +66,18 @@ loaded_q = 4.933
 loaded Q is omega0 R dB/domega / 2, with dB/domega from the tank's admittance at rest with PD asserted
 flicker_corner_mhz = 46.8
 estimate_dbc_hz = -117
+bias_sensitivity_mhz_v = -246.1
+gate_noise_nv_rthz = 8.62
 bias_fm_dbc_hz = -116.5
-estimate_with_bias_fm_dbc_hz = -113.7
+pair_gate_noise_nv_rthz = 18.9
+pair_flicker_fm_dbc_hz = -112.7
+budget_dbc_hz = -110.2
 """,
     "phase_noise_tt.log": """bench phase_noise at tt: tt, VDD 1.8 V, VDDRF 0.5 V, 27.0 C, transistors
 core and tank: extracted
+pair_gate_resistance_ohm = 187.4
+bank_code = 8
+bank_step_mhz = 38.7
 freq_ghz = 2.43531
 core_current_ma = 1.1011
 amplitude_mv = 1440.6
@@ -70,8 +87,12 @@ loaded_q = 5.111
 loaded Q is omega0 R dB/domega / 2, with dB/domega from the tank's admittance at rest with PD asserted
 flicker_corner_mhz = 50.4
 estimate_dbc_hz = -117.5
+bias_sensitivity_mhz_v = -233.3
+gate_noise_nv_rthz = 9.65
 bias_fm_dbc_hz = -116
-estimate_with_bias_fm_dbc_hz = -113.6
+pair_gate_noise_nv_rthz = 20.1
+pair_flicker_fm_dbc_hz = -112.6
+budget_dbc_hz = -110.1
 """,
     "tuning_ss_cold.log": """bench tuning at ss_cold: ss, VDD 1.62 V, VDDRF 0.45 V, 0.0 C, transistors
 core and tank: extracted

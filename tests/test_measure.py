@@ -236,6 +236,55 @@ def test_settling_time_bad_arguments():
         measure.settling_time(t, v, 5e-9, amplitude_tolerance=0)
 
 
+# OUT WHILE THE CORE STARTS
+
+def test_first_reach_of_a_growing_swing():
+    # The envelope 0.45 (1 - exp(-(t - 5 ns) / 6 ns)) reaches half its final value after 6 ns ln 2
+    t, v = growing(60e-9, 5e-9, 6e-9, 1e-9)
+    reached = measure.first_reach(t, np.abs(v), FINAL_AMPLITUDE / 2, 5e-9)
+    assert reached - 5e-9 == pytest.approx(6e-9 * math.log(2), abs=PERIOD / 2)
+    later = measure.first_reach(t, np.abs(v), 0.9 * FINAL_AMPLITUDE, 5e-9)
+    assert later - 5e-9 == pytest.approx(6e-9 * math.log(10), abs=PERIOD / 2)
+
+
+def test_first_reach_between_samples_and_at_the_start():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([0.0, 1.0, 3.0, 2.0])
+    assert measure.first_reach(t, y, 2.0, 0.0) == pytest.approx(1.5)
+    assert measure.first_reach(t, y, 2.0, 1.8) == pytest.approx(1.8)
+    assert measure.first_reach(t, y, 0.5, 0.25) == pytest.approx(0.5)
+
+
+def test_first_reach_fails_on_a_level_never_reached():
+    t, v = sine()
+    with pytest.raises(MeasureError, match="never reaches"):
+        measure.first_reach(t, v, 2 * AMPLITUDE, 1e-9)
+
+
+def test_edges_count_both_directions():
+    # A 2.44 GHz train from 0 to VDD: two crossings of VDD/2 a period
+    t, v = pulse_train(0.5)
+    start = 2e-9 + PERIOD / 4
+    assert measure.edges(t, v, VDD / 2, start, start + 10 * PERIOD) == 20
+    assert measure.edges(t, v, VDD / 2, start, start + 10.5 * PERIOD) == 21
+    assert measure.edges(t, v, 1.5 * VDD, 2e-9, 20e-9) == 0
+
+
+def test_edges_of_one_pulse():
+    t = np.linspace(0, 20e-9, 2001)
+    out = np.where((t > 4e-9) & (t < 16e-9), 1.7, 0.1)
+    assert measure.edges(t, out, 0.9, 0, 20e-9) == 2
+    assert measure.edges(t, out, 0.9, 0, 10e-9) == 1
+    assert measure.edges(t, out, 1.8, 0, 20e-9) == 0
+
+
+def test_highest_inside_a_window():
+    t = np.linspace(0, 10e-9, 1001)
+    y = 1e8 * t
+    assert measure.highest(t, y, 2e-9, 4.5e-9) == pytest.approx(0.45)
+    assert measure.highest(t, -y, 2e-9, 4.5e-9) == pytest.approx(-0.2)
+
+
 # SPICE WAVEFORM
 
 def test_spice_ring():
@@ -291,9 +340,12 @@ WINDOWED = [
     lambda t, v: measure.cycle_envelope(t, v, 2e-9, 20e-9),
     lambda t, v: measure.settling_time(t, v, 2e-9, final_cycles=4),
     lambda t, v: measure.crossings(t, v, 0.0, "rise"),
+    lambda t, v: measure.first_reach(t, v, 0.2, 2e-9),
+    lambda t, v: measure.edges(t, v, 0.0, 2e-9, 20e-9),
+    lambda t, v: measure.highest(t, v, 2e-9, 20e-9),
 ]
 NAMES = ["frequency", "amplitude", "fundamental", "duty", "average", "cycle_envelope",
-         "settling_time", "crossings"]
+         "settling_time", "crossings", "first_reach", "edges", "highest"]
 
 
 def garbled_waveforms():
@@ -352,9 +404,11 @@ def test_duty_too_few_cycles():
 def test_bad_window(window):
     t, v = sine()
     for function in (measure.frequency, measure.amplitude, measure.average,
-                     measure.cycle_envelope):
+                     measure.cycle_envelope, measure.highest):
         with pytest.raises(MeasureError):
             function(t, v, *window)
+    with pytest.raises(MeasureError):
+        measure.edges(t, v, 0.0, *window)
     with pytest.raises(MeasureError):
         measure.duty(t, v, 0.0, *window)
     with pytest.raises(MeasureError):

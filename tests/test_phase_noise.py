@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kaglo.phase_noise import (estimate_dbc_hz, flicker_corner, fm_noise_dbc_hz, gamma_from_noise, loaded_quality,
-                               power_sum_dbc_hz, supply_noise_limit)
+                               pair_flicker_fm_dbc_hz, power_sum_dbc_hz, supply_noise_limit)
 
 # Typical tank across its two nodes
 # Q is 1550 Ohm over the reactance of 12 nH at 2.44 GHz.
@@ -164,3 +164,29 @@ def test_power_sum():
         power_sum_dbc_hz()
     with pytest.raises(ValueError):
         power_sum_dbc_hz(-110, math.nan)
+
+
+# PAIR FLICKER NOISE AS FREQUENCY NOISE
+def test_pair_flicker_fm_by_hand():
+    # Half of -233.3 MHz/V on 20.1 nV/rtHz: (2.3447 Hz/rtHz)^2 / 2e12 = 2.7488e-12 a device, two devices
+    # 5.4976e-12, -112.60 dBc/Hz
+    assert pair_flicker_fm_dbc_hz(-233.3e6, [20.1e-9, 20.1e-9]) == pytest.approx(-112.60, abs=0.01)
+    assert pair_flicker_fm_dbc_hz(233.3e6, [20.1e-9, 20.1e-9]) == pytest.approx(-112.60, abs=0.01)
+
+
+def test_pair_flicker_fm_takes_half_the_sensitivity_and_adds_devices_as_powers():
+    one = pair_flicker_fm_dbc_hz(-200e6, [10e-9])
+    assert one == pytest.approx(fm_noise_dbc_hz(-100e6, 10e-9), abs=1e-9)
+    assert pair_flicker_fm_dbc_hz(-200e6, [10e-9, 10e-9]) - one == pytest.approx(10 * math.log10(2), abs=1e-9)
+    unequal = pair_flicker_fm_dbc_hz(-200e6, [10e-9, 20e-9])
+    assert unequal == pytest.approx(pair_flicker_fm_dbc_hz(-200e6, [20e-9, 10e-9]), abs=1e-9)
+    assert unequal - one == pytest.approx(10 * math.log10(5), abs=1e-9)
+    assert pair_flicker_fm_dbc_hz(-200e6, [10e-9], offset=2e6) - one == pytest.approx(-20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("sensitivity, densities", [(0.0, [1e-8]), (math.nan, [1e-8]), (None, [1e-8]), ("1e8", [1e-8]),
+                                                    (True, [1e-8]), (2e8, []), (2e8, None), (2e8, "1e-8"),
+                                                    (2e8, [1e-8, math.nan]), (2e8, [1e-8, -1e-8]), (2e8, [0.0])])
+def test_pair_flicker_fm_refuses_bad_input(sensitivity, densities):
+    with pytest.raises(ValueError):
+        pair_flicker_fm_dbc_hz(sensitivity, densities)

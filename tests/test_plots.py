@@ -23,7 +23,22 @@ def changed(name, old, new):
     return text.replace(old, new, 1)
 
 
-def run_folder(tmp_path, bench, logs=None, cells="cells_extracted.spice"):
+# Gate-referred density of one pair device at 1 MHz and the gates' common mode, as the logs print them
+PAIR_NOISE = {"tt": 20.1e-9, "ss_cold": 18.9e-9, "ff_hot": 20.3e-9}
+COMMON_MODE_NOISE = {"tt": 9.65e-9, "ss_cold": 8.62e-9, "ff_hot": 11.3e-9}
+SPECTRA_OFFSETS = np.logspace(5, 7, 21)
+
+
+def spectra_text(corner, pair_scale=1.0):
+    """The pair's noise falling as 1/f in power and the common mode flat, over 100 kHz to 10 MHz."""
+    lines = ["offset_hz,pair_gate_noise_v_rthz,gate_common_mode_noise_v_rthz"]
+    for offset in SPECTRA_OFFSETS:
+        pair = pair_scale * PAIR_NOISE[corner] * np.sqrt(1e6 / offset)
+        lines.append(f"{offset:.6g},{pair:.6g},{COMMON_MODE_NOISE[corner]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def run_folder(tmp_path, bench, logs=None, cells="cells_extracted.spice", spectra=None):
     """A run folder with report.json and the bench's folder at each corner, from the cases or given logs."""
     (tmp_path / "report.json").write_text(json.dumps({"name": "kaglo"}))
     for corner in plots.CORNERS:
@@ -32,6 +47,9 @@ def run_folder(tmp_path, bench, logs=None, cells="cells_extracted.spice"):
         text = (logs or {}).get(corner) or case(f"{bench}_{corner}.log")
         (folder / "command.log").write_text(text)
         (folder / "cells.spice").write_text(case(cells))
+        if bench == "phase_noise":
+            (folder / "budget").mkdir()
+            (folder / "budget" / "spectra.csv").write_text((spectra or {}).get(corner) or spectra_text(corner))
     return tmp_path
 
 
@@ -235,18 +253,41 @@ def test_wake_cases_refuse_a_missing_or_inconsistent_time(tmp_path, old, new, me
 
 
 # PHASE NOISE
-def test_noise_data_gives_the_printed_estimate_and_20_db_a_decade(tmp_path):
+def test_noise_data_gives_each_term_at_its_printed_level_and_slope(tmp_path):
     corners = plots.noise_data(run_folder(tmp_path, "phase_noise"))
-    assert {corner: data["estimate"] for corner, data in corners.items()} == {"tt": -117.5, "ss_cold": -117,
-                                                                            "ff_hot": -117.5}
-    at_1_mhz = int(np.argmin(np.abs(plots.OFFSETS - 1e6)))
+    assert {corner: data["levels"]["equation 4"] for corner, data in corners.items()} == {
+        "tt": -117.5, "ss_cold": -117, "ff_hot": -117.5}
+    assert {corner: data["bank"] for corner, data in corners.items()} == {"tt": 8, "ss_cold": 4, "ff_hot": 11}
+    middle = int(np.argmin(np.abs(SPECTRA_OFFSETS - 1e6)))
     for data in corners.values():
-        assert data["line"][at_1_mhz] == pytest.approx(data["estimate"], abs=plots.ESTIMATE_TOLERANCE_DB)
-        assert data["line"][0] - data["line"][-1] == pytest.approx(40, abs=1e-9)
+        lines = data["lines"]
+        for term in ("equation 4", "gate bias FM", "pair flicker FM", "budget"):
+            assert lines[term][middle] == pytest.approx(data["levels"][term], abs=plots.ESTIMATE_TOLERANCE_DB)
+        # Over two decades: 1/f^2 falls 40 dB, flat noise as FM 40 dB, 1/f noise as FM 60 dB
+        assert lines["equation 4"][0] - lines["equation 4"][-1] == pytest.approx(40, abs=1e-6)
+        assert lines["gate bias FM"][0] - lines["gate bias FM"][-1] == pytest.approx(40, abs=1e-3)
+        assert lines["pair flicker FM"][0] - lines["pair flicker FM"][-1] == pytest.approx(60, abs=1e-3)
         assert data["view"] == "extracted"
     assert corners["tt"]["flicker_corner_mhz"] == 50.4
-    assert {corner: (data["bias_fm"], data["combined"]) for corner, data in corners.items()} == {
-        "tt": (-116, -113.6), "ss_cold": (-116.5, -113.7), "ff_hot": (-115.6, -113.4)}
+    assert {corner: (data["levels"]["gate bias FM"], data["levels"]["pair flicker FM"], data["levels"]["budget"])
+            for corner, data in corners.items()} == {"tt": (-116, -112.6, -110.1), "ss_cold": (-116.5, -112.7, -110.2),
+                                                     "ff_hot": (-115.6, -113.5, -110.5)}
+
+
+def test_noise_data_finds_where_flicker_takes_over(tmp_path):
+    # At tt flicker FM lies 4.9 dB above equation 4 at 1 MHz and gains 10 dB a decade on it: 10^0.49 MHz
+    corners = plots.noise_data(run_folder(tmp_path, "phase_noise"))
+    expected = 1e6 * 10 ** ((corners["tt"]["levels"]["pair flicker FM"] - corners["tt"]["levels"]["equation 4"]) / 10)
+    assert corners["tt"]["takeover"] == pytest.approx(expected, rel=0.03)
+    assert 2.5e6 < corners["tt"]["takeover"] < 3.5e6
+
+
+def test_crossover_in_both_directions():
+    offsets = np.array([1e5, 1e6, 1e7])
+    assert plots.crossover(offsets, [-90, -110, -130], [-100, -110, -120]) == pytest.approx(1e6)
+    assert plots.crossover(offsets, [-90, -105, -130], [-100, -110, -120]) == pytest.approx(10 ** (6 + 1 / 3))
+    assert plots.crossover(offsets, [-130, -110, -90], [-120, -110, -100]) is None
+    assert plots.crossover(offsets, [-90, -100, -110], [-100, -110, -120]) is None
 
 
 @pytest.mark.parametrize("old, new", [
@@ -263,20 +304,53 @@ def test_noise_data_refuses_an_estimate_that_its_inputs_do_not_give(tmp_path, ol
 
 @pytest.mark.parametrize("line", ["gamma = 1.46\n", "loaded_q = 4.933\n", "estimate_dbc_hz = -117\n",
                                   "flicker_corner_mhz = 46.8\n", "bias_fm_dbc_hz = -116.5\n",
-                                  "estimate_with_bias_fm_dbc_hz = -113.7\n"])
+                                  "pair_flicker_fm_dbc_hz = -112.7\n", "budget_dbc_hz = -110.2\n",
+                                  "bias_sensitivity_mhz_v = -246.1\n", "bank_code = 4\n"])
 def test_noise_data_refuses_a_missing_figure(tmp_path, line):
     run = run_folder(tmp_path, "phase_noise", {"ss_cold": changed("phase_noise_ss_cold.log", line, "")})
     with pytest.raises(PlotError, match="prints no"):
         plots.noise_data(run)
 
 
-@pytest.mark.parametrize("old, new", [
-    ("estimate_with_bias_fm_dbc_hz = -113.6", "estimate_with_bias_fm_dbc_hz = -110.6"),
-    ("bias_fm_dbc_hz = -116", "bias_fm_dbc_hz = -126"),
+@pytest.mark.parametrize("old, new, message", [
+    ("budget_dbc_hz = -110.1", "budget_dbc_hz = -113.1", "three terms give"),
+    ("bias_fm_dbc_hz = -116", "bias_fm_dbc_hz = -126", "spectra"),
+    ("pair_flicker_fm_dbc_hz = -112.6", "pair_flicker_fm_dbc_hz = -106.6", "spectra"),
+    ("bias_sensitivity_mhz_v = -233.3", "bias_sensitivity_mhz_v = -466.6", "spectra"),
 ])
-def test_noise_data_refuses_a_bias_fm_sum_that_its_terms_do_not_give(tmp_path, old, new):
+def test_noise_data_refuses_terms_that_do_not_agree(tmp_path, old, new, message):
     run = run_folder(tmp_path, "phase_noise", {"tt": changed("phase_noise_tt.log", old, new)})
-    with pytest.raises(PlotError, match="its two terms give"):
+    with pytest.raises(PlotError, match=message):
+        plots.noise_data(run)
+
+
+def test_noise_data_refuses_spectra_of_another_level(tmp_path):
+    # Twice the pair's noise is 6 dB more flicker FM than the log prints
+    run = run_folder(tmp_path, "phase_noise", spectra={"ff_hot": spectra_text("ff_hot", 2.0)})
+    with pytest.raises(PlotError, match="pair_flicker_fm_dbc_hz"):
+        plots.noise_data(run)
+
+
+@pytest.mark.parametrize("spectra, message", [
+    ("", "columns"),
+    ("offset_hz,pair_gate_noise_v_rthz\n1e6,1e-8\n", "columns"),
+    ("offset_hz,pair_gate_noise_v_rthz,gate_common_mode_noise_v_rthz\n1e5,1e-8,1e-8\n1e6,1e-8,x\n1e7,1e-8,1e-8\n", "garbled"),
+    ("offset_hz,pair_gate_noise_v_rthz,gate_common_mode_noise_v_rthz\n1e5,1e-8,1e-8\n1e7,1e-8,1e-8\n", "rows"),
+    ("offset_hz,pair_gate_noise_v_rthz,gate_common_mode_noise_v_rthz\n1e5,1e-8,1e-8\n1e6,1e-8\n1e7,1e-8,1e-8\n", "rows"),
+    ("offset_hz,pair_gate_noise_v_rthz,gate_common_mode_noise_v_rthz\n1e5,1e-8,1e-8\n1e6,0,1e-8\n1e7,1e-8,1e-8\n", "positive"),
+    ("offset_hz,pair_gate_noise_v_rthz,gate_common_mode_noise_v_rthz\n1e7,1e-8,1e-8\n1e6,1e-8,1e-8\n1e5,1e-8,1e-8\n", "rise"),
+    ("offset_hz,pair_gate_noise_v_rthz,gate_common_mode_noise_v_rthz\n2e6,1e-8,1e-8\n3e6,1e-8,1e-8\n4e6,1e-8,1e-8\n", "reach"),
+])
+def test_noise_data_refuses_garbled_spectra(tmp_path, spectra, message):
+    run = run_folder(tmp_path, "phase_noise", spectra={"ss_cold": spectra or "\n"})
+    with pytest.raises(PlotError, match=message):
+        plots.noise_data(run)
+
+
+def test_noise_data_refuses_missing_spectra(tmp_path):
+    run = run_folder(tmp_path, "phase_noise")
+    (run / "spec/phase_noise/tt/budget/spectra.csv").unlink()
+    with pytest.raises(PlotError, match="cannot read"):
         plots.noise_data(run)
 
 
@@ -292,7 +366,8 @@ def test_limits_are_the_specifications():
     assert plots.limit("phase_noise_stretch", "max") == -112
     with pytest.raises(PlotError):
         plots.limit("phase_noise", "min")
-    assert plots.limit("phase_noise_with_bias_fm", "max", plots.PROJECT_ROWS) == -108
+    assert plots.limit("phase_noise_budget", "max", plots.PROJECT_ROWS) == -108
+    assert plots.limit("phase_noise_budget_stretch", "max", plots.PROJECT_ROWS) == -112
 
 
 # WITHOUT MATPLOTLIB
