@@ -39,6 +39,15 @@ extracted", so this sheet marks those figures extracted.
 Every whole-macro figure is taken after the production trim, which each bench runs first at 27 C
 at its corner's process and supplies, at bank 8 and VTUNE 0.9 V.
 
+The sections on tuning gain, supply sensitivity and phase noise also give figures of revision
+0893295, marked "this revision", from single `signoff sim signoff/kaglo.toml BENCH --corner X` runs
+(tuning at ss_cold, typical and wake at tt, phase_noise at ss_cold), not from a CI run. In those runs
+the core's extracted netlist carried gate resistors entered by hand, RGATE1 and RGATE2 of 187.4 Ohm
+in series with each pair device's gate. That value is computed from the fingers as drawn at that
+revision, each 7 um wide at L 0.15 um and fed from one end: 48.2 Ohm per square over 46.7 squares,
+a third of that for a finger fed from one end, and four fingers in parallel. Both the core's
+behaviour and these figures move with it (the trimmed current at tt rose from 1.0966 to 1.1855 mA).
+
 ## Pins
 
 | pin | direction | domain | function |
@@ -111,7 +120,8 @@ another configuration. A phase-noise figure is an estimate (see "Limits of the p
 | trimmed_current | core current at the written trim code (4), 27 C, bank 8 | | 1.0966 | | mA | 0.95 to 1.05 at tt | not met | extracted | typical at tt |
 | bank_step_under_span | smallest mid-range span less the largest step between neighbouring codes at 0.9 V | 31.32 (ss_cold) | 32.87 | 39.92 (ff_hot) | MHz | at least 0 | met | extracted | tuning |
 | bank_switch_voltage | largest switch, pull-up or varactor voltage over the tuning run | 1.754 (ss_cold) | 1.806 | 1.845 (ff_hot) | V | at most 1.98 at ff_hot | met | extracted | tuning |
-| phase_noise_with_bias_fm | estimate and gate bias FM added as powers, 1 MHz, bank 8, VTUNE 0.9 V | -113.7 (ss_cold) | -113.6 | -113.4 (ff_hot) | dBc/Hz | at most -108 | met | extracted | phase_noise |
+| phase_noise_budget | equation 4, gate bias FM and the pair's flicker FM added as powers, 1 MHz, bank code nearest 2.44 GHz at VTUNE 0.9 V | | not run | -108.9 (ss_cold, bank 3, this revision) | dBc/Hz | at most -108 | met at ss_cold, tt and ff_hot not run | extracted, gate resistors by hand | phase_noise |
+| phase_noise_budget_stretch | the same budget | | not run | -108.9 (ss_cold, this revision) | dBc/Hz | at most -112 | missed at ss_cold, gates nothing | extracted, gate resistors by hand | phase_noise |
 | core_amplitude | least differential peak amplitude after PD release at bias code 0, at the bank and VTUNE of least loop gain | 1192 (ss_cold) | 1393 | 1567 (ff_hot) | mV | at least 250 | met | core extracted, tank, bias and buffer schematic | core_oscillation of signoff/kaglo_core.toml |
 | tank_coverage | share of the band inside some code's small-signal resonance range, VTUNE 0.3 to 1.5 V | 100 | 100 | 100 | % | 100 | met | tank extracted, core at rest, bias and buffer schematic | tank_resonance of signoff/kaglo_tank.toml |
 | rail_recovery | lowest switch gate rail from 1 us after each bank change of three searches, share of its level at rest | 99.996 (ss_cold) | 99.999 | 100.027 (ff_hot) | % | at least 99 | met | tank extracted | rail of signoff/kaglo_tank.toml |
@@ -149,6 +159,50 @@ The band margins and bank steps are printed by the tuning bench (extracted).
 | smallest mid-range span of any code | 71.63 MHz | 72.42 MHz | 75.63 MHz |
 | bank codes that reach the band | 12 | 8 | 11 |
 
+#### Tuning gain for the loop
+
+The tuning bench takes KVCO from the slope of a monotone cubic (PCHIP) through each code's five
+points, read every 1 mV. At a table point that slope is a weighted harmonic mean of the two
+neighbouring chords, so it reads under the slope where the curve bends. At tt and bank 8 the model
+bench's table of the CI run (2.4657, 2.4337 and 2.3838 GHz at 0.6, 0.9 and 1.2 V, see "Model")
+gives -130 MHz/V at 0.9 V this way, against -142 MHz/V from that bench's own steps of 50 mV. The
+bench prints KVCO at 0.9 V for every code, the least magnitude inside mid-range (0.6 to 1.2 V) over
+the codes that reach the band, the largest over the least there, and the widest VTUNE range where
+every such code keeps at least 40 MHz/V.
+
+This revision, `signoff sim signoff/kaglo.toml tuning --corner ss_cold` (extracted, gate resistors
+by hand, 8 min 59 s):
+
+| bank | KVCO at 0.9 V (MHz/V) | magnitude over 0.6 to 1.2 V (MHz/V) | reaches the band |
+|---|---|---|---|
+| 0 | -167.6 | 48.7 to 256.3 | yes |
+| 1 | -162.3 | 47.1 to 248.7 | yes |
+| 2 | -156.1 | 45.7 to 239.9 | yes |
+| 3 | -152.2 | 45.0 to 234.1 | yes |
+| 4 | -143.6 | 43.5 to 221.6 | yes |
+| 5 | -140.1 | 43.2 to 216.3 | yes |
+| 6 | -136.0 | 42.7 to 210.0 | yes |
+| 7 | -133.4 | 42.4 to 206.0 | no |
+| 8 | -127.4 | 41.8 to 196.2 | no |
+| 9 | -125.0 | 41.6 to 192.1 | no |
+| 10 | -122.3 | 41.3 to 187.4 | no |
+| 11 | -120.5 | 41.1 to 184.0 | no |
+| 12 | -117.5 | 42.0 to 177.8 | no |
+| 13 | -115.9 | 41.0 to 174.8 | no |
+| 14 | -114.0 | 40.9 to 171.1 | no |
+| 15 | -112.7 | 40.8 to 168.5 | no |
+
+| figure (codes that reach the band) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| least KVCO magnitude inside mid-range (least_kvco_mhz_v) | not run | 42.73 MHz/V (at 0.6 V) | not run |
+| largest over least inside mid-range (kvco_spread) | not run | 6 | not run |
+| VTUNE range with at least 40 MHz/V for every code (kvco_floor_low_v to kvco_floor_high_v) | not run | 0.549 to 1.5 V | not run |
+
+Every code's gain is least at the low end of mid-range and largest near 1.2 V. At ss_cold the loop filter must hold VTUNE above 0.55 V during
+acquisition to keep at least 40 MHz/V, and the loop bandwidth moves with a gain that spreads six to
+one across mid-range. Below 0.55 V the gain falls towards zero: between 0.3 and 0.6 V every code
+moves by only 7.8 to 9.0 MHz in the same run. tt and ff_hot were not run on this revision.
+
 At every corner each code lies below the code under it at every VTUNE point, so the codes are in
 order (`make plots` checks it at 0.9 V). The bank switch rail now hangs from VDD through a resistor
 against a sink and recovers within about 1 us of a bank change (doc/failures/rail_droop.md); the
@@ -156,10 +210,36 @@ rail row of signoff/kaglo_tank.toml holds it at 99.996% of its rest level or mor
 
 ### Supply sensitivity
 
-At tt the typical bench gives a VDDRF pushing of +160.2 MHz/V at the hold point, larger than the
-KVCO there (extracted). VDDRF noise under 11.1 nV/rtHz at 1 MHz keeps its phase noise 10 dB under
-the specification's -108 dBc/Hz. Neither figure was run at ss_cold or ff_hot. No bench prints the
-pushing from VDD.
+The typical bench reads pushing at tt, bank 8 and the hold point, and gives the supply noise
+density at 1 MHz that keeps each supply's phase noise 10 dB under the specification's -108 dBc/Hz,
+by the narrow-band FM relation.
+
+| figure | CI run of cd4c994 | this revision |
+|---|---|---|
+| VDDRF pushing (vddrf_pushing_mhz_v) | +160.2 MHz/V | +152 MHz/V |
+| VDDRF noise for -118 dBc/Hz (vddrf_noise_limit_nv_rthz) | 11.1 nV/rtHz | 11.7 nV/rtHz |
+| VDD pushing (vdd_pushing_mhz_v) | not printed | -11.28 MHz/V |
+| VDD noise for -118 dBc/Hz (vdd_noise_limit_nv_rthz) | not printed | 158 nV/rtHz |
+| VBIAS move per volt of VDD (vdd_to_vbias_mv_v) | not printed | 6.51 mV/V |
+| KVCO at the hold point, steps of 50 mV (kvco_mhz_v) | -136.6 MHz/V | -136.4 MHz/V |
+
+"This revision" is `signoff sim signoff/kaglo.toml typical --corner tt` (extracted, gate resistors
+by hand, 10 min 36 s). VDDRF pushing comes from two runs of their own at VDDRF 10 mV either side,
+because the swing and with it the tank's capacitance take tens of nanoseconds to follow a VDDRF
+step (doc/failures/pushing_step.md). VDD pushing is read inside the steady run instead: after the
+steady window the VDD pin steps 10 mV up and then down, each level read over 40 ns after 80 ns to
+settle. The logic inputs, the reference and the prescaler keep their own supplies.
+
+VDD moves the frequency through the buffer's and dummy's input capacitance, and through VBIAS,
+which the DAC moves by 6.51 mV/V. In these first hundreds of nanoseconds the bias filter's bypass
+is still closed, so the figure holds that share at DC. With the CI run's gate-level sensitivity at
+tt (-233.3 MHz/V) it is about -1.5 MHz/V of the -11.28 MHz/V (hand), of the same sign as the
+rest, and the filter takes it out at 1 MHz. The VDD noise limit is therefore slightly conservative.
+
+Two runs of their own from PD release at VDD 1.79 and 1.81 V (the VDD pin alone, otherwise the
+bench's deck, run by hand at tt on the same netlist) gave -10.54 MHz/V and 6.615 mV/V, so the
+chained steps read 7% more pushing and the same VBIAS move within 2%. VDDRF and VDD pushing were
+not run at ss_cold or ff_hot.
 
 ### Power
 
@@ -212,25 +292,66 @@ trimmed_current row's 0.95 to 1.05 mA (doc/failures/core_power.md).
 
 ### Phase noise
 
+The design is judged on a budget of three terms at 1 MHz, added as powers, at the bank code whose
+frequency at the hold point (VTUNE 0.9 V) lies nearest 2.44 GHz at each corner, after the trim.
+The project row phase_noise_budget holds it to the specification's -108 dBc/Hz at every corner,
+and phase_noise_budget_stretch prints it against -112 dBc/Hz. The specification's own row,
+phase_noise, is the first term alone.
+
+| term | how the phase_noise bench takes it |
+|---|---|
+| equation 4 (estimate_dbc_hz) | tank loss and amplitude from the steady state, Q from the tank's admittance with PD asserted, gamma = S_id / (4kT gm) at 1 GHz from .noise of one pair device at rest with its gate resistance in series |
+| gate bias FM (bias_fm_dbc_hz) | the gates' common-mode noise at rest (.noise) times the frequency's sensitivity to the gate level, as narrow-band FM |
+| pair flicker FM (pair_flicker_fm_dbc_hz) | each pair device's gate-referred noise at rest (its drain noise from .noise over gm squared) times the sensitivity to one gate, taken as half of the common-mode sensitivity, the two devices added as powers |
+
+The bench finds the code in one AC run and one transient. The AC run resonates the tank with PD
+asserted at all 16 codes, and those resonances, scaled by the ratio of the trim's oscillation at
+bank 8 (27 C) to the resonance there, give a guess. The steady transient at the guess reads the
+steady state, then steps a 2 uA current into VBIAS up and down for the sensitivity (80 ns to
+settle, 40 ns windows, before the bias filter's bypass opens), then visits both neighbouring codes
+(25 ns to settle, 10 ns windows). It runs again at a neighbour that lies nearer, at most three
+times, and fails if the code that it keeps lies more than one bank step from 2.44 GHz. The pair's
+gate resistance comes from the RGATE1 and RGATE2 cards of the core in the netlist that the bench
+simulates, and the bench fails unless there are exactly two equal ones.
+
+| figure | ss_cold, this revision | ss_cold, CI run of cd4c994 |
+|---|---|---|
+| bank code, frequency at VTUNE 0.9 V | 3, 2.45304 GHz | 8, 2.33159 GHz |
+| neighbouring codes at VTUNE 0.9 V | 2 at 2.4709 GHz, 4 at 2.4118 GHz | |
+| step towards 2.44 GHz (bank_step_mhz) | 41.22 MHz | |
+| pair's gate resistance (pair_gate_resistance_ohm) | 187.4 Ohm, by hand | none |
+| equation 4 at 1 MHz | -115 dBc/Hz | -117 dBc/Hz |
+| gate bias FM at 1 MHz | -115.4 dBc/Hz | -116.5 dBc/Hz |
+| pair flicker FM at 1 MHz | -111.7 dBc/Hz | not printed |
+| budget at 1 MHz (phase_noise_budget) | -108.9 dBc/Hz | not printed |
+| differential peak amplitude | 1214.3 mV | 1255.8 mV |
+| core current | 1.0338 mA | 1.056 mA |
+| loaded Q, gamma | 4.467, 1.79 | 4.945, 1.46 |
+| pair's flicker corner at rest | 37.3 MHz | 46.8 MHz |
+| frequency's sensitivity to the gate level | -277 MHz/V | -246.1 MHz/V |
+| gates' common-mode noise at rest, 1 MHz | 8.62 nV/rtHz | 8.62 nV/rtHz |
+| one pair device's gate-referred noise at rest, 1 MHz | 18.8 nV/rtHz | not printed |
+
+"This revision" is `signoff sim signoff/kaglo.toml phase_noise --corner ss_cold` (extracted, gate
+resistors by hand, 5 min 56 s). The two runs differ both in the code and in the gate resistance,
+so the table does not split the change between them. The budget meets the row by 0.9 dB at
+ss_cold and misses the stretch level by 3.1 dB. The pair's flicker FM is its largest term, 3.3 dB
+above equation 4. tt and ff_hot have not been run on this revision.
+
+Over offset, from the spectra that the same run wrote (budget/spectra.csv in its folder), the
+pair's flicker FM falls at 30 dB a decade and lies above equation 4 up to 2.65 MHz. The gate bias
+FM falls faster above the bias filter's corner and lies above equation 4 below 0.92 MHz; at
+100 kHz it is the largest term (-77.3 dBc/Hz against -83.4 for the pair's flicker FM and -95 for
+equation 4).
+
 ![phase noise](phase_noise.png)
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| estimate at 1 MHz (equation 4) | -117.5 dBc/Hz | -117 dBc/Hz | -117.5 dBc/Hz |
-| gate bias FM at 1 MHz | -116 dBc/Hz | -116.5 dBc/Hz | -115.6 dBc/Hz |
-| both added as powers (phase_noise_with_bias_fm) | -113.6 dBc/Hz | -113.7 dBc/Hz | -113.4 dBc/Hz |
-| frequency | 2.434 GHz | 2.33159 GHz | 2.54181 GHz |
-| differential peak amplitude | 1444.5 mV | 1255.8 mV | 1610.2 mV |
-| loaded Q, gamma | 5.11, 1.38 | 4.945, 1.46 | 5.207, 1.35 |
-| pair's flicker corner at rest | 53.7 MHz | 46.8 MHz | 45.3 MHz |
-| frequency's sensitivity to the gate bias | -233.3 MHz/V | -246.1 MHz/V | -207.9 MHz/V |
-| gates' common-mode noise at rest | 9.65 nV/rtHz | 8.62 nV/rtHz | 11.3 nV/rtHz |
-
-All from the phase_noise bench, extracted, at bank 8 and VTUNE 0.9 V. The left-hand plot shows the
-three figures at 1 MHz against the specification (-108), the project row (-108) and the stretch
-goal (-112). The right-hand plot draws equation 4 from the bench's printed inputs between 100 kHz
-and 10 MHz, where it falls at 20 dB a decade. `make plots` checks that those inputs give the printed
-estimate at 1 MHz within 0.1 dB, and that the two terms give the printed sum within 0.1 dB.
+`make plots` now draws each term of the budget and their sum over 100 kHz to 10 MHz at each
+corner, the pair's flicker FM from the device's noise spectrum, with a cross where it meets
+equation 4, beside the four levels at 1 MHz. It checks that the printed inputs give the printed
+estimate, that the spectra give the printed FM terms, and that the three terms give the printed
+budget, each within 0.1 dB at 1 MHz. The picture above has not yet been redrawn: it is still the
+one drawn from the CI run of revision cd4c994, with equation 4 and the gate bias FM at bank 8.
 
 #### Limits of the phase-noise estimate
 
@@ -238,14 +359,15 @@ The estimate is equation 4 of "Ultra-Low Power, Low Phase Noise 10 GHz LC VCO in
 Regime" (Section 3), the current-biased form without its tail term, because ngspice has no periodic
 noise analysis. It takes gamma from .noise at the bias point and Q from the tank's admittance.
 
-- Upconverted flicker noise is left out. The pair's flicker corner at rest is 45.3 to 53.7 MHz
-  (table above), far above the 1 MHz offset, so the close-in phase noise can be worse than the
-  estimate. Below some offset, which no bench has found, it then rises at 30 dB a decade instead of
-  20.
-- Noise on the gate bias turned into FM is printed beside the estimate, from the gates' common-mode
-  noise at rest (.noise) and the frequency's sensitivity to VBIAS in steady state, and the project
-  row phase_noise_with_bias_fm holds the sum of both to -108 dBc/Hz. The bias filter keeps it near
-  the estimate's level (doc/failures/bias_noise.md). It is given at 1 MHz alone.
+- Every noise density in the budget is taken at rest (.noise at the operating point), not at the
+  pair's large-signal swing.
+- The pair's flicker noise enters only as a shift of each gate's threshold, through the frequency's
+  sensitivity to the gate level. Half of the common-mode sensitivity is taken for each gate; no
+  bench steps one gate alone.
+- The kit's nfet has no gate resistance model switched on, so the pair's gate resistance enters
+  only through the RGATE cards in the netlist, as computed from the drawn fingers.
+- The gate bias FM and the pair's flicker FM are both FM through the gate level, but their sources
+  are independent, so they are added as powers.
 
 The README also notes that the tank resistance read from the pair's in-phase current understates the
 tank's own loss resistance by at least 5%, which moves the estimate by about 0.1 dB.
