@@ -270,7 +270,7 @@ class Step:
     shift: float = 0.0  # current into VBIAS
 
 
-class Reading(typing.NamedTuple):
+class StepReading(typing.NamedTuple):
     frequency: float
     vbias: float  # mean over the window
     drift: float  # second half of the window less the first
@@ -318,7 +318,7 @@ def steady(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False, name="steady"
     for label, window_start, window_stop in windows:
         half = (window_start + window_stop) / 2
         drift = measure.average(t, vbias, half, window_stop) - measure.average(t, vbias, window_start, half)
-        figures["steps"][label] = Reading(measure.frequency(t, v, window_start, window_stop),
+        figures["steps"][label] = StepReading(measure.frequency(t, v, window_start, window_stop),
                                           measure.average(t, vbias, window_start, window_stop), drift)
     # Only the pair's current in phase with the tank voltage delivers power: the capacitances on the
     # source nodes add a quadrature part to the coil current.

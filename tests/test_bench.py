@@ -244,17 +244,17 @@ def test_shift_source_steps_from_zero():
 
 
 def test_bias_sensitivity_of_known_readings():
-    high = bench.Reading(2.4390e9, 0.7055, 0.0)
-    low = bench.Reading(2.4400e9, 0.7015, 1e-5)
+    high = bench.StepReading(2.4390e9, 0.7055, 0.0)
+    low = bench.StepReading(2.4400e9, 0.7015, 1e-5)
     sensitivity, step = bench.bias_sensitivity(high, low)
     assert sensitivity == pytest.approx(-250e6) and step == pytest.approx(4e-3)
 
 
 @pytest.mark.parametrize("high, low, message", [
-    (bench.Reading(2.439e9, 0.7015, 0.0), bench.Reading(2.440e9, 0.7055, 0.0), "moved by only"),
-    (bench.Reading(2.439e9, 0.7020, 0.0), bench.Reading(2.440e9, 0.7015, 0.0), "moved by only"),
-    (bench.Reading(2.439e9, 0.7055, 5e-4), bench.Reading(2.440e9, 0.7015, 0.0), "settled"),
-    (bench.Reading(2.439e9, 0.7055, 0.0), bench.Reading(2.440e9, 0.7015, -5e-4), "settled"),
+    (bench.StepReading(2.439e9, 0.7015, 0.0), bench.StepReading(2.440e9, 0.7055, 0.0), "moved by only"),
+    (bench.StepReading(2.439e9, 0.7020, 0.0), bench.StepReading(2.440e9, 0.7015, 0.0), "moved by only"),
+    (bench.StepReading(2.439e9, 0.7055, 5e-4), bench.StepReading(2.440e9, 0.7015, 0.0), "settled"),
+    (bench.StepReading(2.439e9, 0.7055, 0.0), bench.StepReading(2.440e9, 0.7015, -5e-4), "settled"),
 ])
 def test_bias_sensitivity_refuses_a_small_or_drifting_step(high, low, message):
     with pytest.raises(bench.BenchError, match=message):
@@ -262,8 +262,8 @@ def test_bias_sensitivity_refuses_a_small_or_drifting_step(high, low, message):
 
 
 # BANK CODE NEAREST THE CENTRE
-def resonances(ratio=1.0):
-    # Resonance falls 30 MHz a code from 2.70 GHz; the oscillation runs at ratio of it
+def resonances():
+    # Resonance with PD asserted falls 30 MHz a code from 2.70 GHz
     return {code: (2.70e9 - 30e6 * code, 3e-4, 4e-13) for code in range(16)}
 
 
