@@ -41,7 +41,7 @@ at its corner's process and supplies, at bank 8 and VTUNE 0.9 V.
 
 The sections on tuning gain, supply sensitivity and phase noise also give figures of revision
 0893295, marked "this revision", from single `signoff sim signoff/kaglo.toml BENCH --corner X` runs
-(tuning at ss_cold, typical and wake at tt, phase_noise at ss_cold), not from a CI run. In those runs
+(tuning at ss_cold, typical at tt, phase_noise at ss_cold), not from a CI run. In those runs
 the core's extracted netlist carried gate resistors entered by hand, RGATE1 and RGATE2 of 187.4 Ohm
 in series with each pair device's gate. That value is computed from the fingers as drawn at that
 revision, each 7 um wide at L 0.15 um and fed from one end: 48.2 Ohm per square over 46.7 squares,
