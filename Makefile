@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 DRAWN := kaglo_core kaglo_tank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-MERGED := $(DRAWN:%=build/merged/%.spice)
+MERGED := $(DRAWN:%=build/merged/%.spice) $(DRAWN:%=build/computed/%.spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 netlist: $(NETLISTS)
@@ -27,11 +27,14 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
-# The whole macro simulates the drawn cells with their fingers merged, from sign-off's own extraction.
-build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
-	@mkdir -p build/merged
-	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
-	$(PYTHON) -m kaglo.extraction build/extracted/$*.spice $@
+# The whole macro simulates the drawn cells with their fingers merged, from sign-off's own extraction,
+# and with the series resistances computed from the layout. The same resistances go into a copy of
+# the schematic in build/computed, which benches simulate where the cell is a schematic.
+build/merged/%.spice build/computed/%.spice: build/layout/%.gds build/xschem/%.spice kaglo/extraction.py kaglo/resistance.py
+	@mkdir -p build/merged build/computed
+	signoff extract -D merged= signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) -m kaglo.extraction build/extracted/$*.spice build/merged/$*.spice --layout build/layout/$*.gds \
+	  --schematic build/xschem/$*.spice --computed build/computed/$*.spice
 
 # Each run gets its own HOME folder for xschem, because a missing ~/.xschem makes it exit 1.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

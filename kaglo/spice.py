@@ -8,6 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 CELLS = ["kaglo_core", "kaglo_tank", "kaglo_bias", "kaglo_buffer", "kaglo_dummy"]
 DRAWN = ["kaglo_core", "kaglo_tank"]
+# Series resistances that kaglo/extraction.py computes from each drawn cell's layout, in the merged
+# card and in the copy of the schematic under build/computed.
+COMPUTED = ROOT / "build/computed"
+COMPUTED_RESISTORS = {"kaglo_core": ("RGATE1", "RGATE2"), "kaglo_tank": ("RCHANNEL1", "RPOLY1", "RCHANNEL2", "RPOLY2")}
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
                     r"unable to open|undefined parameter|no such vector|could not find", re.I | re.M)
 
@@ -60,7 +64,7 @@ def corner():
     return known
 
 
-def _kit_section(name, passives):
+def kit_section(name, passives):
     """The kit's section with its passive corner swapped, as the kit pairs passive corners with tt only."""
     text = KIT_LIBRARY.read_text()
     body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)[1]
@@ -86,7 +90,7 @@ def header(at):
     """Models, supplies and temperature: sign-off's header when it runs the bench, else the kit's section."""
     if "SIGNOFF_HEADER" in os.environ:
         return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
-    return (_kit_section(at.process, at.passives) + f"\n.option seed=1\n.temp {at.temp}\n"
+    return (kit_section(at.process, at.passives) + f"\n.option seed=1\n.temp {at.temp}\n"
             f".param vdd={at.vdd} vddrf={at.vddrf}\n")
 
 
@@ -123,16 +127,47 @@ def _netlist():
     return os.environ.get("SIGNOFF_NETLIST")
 
 
+def holds_resistors(name, body):
+    return all(re.search(rf"^{resistor}\s", body, re.I | re.M) for resistor in COMPUTED_RESISTORS.get(name, ()))
+
+
+def _without(path, names):
+    """A copy of sign-off's netlist without the named cells, in the run folder."""
+    text = path.read_text()
+    for name in names:
+        text = re.sub(rf"^\.subckt\s+{name}\b.*?^\.ends[^\n]*\n?", "", text, flags=re.I | re.M | re.S)
+    copy = Path(os.environ.get("SIGNOFF_DIR", COMPUTED)) / f"netlist_without_drawn.{os.getpid()}.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text)
+    return copy
+
+
 def cells():
-    """The leaf cells: those in sign-off's netlist when it runs the bench, the rest from xschem."""
+    """The leaf cells: those in sign-off's netlist when it runs the bench, the rest from xschem.
+
+    The drawn cells always carry their computed resistors: as schematics they come from build/computed,
+    and an extraction without them fails."""
     text, given = "", {}
     if _netlist():
-        text, given = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n', _signoff_cells()
+        path, given = Path(os.environ["SIGNOFF_NETLIST"]), _signoff_cells()
+        plain = [name for name in DRAWN if name in given and not holds_resistors(name, given[name])]
+        for name in plain:
+            if re.search(r"^\s*C\S*\s", given[name], re.I | re.M):
+                raise SimulationError(f"sign-off's extracted {name} holds no {', '.join(COMPUTED_RESISTORS[name])}: "
+                                      f"give its configuration extracted = \"build/merged/{name}.spice\"")
+        if plain:
+            path = _without(path, plain)
+            given = {name: body for name, body in given.items() if name not in plain}
+        text = f'.include "{path}"\n'
     rest = [name for name in CELLS if name not in given]
-    missing = [name for name in rest if not (ROOT / "build/xschem" / f"{name}.spice").exists()]
+    paths = [(COMPUTED if name in DRAWN else ROOT / "build/xschem") / f"{name}.spice" for name in rest]
+    missing = [str(path.relative_to(ROOT)) for path in paths if not path.exists()]
     if missing:
-        raise SimulationError(f"no netlist for {', '.join(missing)}: run make netlist")
-    return text + "".join(f'.include "{ROOT}/build/xschem/{name}.spice"\n' for name in rest)
+        raise SimulationError(f"no netlist {', '.join(missing)}: run make netlist merged")
+    for name, path in zip(rest, paths):
+        if not holds_resistors(name, path.read_text()):
+            raise SimulationError(f"{path} holds no {', '.join(COMPUTED_RESISTORS[name])}: run make merged")
+    return text + "".join(f'.include "{path}"\n' for path in paths)
 
 
 def extracted():
