@@ -76,12 +76,9 @@ proc draw {} {
         error "pair_fingers ($pair_fingers) must be a multiple of the even unit_fingers ($unit_fingers)"
     }
     set units [expr {$pair_fingers / $unit_fingers}]
-    if {$units < 2} {
-        error "the row needs at least two units of each device"
-    }
-    # The gate wiring expects the kit's gate contacts, which alternate top and bottom below 0.26 um (min_allc of nfet_01v8).
-    if {$pair_length >= 0.26} {
-        error "pair_length $pair_length um gives gate contacts at both ends, which this drawing does not wire"
+    # An odd count of units of each device leaves the drawn row unmatched to the schematic (seen with six fingers).
+    if {$units < 2 || $units % 2 != 0} {
+        error "the row needs an even number of units of each device, not $units"
     }
     set finger_width [expr {double($pair_width) / $pair_fingers}]
     set via_height 0.33      ;# drain cuts start this far above the row's centre line, source cuts as far below
@@ -95,10 +92,13 @@ proc draw {} {
     load kaglo_core
 
     # DEVICES
+    # Every finger takes a gate contact at both ends. Below 0.26 um (min_allc of nfet_01v8) the kit would
+    # alternate them, so the finger pitch is stretched to that of a 0.26 um gate, where both fit.
+    set contacts [list min_allc 0 min_effl [expr {max($pair_length, 0.26)}] topc 1 botc 1]
     set unit_bounds [device kaglo_core_pair_unit sky130_fd_pr__nfet_01v8 [list \
-        w $finger_width l $pair_length nf $unit_fingers guard 0]]
+        w $finger_width l $pair_length nf $unit_fingers guard 0 {*}$contacts]]
     set dummy_bounds [device kaglo_core_pair_dummy sky130_fd_pr__nfet_01v8 [list \
-        w $finger_width l $pair_length nf $dummy_fingers guard 0]]
+        w $finger_width l $pair_length nf $dummy_fingers guard 0 {*}$contacts]]
     set mim_bounds [device kaglo_core_mim sky130_fd_pr__cap_mim_m3_1 [list \
         w $mim_width l $mim_length]]
     # The kit draws res_high_po in fixed widths, named like 0p35.
@@ -190,18 +190,15 @@ proc draw {} {
         via via3 $x $drain_bus 0 0.72
         via via3 $x $source_bus 0 0.72
 
-        # Gate pads alternate top and bottom; M1 takes the near bus on top, M2 the near bus below
+        # Each finger's gate pads reach its device's buses above and below; M1 takes the near bus on top, M2 the near bus below
+        set top_bus [expr {$side ? $far_gate : $near_gate}]
+        set bottom_bus [expr {-($side ? $near_gate : $far_gate)}]
         for {set j 0} {$j < $unit_fingers} {incr j} {
             set gx [expr {$x + ($j - ($unit_fingers - 1) / 2.0) * $pitch}]
-            if {($j + $side) % 2} {
-                set bus [expr {$side ? $far_gate : $near_gate}]
-                rect m1 [expr {$gx - 0.145}] $pad_y [expr {$gx + 0.145}] $bus
-                via via1 $gx $bus
-            } else {
-                set bus [expr {-($side ? $near_gate : $far_gate)}]
-                rect m1 [expr {$gx - 0.145}] -$pad_y [expr {$gx + 0.145}] $bus
-                via via1 $gx $bus
-            }
+            rect m1 [expr {$gx - 0.145}] $pad_y [expr {$gx + 0.145}] $top_bus
+            via via1 $gx $top_bus
+            rect m1 [expr {$gx - 0.145}] -$pad_y [expr {$gx + 0.145}] $bottom_bus
+            via via1 $gx $bottom_bus
         }
     }
 

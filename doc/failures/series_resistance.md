@@ -39,13 +39,30 @@ tt and 27 C, with the merged card's W, L, nf and junctions, 1 mV from drain to s
 
 ## Values
 
-From the layout as drawn when this was added (the pair contacted at one end of each finger):
-
 | resistor | value | makeup |
 |---|---|---|
-| RGATE1, RGATE2 | 239.5 Ohm | 4 fingers, each 2249 Ohm of poly over 3 plus 208 Ohm of contact (47 Ohm of neck, one cut, one mcon) |
+| RGATE1, RGATE2, contacted at both ends | 72.9 Ohm | 4 fingers, each 2249 Ohm of poly over 12 plus half of 208 Ohm of contact (47 Ohm of neck, one cut, one mcon) |
+| RGATE1, RGATE2, contacted at one end as first drawn | 239.5 Ohm | 4 fingers, each 2249 Ohm over 3 plus 208 Ohm |
 | RPOLY1, RPOLY2 | 24.4 Ohm | 10 fingers of W 2 L 0.5 um, each 192.8 Ohm over 3 plus 180 Ohm of contact |
 | RCHANNEL1, RCHANNEL2 | 32.6 Ohm | 391 Ohm of triode resistance over 12 |
+
+With both ends contacted the contacts make up more than half of RGATE, since a 0.15 um gate
+holds one cut a pad.
+
+## Gate contacts at both ends
+
+The kit's generator alternates the gate contacts of a finger above and below for gates shorter
+than 0.26 um, where the finger pitch leaves no room for a pad at both ends. The core's script now
+passes the generator its own options for contacts at both ends (min_allc 0) and stretches the
+finger pitch to that of a 0.26 um gate (min_effl), and each finger's pads reach its device's gate
+buses above and below. The pitch grows from 0.475 to 0.55 um, so the merged drain and source
+areas of each pair device grow from 8.68 and 4.62 um^2 to 9.66 and 5.60 um^2 and the cell from
+66.2 x 30.6 to 67.0 x 30.6 um (2051.9 um^2, 126.2 fF of wiring). The drawing was checked clean in
+Magic and KLayout and matched by LVS for L of 0.15, 0.26, 0.35 and 0.5 um with fingers of 3, 5 and
+7 um (four fingers), and with eight fingers at L 0.15 and 0.5 um (`signoff run
+signoff/kaglo_core.toml --only drc,lvs` on a copy with the sizes changed in the layout and the
+schematic netlist). An odd number of units of each device does not match the schematic, as before
+this change, so the script refuses it. Over that range RGATE is 28.5 to 72.9 Ohm.
 
 The varactors' gates have contacts at both ends, but the lower gate bar of each varactor joins
 only the fingers' lower contacts and reaches VTUNE through the fingers alone, so it carries no
@@ -81,20 +98,25 @@ poly's temperature coefficient and process corner are left out.
 
 ## Effect on the drawn cells' own rows
 
-The same benches before and after the resistors, each run with `signoff sim` in this worktree:
+The same benches with no resistors, with the pair contacted at one end and with both ends, each
+run with `signoff sim` in this worktree (both-end figures at ss_cold from `signoff run
+signoff/kaglo_core.toml`, which passed):
 
-| figure | before | after |
-|---|---|---|
-| core_oscillation at ss_cold: least loop gain at rest, bias code 0 (bank 15, VTUNE 1.5 V) | 1.43 | 1.20 |
-| core_oscillation at ss_cold: time to settle | 105.2 ns | 133.2 ns |
-| core_oscillation at ss_cold: amplitude (core_amplitude row) | 1192 mV | 1110 mV |
-| tank_resonance at tt: coverage (tank_coverage row) | 100% | 100% |
-| tank_resonance at tt: margin below 2.400 GHz, above 2.4835 GHz | 174.3, 308.6 MHz | 194.3, 270.3 MHz |
+| figure | no resistors | one end | both ends |
+|---|---|---|---|
+| core_oscillation at ss_cold: least loop gain at rest, bias code 0 (bank 15, VTUNE 1.5 V) | 1.43 | 1.20 | 1.28 |
+| core_oscillation at ss_cold: time to settle | 105.2 ns | 133.2 ns | 117.3 ns |
+| core_oscillation at ss_cold: amplitude (core_amplitude row) | 1192 mV | 1110 mV | 1146 mV |
+| tank_resonance at tt: coverage (tank_coverage row) | 100% | 100% | 100% |
+| tank_resonance at tt: margin below 2.400 GHz, above 2.4835 GHz | 174.3, 308.6 MHz | 194.3, 270.3 MHz | 178.9, 297.6 MHz |
 
 The loop gain falls at every bank code and VTUNE, by about a fifth at VTUNE 0.3 V and by a quarter
-at 1.5 V, where the varactor's capacitance and its channel add most. The gate resistance loads the
-tank through the coupling capacitors, and it delays the pair's transconductance, which acts as
-added capacitance: the resonance at rest fell by 1.3 to 1.5% at every code. The same tank run with
-RGATE1 and RGATE2 set to 1 mOhm and the varactors' resistors kept gave 2.7951 GHz at bank 0 and
-VTUNE 0.3 V, against 2.7921 GHz with no resistors and 2.7538 GHz with all of them, so the shift is
-the gate resistance's. The whole-macro rows were not rerun here.
+at 1.5 V with one end, where the varactor's capacitance and its channel add most. The gate
+resistance loads the tank through the coupling capacitors, and it delays the pair's
+transconductance, which acts as added capacitance: the resonance at rest fell by 1.3 to 1.5% at
+every code with one end. The same tank run with RGATE1 and RGATE2 set to 1 mOhm and the varactors'
+resistors kept gave 2.7951 GHz at bank 0 and VTUNE 0.3 V, against 2.7921 GHz with no resistors and
+2.7538 GHz with all of them, so the shift is the gate resistance's. With both ends it is 2.7811 GHz.
+The sign-off run of the core with both ends gave a least loop gain of 1.33, 1.28 and 1.39 and an
+amplitude of 1344, 1146 and 1511 mV at tt, ss_cold and ff_hot. The whole-macro rows were not
+rerun here.
