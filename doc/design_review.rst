@@ -133,7 +133,7 @@ printed the gate bias noise as frequency noise, and was not reviewed independent
      - The estimate stays the specification's equation. The phase_noise bench now prints the
        gate bias noise as FM beside it, which showed the bias cell's own noise above the gate
        resistors' (N1).
-     - phase_noise_with_bias_fm row. Covered (N1).
+     - phase_noise_budget row. Covered (N1, V5).
    * - C7
      - The bench's VTUNE source of 1 kOhm without a shunt capacitor ripples by 0.4 V at 2 f0.
      - minor
@@ -261,6 +261,6 @@ printed the gate bias noise as frequency noise, and was not reviewed independent
        falls, set by a timer of one mirror unit into 0.5 pF, so the trim and the wake-up see the
        replica directly (doc/failures/bias_noise.md). The gates' noise is now 8.6 to 11.3 nV/rtHz,
        set by R2's and the gate resistors' thermal noise.
-     - phase_noise_with_bias_fm row at every corner (-113.4 to -113.7 dBc/Hz); wake bench at
+     - phase_noise_budget row at every corner (it replaced phase_noise_with_bias_fm, V5); wake bench at
        every corner; bias bench by hand prints when the bypass opens and the step it leaves.
        Covered.

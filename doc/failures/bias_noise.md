@@ -2,8 +2,9 @@
 
 The pair's gates take their bias from VBIAS through 20 kOhm each. Any noise on the gates' common
 mode moves the frequency, at about -233 MHz/V at tt, and equation 4 leaves that out. The
-phase_noise bench prints it beside the estimate as bias_fm_dbc_hz, and the project row
-phase_noise_with_bias_fm holds the estimate and that term, added as powers, to -108 dBc/Hz.
+phase_noise bench prints it beside the estimate as bias_fm_dbc_hz. The project row phase_noise_budget
+now holds the estimate, that term and the pair's own flicker FM, added as powers, to -108 dBc/Hz; the row
+phase_noise_with_bias_fm, which held the first two, stood until then.
 
 ## What was seen
 
