@@ -1,6 +1,6 @@
 # SIZES
 # Same values as xschem/kaglo_core.sch.
-set pair_width 28.0          ;# W of M1 and of M2, um
+set pair_width 17.6          ;# W of M1 and of M2, um
 set pair_length 0.15
 set pair_fingers 4
 set mim_width 16.0           ;# C1, C2

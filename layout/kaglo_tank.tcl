@@ -3,7 +3,7 @@
 set varactor_width 20.0      ;# MVP, MVN
 set varactor_length 0.5
 set varactor_fingers 10
-set centring_side 3.1       ;# CFP, CFN
+set centring_side 3.55      ;# CFP, CFN
 set unit_side 1.9            ;# one bank unit, CP0 to CN3
 set switch_unit_width 2.5    ;# MS width for each unit
 set switch_unit_fingers 2

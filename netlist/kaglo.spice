@@ -4,7 +4,7 @@
 * couples: the common-mode currents of the two centre-tapped coils cancel in the other. The source
 * winding runs under the tank winding on metal 4, 3 um wide, and overlaps it by about 1 um over 250 um of
 * each half; with fringe that is about 10 fF between the windings on each side, lumped at the ports.
-.subckt kaglo_coils TANKP TANKN VDDRF SRCP SRCN VSS lt=7.9n kt=0.3 qt=10 ls=3n ks=0 qs=8 kx=0.27 f0=2.44e9 ctank=30f csource=10f cwinding=10f
+.subckt kaglo_coils TANKP TANKN VDDRF SRCP SRCN VSS lt=7.9n kt=0.3 qt=10 ls=3n ks=0 qs=8 kx=0.34 f0=2.44e9 ctank=30f csource=10f cwinding=10f
 .param rt={2*3.14159265*f0*lt*(1+kt)/qt} rs={2*3.14159265*f0*ls*(1+ks)/qs}
 * tank coil, 20.5 nH differential
 L1 TANKP 1 {lt}

@@ -54,7 +54,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {Opens IREF in power-down, drops 30 mV at ss_cold} 60 150 0 0 0.2 0.2 {}
 T {DAC} 440 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3[61:0]
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3[65:0]
 L=1
 W=1
 nf=1
@@ -72,8 +72,8 @@ C {lab_pin.sym} 520 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 0 0 0 {name=l12 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 520 30 0 1 {name=l13 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 520 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {Base, 62 units give 31 uA at code 0, so code 0 has a loop gain at rest of at least 1.5 at bank 15 at every corner,
-because the trim writes code 0 at tt} 440 -80 0 0 0.2 0.2 {}
+T {Base, 66 units give 33 uA at code 0, so code 0 has a loop gain at rest of at least 1.5 at bank 15 at every corner,
+because the trim writes code 0 or 1} 440 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M4[1:0]
 L=1
 W=1
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l28 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 1320 30 0 1 {name=l29 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1320 0 0 1 {name=l30 sig_type=std_logic lab=VDD}
-T {2, 4, 8 and 16 units, two units per LSB. Code 15 gives 1.48 times the base, enough to bring the core to 1.0 mA at ss.
+T {2, 4, 8 and 16 units, two units per LSB. Code 15 gives 1.45 times the base, enough to bring the core to 1.0 mA at ss.
 A larger step makes the carry into a high bit disturb VBIAS for longer than the trim's settling time.} 640 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M8
 L=0.15
@@ -297,7 +297,7 @@ so the units keep over 0.8 V across them at 1.62 V, ss and 0 C. The pfets have L
 T {REPLICA} 1540 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M16
 L=0.15
-W=7
+W=4.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,13 +313,13 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l63 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1580 0 0 0 {name=l64 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1620 30 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {1/4 of a pair device, one of its 7 um fingers.
+T {1/4 of a pair device, one of its 4.4 um fingers.
 The DAC and the replica set the node replica, which reaches VBIAS through the filter} 1660 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l67 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1600 230 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {1 pF, the filter's capacitor and an RF ground for the gate resistors.
-The pair's gates add about 1.1 pF behind their resistors} 1640 180 0 0 0.2 0.2 {}
+T {0.5 pF, the filter's capacitor. The pair's gates add about 1.1 pF behind their resistors.
+A larger C1 would pass more of the gate resistors' noise onto the gates' common mode} 1640 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M17
 L=0.15
 W=0.42
@@ -340,7 +340,7 @@ C {lab_pin.sym} 1620 430 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 400 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {Holds VBIAS at VSS in power-down} 1660 350 0 0 0.2 0.2 {}
 T {WAKE-UP} -60 620 0 0 0.3 0.3 {}
-T {At 31 uA into 1 pF the DAC alone would take about 25 ns to lift VBIAS. For a short window after PD falls,
+T {At 33 uA into 1.6 pF the DAC alone would take about 40 ns to lift VBIAS. For a short window after PD falls,
 M24 and M25 charge VBIAS hard. The replica clamps the overshoot and then takes it back out in about two of its
 time constants, so the end point is set by the replica and the DAC only. The filter's bypass stays closed
 for a longer window, set by TIMER below, so that the trim's code steps reach VBIAS at once.} -60 650 0 0 0.2 0.2 {}
@@ -511,18 +511,18 @@ T {The inverters use L 0.25 pfets, because at ff and 70 C an L 0.15 pfet
 leaks about 30 nA per um with its gate off.} -60 1100 0 0 0.2 0.2 {}
 T {FILTER} 2640 -120 0 0 0.3 0.3 {}
 T {The replica's and the reference's flicker noise, 50 nV/rtHz at 1 MHz on VBIAS, would set the phase noise through
-the pair's gate bias. R2, C1 and the gates have their corner near 50 kHz. No DC flows in R2, since VBIAS feeds only gates.} 2640 -90 0 0 0.2 0.2 {}
+the pair's gate bias. R2 (6 MOhm), C1 and the gates have their corner near 16 kHz. No DC flows in R2, since VBIAS feeds only gates.} 2640 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 100 0 0 {name=R2
 W=0.35
-L=1600
+L=6400
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2700 70 0 0 {name=l118 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 2700 130 0 0 {name=l119 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 2680 100 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {About 1.5 MOhm (1.3 to 1.7 over the corners), 4600 squares drawn as a meander. Its own noise current
-goes into C1 and the gates: 5.7 to 8.9 nV/rtHz on them at 1 MHz} 2740 60 0 0 0.2 0.2 {}
+T {About 6 MOhm (5.2 to 6.8 over the corners), 18300 squares drawn as a meander. Its own noise current
+goes into C1 and the gates, which with the gate resistors' noise leaves 6.0 to 7.4 nV/rtHz of common mode on them at 1 MHz} 2740 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M26
 L=0.15
 W=16

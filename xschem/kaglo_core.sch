@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {CROSS-COUPLED PAIR} -40 -330 0 0 0.4 0.4 {}
-T {28 um in 4 fingers of 7 um. Such fingers pass about 40% more current per um
-than narrow ones, so a loop gain of 1.9 at code 0 needs about 30 mV less gate bias,
-which keeps the off device's VGS below zero at ss_cold. The narrow pair leaves
-room in the tank for a 20.5 nH coil.} 380 -40 0 0 0.2 0.2 {}
+T {17.6 um in 4 fingers of 4.4 um. The frequency's sensitivity to the gate level
+grows with the pair's width, and the pair's flicker noise reaches the frequency
+through it, so the pair is as narrow as the loop gain at rest and the off device's
+VGS at ss_cold allow, with the coils' coupling raised to 0.34 to pay for the higher bias.} 380 -40 0 0 0.2 0.2 {}
 T {16 x 16 um MIM, 0.52 pF, over ten times the gate, so the gate carries
 about 0.92 of the opposite drain swing} 380 -230 0 0 0.2 0.2 {}
 T {20 kOhm with the coupling capacitor sets a 11 ns gate time constant,
@@ -22,7 +22,7 @@ C {iopin.sym} -240 -190 0 0 {name=p4 lab=SRCN}
 C {ipin.sym} -240 -160 0 0 {name=p5 lab=VBIAS}
 C {iopin.sym} -240 -130 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=28
+W=17.6
 L=0.15
 nf=4
 mult=1
@@ -40,7 +40,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SRCP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=M2
-W=28
+W=17.6
 L=0.15
 nf=4
 mult=1

@@ -55,13 +55,13 @@ C {lab_pin.sym} -180 -150 0 0 {name=l8 lab=VSS}
 T {Inversion-mode varactor, 20 x 0.5 um in 10 fingers: about 5% of tuning
 over VTUNE 0.3 to 1.5 V at typical, some seven bank steps. L of 0.5 um
 keeps the fixed overlap share small and the channel resistance low.} -120 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=CFP model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=CFP model=cap_mim_m3_1 W=3.55 L=3.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l9 lab=TANKP}
 C {lab_pin.sym} -200 30 0 0 {name=l10 lab=TANKN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 100 0 0 {name=CFN model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 100 0 0 {name=CFN model=cap_mim_m3_1 W=3.55 L=3.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 70 0 0 {name=l11 lab=TANKN}
 C {lab_pin.sym} -200 130 0 0 {name=l12 lab=TANKP}
-T {Two 3.1 um squares across the tank, about 40 fF in all, centre the band on the extracted cells. They are
+T {Two 3.55 um squares across the tank, about 52 fF in all, centre the band on the extracted cells. They are
 drawn top plate to opposite nodes, so each tank node carries one bottom plate.} -120 -10 0 0 0.2 0.2 {}
 T {BANK, BIT i IS 2^i UNITS ON EACH SIDE} 200 -520 0 0 0.2 0.2 {}
 T {Unit 1.9 um square MIM, about 8.5 fF, a 0.5% step. Each switch is 2.5 um a unit in two fingers,

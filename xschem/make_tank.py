@@ -3,7 +3,7 @@ from pathlib import Path
 
 # SIZES
 VARACTOR = dict(W=20, L=0.5, nf=10)
-CENTRING_SIDE = 3.1
+CENTRING_SIDE = 3.55
 UNIT_SIDE = 1.9
 SWITCH_UNIT_WIDTH = 2.5
 PULLUP = dict(W=0.42, L=0.15, nf=1)
@@ -78,7 +78,7 @@ text(-120, -330, "Inversion-mode varactor, 20 x 0.5 um in 10 fingers: about 5% o
      "keeps the fixed overlap share small and the channel resistance low.")
 mim("CFP", -200, 0, "TANKP", "TANKN", CENTRING_SIDE)
 mim("CFN", -200, 100, "TANKN", "TANKP", CENTRING_SIDE)
-text(-120, -10, "Two 3.1 um squares across the tank, about 40 fF in all, centre the band on the extracted cells. They are\n"
+text(-120, -10, "Two 3.55 um squares across the tank, about 52 fF in all, centre the band on the extracted cells. They are\n"
      "drawn top plate to opposite nodes, so each tank node carries one bottom plate.")
 
 # BANK
