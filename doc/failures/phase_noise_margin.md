@@ -64,9 +64,10 @@ extracted second cut and 6.4 MHz/V in the area-x4 case, so a loaded Q of 5.1 is 
 either.
 
 The drain term follows the pair's width and not its length, while the far-gate term follows the
-gate area. A longer pair at the same width lowers the flicker noise but raises K, and a 4x larger
-gate area nearly doubled the pair's term, so the pair's gate area is a losing lever in both FM
-terms: K squared times Svg squared rose. A narrower pair at minimum length lowers K in proportion,
+gate area. A longer pair at the same width lowers the flicker noise but raises K. A 4x larger gate
+area raised the pair's term from 95 to 204 fF/V, so with the band re-centred K would grow about 2.1
+times: the flicker FM would rise by about 0.6 dB even with a quarter of the flicker power, and the
+gate bias FM by about 6.6 dB. The pair's gate area is a losing lever here. A narrower pair at minimum length lowers K in proportion,
 but its rest bias rises by about 60 mV for each halving of the width at the same DAC current, which
 eats the off device's VGS margin and the loop gain at rest at ss_cold, bank 15. The coils' coupling
 kx buys that margin back with current: at W 14, raising kx from 0.27 to 0.38 also lowered K by about
