@@ -86,8 +86,9 @@ xbuffer8 in8 out8 pd8 vdd8 0 kaglo_buffer
 xload8 out8 vddload prescaler_load
 
 * Under a large input the gate biases move from rest by rectification, with a time constant of
-* about 10 ns at ss_cold, so the run lasts 50 ns.
-.tran 2p 50n
+* about 10 ns at ss_cold, so the run lasts 50 ns. Steps of 5 ps gave the same duty cycles within
+* 0.02% as 2 ps at tt, with and without mismatch, in under half the CPU time.
+.tran 5p 50n
 .save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(vdd1) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) i(vdd7) v(in8) i(vprobe)
 
 .control
