@@ -1,6 +1,6 @@
 # Buffer duty cycle at ss_cold
 
-The buffer is two AC-coupled resistive-feedback inverters in series, on a supply switched by the header M5. C1 couples the tank node into the first inverter (M1, M2), and R1 holds that inverter's gate at its own trip point. C2 couples the first inverter's output into the output inverter (M3, M4), and R2 holds the output gate at the output inverter's own trip point. The average of OUT is therefore that trip point, whatever offsets lie ahead of C2. Both pfets are pfet_01v8_lvt. In power-down M5 opens and M6 holds OUT low.
+The buffer is two AC-coupled resistive-feedback inverters in series, on a supply switched by the header M5. C1 couples the tank node into the first inverter (M1, M2), and R1 holds that inverter's gate at its own trip point. C2 couples the first inverter's output into the output inverter (M3, M4), and R2 holds the output gate at the output inverter's own trip point. The average of OUT is therefore that trip point, whatever offsets lie ahead of C2. Both pfets are pfet_01v8_lvt. In power-down M5 opens and M6 holds OUT low. After PD falls a timer in the same cell holds OUT low until the tank's swing is there (the note "OUT while the core starts").
 
 | device | kind | size | purpose |
 |---|---|---|---|
