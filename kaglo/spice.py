@@ -154,7 +154,7 @@ def cells():
         for name in plain:
             if re.search(r"^\s*C\S*\s", given[name], re.I | re.M):
                 raise SimulationError(f"sign-off's extracted {name} holds no {', '.join(COMPUTED_RESISTORS[name])}: "
-                                      f"give its configuration extracted = \"build/merged/{name}.spice\"")
+                                      f"give its configuration build/merged/{name}.spice as extracted")
         if plain:
             path = _without(path, plain)
             given = {name: body for name, body in given.items() if name not in plain}
