@@ -167,6 +167,8 @@ CORNER` on the committed design (core and tank extracted, bias, buffer and dummy
 | bench, corner | figures |
 |---|---|
 | wake, ss_cold | trim code 0 (1.135 mA); wake-up 80.8 ns at bank 8 and 89.2 ns at bank 15; off device's VGS 58.4 mV below zero; loop gain at rest 1.58 (bank 15) to 1.84 (bank 8), code 0 at bank 15 1.58; duty 48.40 to 48.59%; output swing 96.79% |
+| wake, tt | trim code 2 (1.242 mA); wake-up 65.5 ns at bank 8 and 72.2 ns at bank 15; off device's VGS 258 mV below zero; loop gain at rest 1.75 to 1.99, code 0 at bank 15 1.68; duty 50.17 to 50.25%; output swing 99.78% |
+| wake, ff_hot | trim code 4 (1.320 mA); wake-up 54.6 ns at bank 8 and 59.4 ns at bank 15; off device's VGS 416 mV below zero; loop gain at rest 1.85 to 2.05, code 0 at bank 15 1.70; duty 50.27 to 50.28%; output swing 99.36% |
 | tuning, ff_hot | coverage 100%; 59.0 MHz below 2.400 GHz, 293.7 MHz above 2.4835 GHz; span less step 45.7 MHz; switch voltage 1.831 V; least amplitude 1538 mV |
 | tuning, ss_cold | coverage 100%; 303.4 MHz below 2.400 GHz, 97.3 MHz above 2.4835 GHz; span less step 40.9 MHz; switch voltage 1.741 V; least amplitude 1197 mV |
 
@@ -200,8 +202,7 @@ moves further from it.
 
 ## What was not run
 
-The typical, model, cal, buffer and buffer_loop benches were not rerun, nor wake and tuning at tt
-and wake at ff_hot; the frequency at tt and bank 8 moved from 2.4339 to 2.4358 GHz, so the model's
+The typical, model, cal, buffer and buffer_loop benches were not rerun, nor tuning at tt; the frequency at tt and bank 8 moved from 2.4339 to 2.4358 GHz, so the model's
 tables and the band-select search are expected to move little, but that is not shown. No figure
 here holds the computed gate resistance in the transient or loop-gain runs, only in the device
 noise deck for equation 4, and no figure holds the varactors' channel resistance. The budget's
