@@ -35,8 +35,8 @@ xbias irefpin bias0 bias1 bias2 bias3 pd vbias vdd 0 kaglo_bias
 * network's own settling. The wire is the top's estimate.
 xgatep vbias gatep 0 sky130_fd_pr__res_high_po w=0.35 l=19
 xgaten vbias gaten 0 sky130_fd_pr__res_high_po w=0.35 l=19
-xpairp tank gatep 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xpairn tank gaten 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xpairp tank gatep 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
+xpairn tank gaten 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
 cwire vbias 0 10f
 
 .tran 0.1n 4u 0 0.1n
