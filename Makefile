@@ -49,7 +49,7 @@ xschem/kaglo_tank.sch: xschem/make_tank.py
 # BENCHES BY HAND
 # They simulate the drawn cells extracted, as the sign-off run does.
 typical: netlist merged
-	CORNER=tt $(PYTHON) -m kaglo.bench typical
+	CORNER=tt $(PYTHON) -m kaglo.bench typical --grounded
 
 trim: netlist merged
 	CORNER=$(CORNER) $(PYTHON) -m kaglo.bench trim --codes trim/codes.csv

@@ -37,6 +37,8 @@ SETTLE = 12.5e-9
 STEADY_STOP = 160e-9
 STEADY_WINDOW = 50e-9
 WAKE_STOP = 300e-9
+# The core alone starts within about 110 ns and carries no OUT hold, so its run ends sooner.
+CORE_STOP = 250e-9
 
 # PUSHING AND TUNING GAIN
 # Each step holds for its settling time and window after the steady window.
@@ -625,7 +627,7 @@ def pair_gate_resistance():
     return value
 
 
-def bench_typical(at):
+def bench_typical(at, grounded=False):
     gate_ohms = pair_gate_resistance()
     code, _ = run_trim(at)
     # Only the VDD pin steps; the logic inputs, the reference and the prescaler keep their own supplies.
@@ -660,13 +662,16 @@ def bench_typical(at):
           "the filter takes out at 1 MHz")
 
     # SAME CORE WITH ITS SOURCES GROUNDED
-    grounded, _ = steady(at, code, TRIM_BANK, ground_sources=True, name="grounded")
-    grounded["vbias"] = figures["vbias"]
-    say("grounded_freq_ghz", grounded["frequency"] / 1e9, 6)
-    say("grounded_amplitude_mv", grounded["amplitude"] * 1e3)
-    say("grounded_off_vgs_min_v", grounded["off_vgs"], 3)
+    # make typical asks for it; the sign-off bench leaves it out to keep CI inside its CPU budget.
+    if not grounded:
+        return
+    same, _ = steady(at, code, TRIM_BANK, ground_sources=True, name="grounded")
+    same["vbias"] = figures["vbias"]
+    say("grounded_freq_ghz", same["frequency"] / 1e9, 6)
+    say("grounded_amplitude_mv", same["amplitude"] * 1e3)
+    say("grounded_off_vgs_min_v", same["off_vgs"], 3)
     _, (_, _, grounded_slope) = loop_gain(at, code, TRIM_BANK, ground_sources=True)
-    say("grounded_phase_noise_estimate_dbc_hz", estimate(at, grounded, grounded_slope, gate_ohms)[0], 4)
+    say("grounded_phase_noise_estimate_dbc_hz", estimate(at, same, grounded_slope, gate_ohms)[0], 4)
 
 
 # BANK CODE NEAREST THE CENTRE
@@ -850,7 +855,7 @@ def bench_core_oscillation(at):
     say("least_loop_gain", gains[bank, vtune], 3)
     _, sigma = noise_sigma(at, 0, bank, None, vtune)
     text = deck(f"core oscillation at bank {bank}, VTUNE {vtune} V", at, codes=[(0, 0)], bank=bank, vtune=vtune,
-                sigma=sigma, stop=WAKE_STOP, saves=list(TANK))
+                sigma=sigma, stop=CORE_STOP, saves=list(TANK))
     data = simulate("core_oscillation", text)
     t, v = vector(data, "time"), differential(data)
     say("time_ns", measure.settling_time(t, v, RELEASE + EDGE / 2) * 1e9, 4)
@@ -1056,6 +1061,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaglo.bench")
     parser.add_argument("bench", choices=sorted([*BENCHES, "corners"]))
     parser.add_argument("--codes", help="trim codes file that trim writes and corners reads")
+    parser.add_argument("--grounded", action="store_true", help="typical: also run the core with its sources grounded")
     options = parser.parse_args(arguments)
     name = options.bench
     at = spice.corner()
@@ -1065,6 +1071,8 @@ def main(arguments=None):
             bench_corners(at, options.codes or "trim/codes.csv")
         elif name == "trim":
             bench_trim(at, options.codes)
+        elif name == "typical":
+            bench_typical(at, options.grounded)
         else:
             BENCHES[name](at)
     except (spice.SimulationError, BenchError, measure.MeasureError, trim.TrimError, raw.RawError, ValueError) as failure:
