@@ -74,8 +74,8 @@ printed the gate bias noise as frequency noise, and was not reviewed independent
      - Held. Uncoupled source coils of 1 to 8 nH halves, with and without source capacitance, left
        the lowest VGS at +0.21 V or more. The source coil now shares differential flux with the
        tank coil.
-     - off_vgs_below_zero row in the wake bench at every corner; typical bench prints the
-       same core with its sources grounded. Covered.
+     - off_vgs_below_zero row in the wake bench at every corner. Covered. ``make typical`` prints
+       the same core with its sources grounded; it runs by hand and no longer in CI (CPU budget).
    * - D2
      - No configuration of kind analog exists, so CI does not gate the drawn core's DRC, LVS or
        extraction.
