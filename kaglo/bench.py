@@ -36,7 +36,9 @@ SETTLE = 12.5e-9
 # STEADY STATE
 STEADY_STOP = 160e-9
 STEADY_WINDOW = 50e-9
-WAKE_STOP = 300e-9
+# OUT's hold ends up to about 180 ns after PD at ss_cold and its duty cycle settles within about 50 ns
+# more, so the last 50 ns of the run lie clear of both.
+WAKE_STOP = 320e-9
 # The core alone starts within about 110 ns and carries no OUT hold, so its run ends sooner.
 CORE_STOP = 250e-9
 

@@ -157,18 +157,18 @@ C {lab_pin.sym} 2320 -290 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 -320 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {Holds OUT low in power-down} 2360 -340 0 0 0.2 0.2 {}
 T {START-UP HOLD} 2640 -1040 0 0 0.3 0.3 {}
-T {OUT stays low from the fall of PD until R3 has charged C3 to the trip point of M8 and M9, about 108 ns at tt,} 2640 -1000 0 0 0.2 0.2 {}
-T {135 ns at ss_cold and 86 ns at ff_hot, after the tank's swing has grown to half of its final value at every corner} 2640 -975 0 0 0.2 0.2 {}
+T {OUT stays low from the fall of PD until R3 has charged C3 to the trip point of M8 and M9, about 143 ns at tt,} 2640 -1000 0 0 0.2 0.2 {}
+T {179 ns at ss_cold, 114 ns at ff_hot and 107 ns with slow devices and low passives, after the tank's swing has grown to half of its final value} 2640 -975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 -700 0 0 {name=R3
 W=0.35
-L=192
+L=250
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2700 -730 0 1 {name=lR3a sig_type=std_logic lab=supply}
 C {lab_pin.sym} 2700 -670 0 1 {name=lR3b sig_type=std_logic lab=timer}
 C {lab_pin.sym} 2680 -700 0 0 {name=lR3c sig_type=std_logic lab=VSS}
-T {About 180 kOhm from the gated supply, so nothing flows in PD} 2640 -620 0 0 0.2 0.2 {}
+T {About 235 kOhm from the gated supply, so nothing flows in PD} 2640 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -700 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -730 0 0 {name=lC3a sig_type=std_logic lab=timer}
 C {lab_pin.sym} 2900 -670 0 0 {name=lC3b sig_type=std_logic lab=VSS}
