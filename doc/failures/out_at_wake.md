@@ -45,7 +45,7 @@ A timer starts when PD falls and ends the hold.
 
 | device | kind | size | purpose |
 |---|---|---|---|
-| R3 | res_high_po | 0.35 x 192 um, about 180 kOhm | charges the timer node from the buffer's supply, so nothing flows in power-down |
+| R3 | res_high_po | 0.35 x 250 um, about 235 kOhm | charges the timer node from the buffer's supply, so nothing flows in power-down |
 | C3 | cap_mim_m3_1 | 20 x 20 um, about 0.8 pF | timer capacitor |
 | M7 | nfet_01v8 | 2 / 0.15 um | empties C3 within 3 ns of PD |
 | M8, M9 | pfet_01v8 0.84 / 0.15, nfet_01v8 0.42 / 0.15 um | inverter on VDD | hold, high in power-down and until C3 reaches its trip point |
@@ -109,6 +109,27 @@ after PD at tt, 135.4 ns at ss_cold and 85.6 ns at ff_hot. The slowest start-ups
 bench reports, bias code 0, bank 15 and VTUNE 1.5 V (`signoff run signoff/kaglo_core.toml`), settle
 89.3, 117.3 and 76.8 ns after PD, so the hold outlasts them by 19, 18 and 9 ns. After a PD pulse of
 3 ns the next hold lasts 108 ns at tt.
+
+## Sized for slow devices with low passives
+
+The first hold used 192 um of R3. An independent review ran the buffer alone with slow devices and the
+kit's low resistor and capacitor corners (a crossing that the sign-off corners do not hold): the hold
+ended 82.8 ns after PD at 0 C and 90.2 ns at 70 C (the deck below), before the tank's swing reaches half of its final
+value with slow devices (80.5 and 87.5 ns at ss_cold in the wake bench, later at bias code 0 and VTUNE
+1.5 V), and OUT then rested near VDD/2 and crossed it. R3 is now 250 um. The same deck of the buffer
+alone gave these hold times:
+
+| corner of devices and passives | 192 um | 250 um |
+|---|---|---|
+| tt, nominal passives, 27 C, 1.8 V | 108.3 ns | 143.6 ns |
+| ss, high passives, 0 C, 1.62 V (ss_cold) | 138.1 ns | 178.6 ns |
+| ff, low passives, 70 C, 1.98 V (ff_hot) | 88.0 ns | 114.0 ns |
+| ss, low passives, 0 C, 1.62 V | 82.8 ns | 106.6 ns |
+
+The hold still tracks the resistor and the capacitor and not the core, so it is longest at ss_cold,
+where OUT now starts about 196 ns after PD. The wake bench runs to 320 ns so that its last 50 ns, where
+it reads OUT's swing and duty cycle, lie clear of the hold and of the duty cycle's settling after it.
+A hold released by the swing itself would end sooner at every corner; it is listed in signoff/pending.
 
 ## Cost
 
