@@ -87,7 +87,10 @@ tests/cases/band_select_cosim.sp, which loads it with
 .model band_select d_cosim simulation="ivlng" sim_args=["build/cosim/band_select_cosim.vvp"] delay=300p
 ```
 
-The path is relative to ngspice's working folder; under signoff a deck gives it from `$ROOT`. The
+The path is relative to ngspice's working folder and in lowercase, because ngspice lowercases the
+deck and with it d_cosim's path: an absolute path through a folder named with capitals is not found.
+The band-select bench copies the compiled logic beside each search deck and names it there, and a
+pytest case runs the smoke deck from a folder named with capitals. The
 adc_bridge in front has in_low equal to in_high (0.9 V), because a band between them reaches Icarus
 as x, and its delays are 10 ps. The dac_bridge behind has 0.5 ns edges, and d_cosim's own delay of
 300 ps stands for the registers' clock-to-output delay. Icarus starts every input at 0, so reset_n is
