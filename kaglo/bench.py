@@ -334,10 +334,8 @@ def steady(at, code, bank, vtune=HOLD_VTUNE, ground_sources=False, name="steady"
     inside = (t >= start) & (t <= stop)
     figures["off_vgs"] = min(float(np.min(vector(data, gate)[inside] - vector(data, source)[inside]))
                              for gate, source in GATES_AND_SOURCES)
-    out = vector(data, "v(out)")
-    figures["swing"] = float(np.ptp(out[inside]))
-    figures["duty"] = measure.duty(t, out, at.vdd / 2, start, stop)
-    return figures, (t, v, out)
+    # OUT is read by the wake bench alone: its start-up hold can outlast this window (ss_cold).
+    return figures, (t, v, vector(data, "v(out)"))
 
 
 def rest_bias(at, code, bank):

@@ -41,58 +41,15 @@ higher there, VDDRF is 50 mV lower, and the tank at bank 15 has about 15% less r
 
 ## Attempt 1: weaker coupling between the coils
 
-The coupling kx between the coils went from 0.30 to 0.20 on the first-cut core, which lowers the
-source swing and so the amplitude.
-
-| case | kx | current, mA | amplitude, mV | off VGS, V |
-|---|---|---|---|---|
-| tt, code 0 (deck) | 0.30 | 1.579 | 1453 | -0.320 |
-| tt, code 0 (deck) | 0.20 | 1.242 | 1286 | -0.112 |
-| ss_cold, code 0 (deck) | 0.30 | 1.517 | 1281 | -0.140 |
-| ss_cold, code 0 (deck) | 0.20 | 1.198 | 1137 | +0.031 |
-
-The current fell by a fifth, still far above 1.0 mA, and the off VGS at ss_cold went above zero.
-Lowering the amplitude alone does not reach the target: the loss had to come down as well.
+Recorded in doc/failures/trim_attempt_1_coupling.md.
 
 ## Attempt 2: narrow pair, larger coil and coupling capacitor
 
-The pair went to 28 um in four 7 um fingers. The kit's nfet_01v8 passes about 40% more current per
-um in fingers of 6 um and wider than in the first cut's 1.5 um fingers, so the same loop gain at
-rest needs about 30 mV less gate bias, which goes straight into the off VGS. The narrower pair
-frees capacitance for a larger tank coil (20.5 nH, kt 0.3, which raises the tank resistance by a
-quarter) and the coupling capacitor grew to 20 um square (0.8 pF) with a 25 kOhm gate resistor. A
-smaller coupling kx of 0.21 lowers the amplitude. The replica became one 7 um finger, and the DAC
-had a base of 48 units and three units per LSB.
-
-| case | figure |
-|---|---|
-| tt trim (deck, the trim's own schedule) | code 0 0.970 mA to code 15 1.034 mA, nearest to 1.0 mA at code 6 (1.004 mA) |
-| ff_hot trim (deck) | code 0 1.043 mA |
-| ss_cold trim (deck) | code 0 still growing at the end of its window, so the trim fails; the same with a base of 56 units |
-| ss_cold, bank 15, code 15 of a base of 56 units (deck) | 1.074 mA, off VGS -8 mV |
-
-The gate network's time constant had grown to about 21 ns, so at ss the gates reached their bias
-too late for code 0 to settle inside the trim's first window. The off VGS margin at ss_cold, bank
-15 was also under 10 mV.
+Recorded in doc/failures/trim_attempt_2_narrow_pair.md.
 
 ## Attempt 3: first-cut gate network, stronger coupling
 
-The coupling capacitor went back to 16 um square with 20 kOhm (11 ns), and kx rose to 0.22 to win
-back off VGS margin at ss_cold. The DAC had a base of 54 units and three units per LSB.
-
-| case (bench) | figure |
-|---|---|
-| tt, trim | code 0 1.023 mA to code 15 1.069 mA (authority 1.045), writes code 8 at 1.019 mA |
-| tt, typical | at code 8: 1.052 mA, 0.526 mW, 1363 mV, 2.4307 GHz |
-| ss_cold, wake | trim code 11 (0.999 mA), off VGS 18.2 mV below zero, loop gain 2.05 to 2.38, wake 72.5 ns |
-| ff_hot, wake | trim code 0 (1.080 mA), off VGS 355 mV below zero, loop gain 1.67 to 1.85, wake 61.7 ns |
-
-Every code's current read within 0.95 to 1.05 mA at tt except the top four, but the trim wrote
-code 8 because codes 4, 8 and 12 read low: the carry into a high bit moves 21 to 45 DAC gates at
-once, and VBIAS had not recovered within the trim's 12.5 ns of settling. Code 8 then ran at 1.052 mA
-in steady state. With two units per LSB the carry is smaller; with that step and a base of 54 units
-the tt trim wrote code 0 at 1.022 mA, but code 0's loop gain at rest at tt and bank 15 was only
-1.52. The base went to 62 units.
+Recorded in doc/failures/trim_attempt_3_gate_network.md.
 
 ## Where the limit lies
 
@@ -140,25 +97,12 @@ bank 15 or a lower gate bias at ss, which the pair, the coils and the DAC cannot
 
 ## Attempt 4: the drawn cells
 
-With the core and tank drawn and extracted, the bank switches on their rail under VDD and the band
-re-centred, the sign-off run of the whole macro at kx 0.22 met every built row but one: the off
-device's VGS at ss_cold stayed 54.1 mV above zero (wake bench, trim code 15), while the tt trim
-wrote code 14 at 0.9995 mA. The wiring adds capacitance on each gate, which takes a little of the
-drain swing, and the rail lowers the bank's Q at bank 15, which lowers the amplitude there.
+Recorded in doc/failures/trim_attempt_4_drawn_cells.md.
 
-Steady-state runs of the drawn cells at ss_cold, bank 15, code 15 (the code that the ss trim wrote)
-and at tt, bank 8, code 0 (hand runs of the steady-state deck, VTUNE 0.9 V) gave:
+## After the phase-noise margin
 
-| kx | ss_cold amplitude | ss_cold off VGS | tt current at code 0 | tt frequency |
-|---|---|---|---|---|
-| 0.22 | 1167 mV | +48.8 mV | 0.966 mA | 2.4465 GHz |
-| 0.25 | 1206 mV | -1.2 mV | 1.042 mA | 2.4403 GHz |
-| 0.27 | 1233 mV | -35.7 mV | 1.099 mA | 2.4358 GHz |
-| 0.28 | 1247 mV | -53.4 mV | 1.129 mA | 2.4335 GHz |
-
-The same trade holds as on the schematic, about 1.6 mV of off VGS for each microampere at tt, but
-the drawn cells moved the line by about 65 mV. kx is now 0.27, which keeps the off device 36 mV
-below zero at ss_cold and draws about 1.10 mA, 0.55 mW, at tt. The trimmed current then lies above
-1.05 mA, so the trimmed_current row is listed as unmet with this analysis and its four attempts. The
-off-VGS row is the one kept, because it carries the technique that sets this design apart, and core
-power stays well inside its 1.0 mW.
+The phase-noise margin narrowed the pair to 17.6 um and raised the coupling between the coils to
+0.34 to keep the off device's VGS below zero at the pair's higher rest bias
+(doc/failures/phase_noise_margin.md). The tt trim then reads 1.29 mA at code 8, further from the
+row, so the row stays out of reach with the four attempts above as its records. Core power, 0.66 mW
+at tt, still meets its row.
