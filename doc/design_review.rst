@@ -16,6 +16,13 @@ read by one more reviewer with no part in them, who had the specification and th
 and ran short checks of single blocks (faults V1 to V4). N1 was found when the phase_noise bench first
 printed the gate bias noise as frequency noise, and was not reviewed independently.
 
+The built macro was then read by a reviewer with no part in it, who ran single-device noise decks and a
+replay of the band-select search (faults V5 to V9), and ran the project as a new user would (V10 and
+V11). The repairs (the phase-noise budget at the in-band code, the computed series resistances, the
+narrower pair, the longer bias filter and the timed OUT hold) were read once more by a reviewer with no
+part in them, who hunted the same kinds of fault with hand calculations, single-block decks and single
+bench runs (faults W1 onwards).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 40 8 28 18
@@ -264,3 +271,109 @@ printed the gate bias noise as frequency noise, and was not reviewed independent
      - phase_noise_budget row at every corner (it replaced phase_noise_with_bias_fm, V5); wake bench at
        every corner; bias bench by hand prints when the bypass opens and the step it leaves.
        Covered.
+   * - V5
+     - The phase-noise figures left out the pair's own flicker noise, which acts on each gate as a
+       threshold shift: about 20 nV/rtHz at 1 MHz per device at rest, -112.6 to -113.5 dBc/Hz through
+       the gate-level sensitivity of -208 to -246 MHz/V, so the sum with equation 4 and the gate bias
+       FM was about -110.3 dBc/Hz.
+     - serious
+     - The phase_noise bench prints pair_flicker_fm_dbc_hz (half of the common-mode sensitivity per
+       gate, two devices as powers) and a budget of all three terms. The sensitivity was traced to
+       the pair's own bias-dependent capacitance, so the pair went from 28 to 17.6 um with the coils'
+       coupling at 0.34, and the bias filter to 6 MOhm and 0.5 pF (doc/failures/phase_noise_margin.md,
+       three attempts).
+     - phase_noise_budget row (at most -108 dBc/Hz) and its stretch row at -112, every corner.
+       Covered; the CI run of revision 65d0499 gave -112.9 to -113.1 dBc/Hz (extracted).
+   * - V6
+     - The estimate was taken at bank 8 and VTUNE 0.9 V everywhere, 2.332 GHz at ss_cold and 2.542 GHz
+       at ff_hot, outside the band.
+     - serious (as a measurement)
+     - The phase_noise bench guesses the code nearest 2.44 GHz from the tank's resonance at rest
+       scaled by the trim's oscillation, reads both neighbours in the same transient, reruns at a
+       nearer one, and fails if the frequency lies more than one bank step from 2.44 GHz.
+     - phase_noise bench prints bank_code, freq_ghz and bank_step_mhz. Covered; in the CI run of revision 65d0499 banks 7, 3 and 14 at tt, ss_cold and ff_hot.
+   * - V7
+     - No figure held the pair's gate resistance or the varactors' channel resistance; the fingers
+       were contacted at one end, about 190 Ohm a device.
+     - serious
+     - The pair's gates are contacted at both ends. make merged computes each series resistance from
+       the drawn layout and the kit's sheet resistances and writes it into the merged extracted card
+       and a computed copy of each drawn cell's schematic, which every bench simulates
+       (doc/failures/series_resistance.md). The varactor's channel is a fixed resistor at VTUNE 1.5 V;
+       its rise near the capacitance step stays out and is listed in signoff/pending.
+     - every bench; phase_noise prints pair_gate_resistance_ohm and takes gamma with it; a bench fails
+       on a drawn cell without its computed resistors. Covered; 55.5 Ohm a pair device in the CI run of revision 65d0499.
+   * - V8
+     - The VCO gain vanishes near VTUNE 0.3 V at ss_cold and spreads widely inside mid-range.
+     - serious for the loop, not a row
+     - The tuning bench prints KVCO at the hold point for every code, the least magnitude inside
+       mid-range over the codes that reach the band, the spread and the VTUNE range where it is at
+       least 40 MHz/V, from a monotone cubic through its five points; the datasheet tabulates them.
+     - tuning bench at every corner. Covered; least KVCO 67.5 to 86.0 MHz/V inside mid-range in the CI run of revision 65d0499.
+   * - V9
+     - Pushing from VDD was never measured.
+     - medium
+     - The typical bench steps VDD by 10 mV inside its steady run and prints the pushing and the VDD
+       noise that keeps it 10 dB under the limit.
+     - typical bench at tt. Covered; -10.46 MHz/V in the CI run of revision 65d0499.
+   * - V10
+     - In a clone under a folder named with capitals, ngspice lowercased d_cosim's path to the
+       compiled logic and the band-select bench failed.
+     - serious
+     - Each search deck gets the compiled logic beside it and names it by a lowercase relative path;
+       the deck refuses any other.
+     - pytest runs the d_cosim smoke deck from a folder named with capitals, and a case that refuses
+       an absolute or capitalised path. Covered.
+   * - V11
+     - After PD fell OUT rose close to VDD for about 12 ns, then rested near VDD/2 and crossed it 36 to
+       53 times before the tank's swing reached half of its final value.
+     - medium
+     - A timer in the buffer (180 kOhm into 0.8 pF) holds the output inverter's gate at its supply and
+       OUT at ground until after the swing is there at every corner (doc/failures/out_at_wake.md).
+     - wake bench prints OUT's edges and level while it waits; quiet_start row (no edge) at every
+       corner. Covered; 0 edges at every corner in the CI run of revision 65d0499.
+   * - W1
+     - The OUT hold's timer (192 um of R3) ended 82.8 ns after PD with slow devices and low
+       passives at 0 C, before the tank's swing reaches half of its final value there (80.5 to
+       87.5 ns at ss_cold, later at bias code 0 and VTUNE 1.5 V), so V11 came back at that crossing.
+     - serious
+     - R3 lengthened to 250 um: the hold ends 106.6 ns after PD at that crossing and 178.6 ns at
+       ss_cold; the wake run lasts 320 ns so its last 50 ns stay clear of the hold.
+     - a deck of the buffer alone at the corners and that crossing, by hand
+       (doc/failures/out_at_wake.md); quiet_start row at the sign-off corners. Covered; 0 edges at every corner in the CI run of revision 65d0499.
+   * - W2
+     - The varactor's channel resistance is fixed at its value at VTUNE 1.5 V (32.6 Ohm). Put at
+       its triode value at 1.2 V or 1.1 V (291 or 2536 Ohm at ss_cold) in series with the whole
+       varactor, the loop gain at rest at code 0 and bank 15 falls from 1.54 to 1.16 or 1.31.
+     - serious
+     - None in this revision. A fixed resistor in series with the whole varactor overstates the loss
+       at the step, where the channel feeds only the inversion charge, and the right element is a
+       bias-dependent one. Listed in signoff/pending as varactor-channel-resistance.
+     - none yet; doc/failures/series_resistance.md gives the channel's resistance over VTUNE.
+   * - W3
+     - For about 15 ns after the hold ends OUT gives 29 to 35 pulses that do not reach full swing
+       (ss_cold), which a prescaler may or may not count, and no row sees them.
+     - medium
+     - None in this revision: releasing the output gate before OUT's clamp, or a hold released by
+       the swing, is listed in signoff/pending as out-hold-release.
+     - none yet.
+   * - W4
+     - The start-up rows are judged at VTUNE 0.9 V only; at code 0, bank 15 and VTUNE 1.5 V the
+       loop gain at rest is 1.34 at ss_cold, and the off device's VGS there is not measured.
+     - medium
+     - None in this revision; listed in signoff/pending as start-up-at-vtune-edges. The core still
+       starts there (core_amplitude row).
+     - core_oscillation bench prints the loop gain at VTUNE 0.3, 0.9 and 1.5 V. Partly covered.
+   * - W5
+     - The trim's reading at code 8 lies 12 to 21 uA under code 7's, because the carry into the top
+       bit has not settled in 12.5 ns, and at tt the dip makes the trim write code 8.
+     - minor
+     - None in this revision; listed in signoff/pending as trim-carry-settling.
+     - the trim's readings, printed by the trim bench (make trim).
+   * - W6
+     - The pending row of trimmed_current quoted the second cut's best figure, and its out_of_reach
+       records predate the coupling of 0.34.
+     - minor
+     - signoff/pending quotes this revision's trimmed current and the trade made for phase noise;
+       out_of_reach keeps the four attempts at the trim target.
+     - typical bench at tt. Covered; 1.292 mA at code 8 in the CI run of revision 65d0499.

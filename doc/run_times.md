@@ -1,36 +1,54 @@
 # Bench run times
 
-The CI run of revision cd4c994 took 2694 s of wall time on eight cores, as its log prints. The
-three configurations run side by side, and so do the benches inside each. Each bench took this long
-at each corner, from its run folder's command file to its last printed line:
+The CI run of revision 65d0499 (`CI=true bash .ci/run` in a fresh clone with an empty HOME, under
+`/usr/bin/time -v`) took 1770 s of wall time on eight cores, as its log prints, and 10,491 CPU-seconds
+(10,199 s user and 292 s system), 2.91 CPU-hours. The wall time is inside the 30-minute budget, just;
+the CPU time is over the 2.5 CPU-hour budget, and signoff/pending lists it as ci-cpu-time. On a machine
+with two cores that CPU time alone would take about 88 minutes of the 120 that one run may have.
+
+The three configurations run side by side, and so do the benches inside each. Each bench took this long
+at each corner, from its run folder's command file to its last printed line (wall time, with the other
+benches running beside it):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model | 764 s | | |
-| cal | 902 s | | |
-| typical | 901 s | | |
-| wake | 733 s | 674 s | 731 s |
-| tuning | 860 s | 862 s | 908 s |
-| phase_noise | 700 s | 523 s | 546 s |
-| powerdown | | | 8 s |
-| buffer | 14 s, 12 to 18 s a mismatch sample | 12 s | 15 s |
+| model | 431 s | | |
+| cal | 501 s | | |
+| typical | 709 s | | |
+| wake | 617 s | 582 s | 625 s |
+| tuning | 723 s | 701 s | 733 s |
+| phase_noise | 728 s | 401 s | 424 s |
+| powerdown | | | 7 s |
+| buffer | 8 s, 8 to 10 s a mismatch sample | 8 s | 9 s |
 | buffer_loop | 1 s or less | 1 s or less | 1 s or less |
 | reset | 1 s or less | | |
-| flow | 166 s | | |
-| core_oscillation (kaglo_core) | 261 s | 250 s | 264 s |
-| tank_resonance (kaglo_tank) | 20 s | 21 s | 20 s |
-| rail (kaglo_tank) | 18 s | 15 s | 18 s |
+| flow | 156 s | | |
+| core_oscillation (kaglo_core) | 190 s | 180 s | 187 s |
+| tank_resonance (kaglo_tank) | 12 s | 13 s | 12 s |
+| rail (kaglo_tank) | 5 s | 5 s | 6 s |
 
-The spec check of signoff/kaglo.toml took 1814 s and its faults 859 s; those of kaglo_core took
-265 s and 4 s, and those of kaglo_tank 22 s and 4 s.
+The spec check of signoff/kaglo.toml took 1250 s and its faults 484 s; those of kaglo_core took
+190 s and 5 s, and those of kaglo_tank 14 s and 4 s.
 
-That run was over the 30-minute budget. Sign-off started model and cal only when the first eight
-benches had finished (the run folders' times show it, whatever order signoff/kaglo.toml lists them
-in), and it reruns cal for the band-select fault after every other bench. The model's tables now run as four transients
-side by side. The CI run of revision 1176fb2, which differs from cd4c994 only in that and in running
-the four search decks at once, took 1883 s (31.4 minutes), still 83 s over the budget, with one
-simulation of another worker running beside it part of the time. In it the spec check took 1390 s
-and the faults 469 s; model took 564 s, cal 635 s, typical 751 s, and tuning 692 to 732 s. Every
-figure was the same as in the run of cd4c994 except model_frequency, 0.0061% against 0.0326%,
-because the tables' codes now start from their own release. The CI run of revision def2942, whose changes since
-1176fb2 are documents, comments, the plot script and its tests, took 1635 s, inside the budget.
+## Where the CPU time goes
+
+Single runs of one bench at one corner with `signoff sim` (revisions between the second cut and
+65d0499, other work running beside them) took these CPU times:
+
+| bench | CPU time |
+|---|---|
+| cal, tt | 1215 s (the trim, four table transients side by side, four search decks) |
+| model, tt | 986 s |
+| typical, tt | 682 s, with the grounded-source comparison that now runs in `make typical` only |
+| phase_noise | 354 to 391 s a corner |
+| buffer, tt with 30 mismatch samples | 311 s at 2 ps steps, 136 s at 5 ps |
+| core_oscillation, ss_cold, 250 ns | 114 s |
+
+Every whole-macro bench starts with its own production trim, a 507 ns transient of about 200 s, so the
+thirteen trims of a CI run take about a quarter of its CPU time, and the band-select bench with its
+planted fault, which runs the whole bench again, another quarter. The CPU time rose from 9083 s in the
+CI run of revision def2942 with the budget's new steps (the in-band code and its neighbours, VDD
+pushing), the computed resistances, OUT's start-up hold and the longer wake run, less the buffer
+bench's longer steps, the grounded-source comparison taken out of CI and the shorter core start-up
+run. Sharing the trim between benches, or running the band-select fault on a shorter table, would
+bring it back under the budget; neither is built.
