@@ -44,22 +44,20 @@ is sensed without load, and every output is a voltage against ground.
 The model bench (`CORNER=tt python3 -m kaglo.model bench`, bench `model` in signoff/kaglo.toml) makes
 the tables and chains one more point off the grid into the same transient (bank 8 at VTUNE 0.75 V,
 midway between two table points). It then compiles the model in its run folder and runs it at that
-point. In the CI run of revision cd4c994 it gave, at tt with the drawn core and tank extracted
-and the other cells as schematics:
+point. In the CI run of revision 65d0499 it gave, at tt with the drawn core and tank extracted
+and the other cells as schematics (trim code 8):
 
 | figure | transistors (extracted) | model | error |
 |---|---|---|---|
-| frequency | 2.451237 GHz | 2.452036 GHz | 0.0326% |
-| differential peak amplitude | 1434.9 mV | 1425.1 mV | 0.68% |
+| frequency | 2.440158 GHz | 2.440230 GHz | 0.0030% |
+| differential peak amplitude | 1454.3 mV | 1449.5 mV | 0.33% |
 
 The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude at
-the check point lies above that line. The amplitude error has no limit.
-
-With the gate bias filter the same command gave 2.4512 GHz on transistors against 2.4520 GHz from the
-model, 0.033%, and the bench's trim wrote code 4. Run with the cell before the filter on the same
-revision it gave 0.0009% at code 1. The filter's bypass opens about 0.8 us into the table run, and
-VBIAS then drifts at the simulator's default tolerances (doc/failures/bias_noise.md), which moves
-the later table points against the earlier ones.
+the check point lies above that line. The amplitude error has no limit. The largest frequency drift
+inside a table window was 0.031 MHz/ns, and no window was unsettled. On the second cut's 28 um pair and
+1.5 MOhm bias filter the same bench gave 0.0326% (CI run of revision cd4c994); the filter's bypass opens
+about 0.8 us into the table run, and VBIAS then drifts at the simulator's default tolerances
+(doc/failures/bias_noise.md), which moves the later table points against the earlier ones.
 
 The parameter cards at the three corners are committed. They were written by `make model` on the
 rebuilt bank switch rail, before the gate bias filter and with the tables still in one transient:
