@@ -4,6 +4,7 @@ import json
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -348,10 +349,15 @@ def figure(rows=1, columns=1, **options):
     return pyplot.subplots(rows, columns, figsize=INCHES, dpi=DPI, layout="constrained", **options)
 
 
+CAPTION_WIDTH = 150
+
+
 def save(shape, path, title, caption):
     import matplotlib.pyplot as pyplot
     shape.suptitle(title, fontsize=11)
-    shape.supxlabel(caption, fontsize=7.5, color="0.3", x=0.01, ha="left")
+    # Long captions wrap, so that none runs off the picture.
+    wrapped = "\n".join(textwrap.fill(line, CAPTION_WIDTH) for line in caption.split("\n"))
+    shape.supxlabel(wrapped, fontsize=7.5, color="0.3", x=0.01, ha="left")
     path.parent.mkdir(parents=True, exist_ok=True)
     shape.savefig(path, dpi=DPI, metadata={"Description": "Made by kaglo/plots.py (make plots). " + caption.replace("\n", " ")})
     pyplot.close(shape)

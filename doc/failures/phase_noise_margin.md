@@ -208,3 +208,8 @@ here holds the computed gate resistance in the transient or loop-gain runs, only
 noise deck for equation 4, and no figure holds the varactors' channel resistance. The budget's
 terms come from exploration scripts, not from the phase_noise bench. benches/bias.sp still models
 the pair's gates as 28 um devices, and the figures above come from a copy with 17.6 um devices.
+
+The phase_noise bench of the CI run of revision 65d0499, with the computed gate and varactor
+resistances in every netlist, chose banks 7, 3 and 14 at tt, ss_cold and ff_hot (2.4569, 2.4458 and
+2.4394 GHz) and printed budgets of -113.0, -113.1 and -112.9 dBc/Hz. The gate resistance lowers the
+frequency a little, which moved the nearest code at tt and ff_hot by one from the runs above.
