@@ -94,6 +94,13 @@ The project's own rows:
 | bank_switch_voltage | at most 1.98 V | 1.842 V | ff_hot | extracted | tuning | met |
 | rail_recovery (kaglo_tank) | at least 99% | 99.997% | ss_cold | tank extracted | rail | met |
 
+The drawn cells, from the same run (signoff/kaglo_core.toml and signoff/kaglo_tank.toml):
+
+| cell | area | extracted wiring | DRC (Magic, KLayout) | LVS | computed series resistance |
+|---|---|---|---|---|---|
+| kaglo_core | 1877.7 um^2 | 120.0 fF | no violation | match, 6 devices, 6 ports | 55.5 Ohm in each pair gate |
+| kaglo_tank | 7326.6 um^2 | 354.6 fF | no violation | match, 58 devices, 10 ports | 24.4 Ohm gate and 32.6 Ohm channel in each varactor |
+
 The phase-noise budget adds, as powers at 1 MHz and at the bank code nearest 2.44 GHz at each corner,
 the specification's equation-4 estimate, the gate bias noise as FM and the pair's own flicker noise as
 FM (doc/failures/phase_noise_margin.md):

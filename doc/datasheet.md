@@ -17,9 +17,8 @@ and 24.4 Ohm in each varactor's gate with 32.6 Ohm in its channel (doc/failures/
 
 ![kaglo_core](kaglo_core.png)
 
-The drawn core (kaglo_core), from `make pictures`. The picture was drawn before the pair went to
-17.6 um and has not been redrawn since, so it shows the earlier, wider pair. The README gives the
-area and extracted wiring capacitance of both drawn cells.
+The drawn core (kaglo_core) with its 17.6 um pair, from `make pictures`. The README gives the area and
+extracted wiring capacitance of both drawn cells.
 
 ## Where the figures come from
 
