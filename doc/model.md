@@ -59,14 +59,14 @@ inside a table window was 0.031 MHz/ns, and no window was unsettled. On the seco
 about 0.8 us into the table run, and VBIAS then drifts at the simulator's default tolerances
 (doc/failures/bias_noise.md), which moves the later table points against the earlier ones.
 
-The parameter cards at the three corners are committed. They were written by `make model` on the
-rebuilt bank switch rail, before the gate bias filter and with the tables still in one transient:
-every window's frequency moved less than 0.02 MHz/ns at each corner (0 of 160 windows over
-0.1 MHz/ns), as their headers say. An earlier set, made on the rail held by leakage, had 59 unsettled
-windows at ss_cold from bank code 8 up, and its codes out of order there. The model row is judged at
-tt alone, on tables that its bench makes in its own run.
+The parameter cards at the three corners are committed. They were written by `make model` on
+revision 65d0499 (the 17.6 um pair, the computed series resistances and the 6 MOhm bias filter, drawn
+core and tank extracted), with trim codes 8, 1 and 1 at tt, ss_cold and ff_hot. Their headers give the
+largest frequency drift inside a table window at each corner; no window of any corner moved faster than
+0.1 MHz/ns. The model row is judged at tt alone, on tables that its bench makes in its own run.
+`make trim` at the three corners on the same revision wrote trim/codes.csv.
 
-A hand run of the model with the tt card at bank 8, VTUNE 0.9 V and `full_rate` 0 over 500 us
+A hand run of the model with the second cut's tt card at bank 8, VTUNE 0.9 V and `full_rate` 0 over 500 us
 (2.43 million time points, 28 s) gave 38,038 rising edges at div against 38,038.8 expected cycles.
 The last edge fell 1.1 ps before 38,038 times 32/f, the same offset as the first edge, which comes
 from interpolating the crossing between time points.
