@@ -127,7 +127,9 @@ Open items, all in `signoff/pending`, which CI prints:
 
 The CI run took 1770 s of wall time on eight cores, inside the 30-minute budget, and 10,491
 CPU-seconds (2.91 CPU-hours, user plus system as `/usr/bin/time -v` printed it), over the 2.5 CPU-hour
-budget; signoff/pending lists it as ci-cpu-time (doc/run_times.md).
+budget. The CI run of revision bc64d8b, whose changes since 65d0499 are documents, plots, the model
+cards and the trim codes, gave the same figures in 1676 s and 9,679 CPU-seconds (2.69 CPU-hours), still
+over; signoff/pending lists it as ci-cpu-time (doc/run_times.md).
 
 ## Ports
 

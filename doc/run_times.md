@@ -6,6 +6,11 @@ The CI run of revision 65d0499 (`CI=true bash .ci/run` in a fresh clone with an 
 the CPU time is over the 2.5 CPU-hour budget, and signoff/pending lists it as ci-cpu-time. On a machine
 with two cores that CPU time alone would take about 88 minutes of the 120 that one run may have.
 
+The CI run of revision bc64d8b, whose changes since 65d0499 are documents, plots, the model cards and
+the trim codes, gave every figure the same in 1676 s of wall time and 9,679 CPU-seconds (9,393 s user
+and 286 s system), 2.69 CPU-hours, also over the budget; the CPU time moves with what else runs on the
+machine, because the cores are shared.
+
 The three configurations run side by side, and so do the benches inside each. Each bench took this long
 at each corner, from its run folder's command file to its last printed line (wall time, with the other
 benches running beside it):
