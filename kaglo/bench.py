@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -249,6 +250,78 @@ def trim_run(at):
     say("trim_noise_ua", sigma * 1e6, 3)
     stop = window_end(code)
     return code, readings, measure.frequency(t, v, stop - (CODE_WINDOW - SETTLE), stop)
+
+
+# CODES HELD ALONE
+# Each code is released from PD on its own and held; its current is averaged over whole cycles of the
+# tank, because a window that ends part-way through a cycle reads part of the 2f0 ripple, a few
+# microamperes. Every hold ends before the bias filter's bypass opens, 770 ns after PD at the earliest.
+class Held(typing.NamedTuple):
+    code: int
+    current_ma: float  # over the last window
+    drift_ua: float  # last window less the one before
+    amplitude_mv: float  # differential peak over the last window
+    change_pct: float  # amplitude, last window against the one before
+    frequency: float  # over the last window
+    noise_ua: float  # seeded noise, sigma of its samples
+    hold: float
+
+
+def hold_code(at, code, hold, window, name):
+    """One code released from PD with seeded noise and held, at the trim's conditions."""
+    density, sigma = noise_sigma(at, code, TRIM_BANK, TRIM_TEMPERATURE)
+    stop = RELEASE + hold
+    text = deck(f"bias code {code} held alone", at, codes=[(0, code)], bank=TRIM_BANK, vtune=HOLD_VTUNE, sigma=sigma,
+                stop=stop, saves=[*TANK, "i(vrf)"], temperature=TRIM_TEMPERATURE)
+    data = simulate(name, text)
+    t, v, current = vector(data, "time"), differential(data), -vector(data, "i(vrf)")
+    middle = stop - window
+    earlier = measure.cycle_average(t, current, v, middle - window, middle)
+    last = measure.cycle_average(t, current, v, middle, stop)
+    first, second = swing(t, v, middle - window, middle), swing(t, v, middle, stop)
+    return Held(code, last * 1e3, (last - earlier) * 1e6, second * 1e3, 100 * (second - first) / max(first, 1e-6),
+                measure.frequency(t, v, middle, stop), sigma * 1e6, hold)
+
+
+def settled_hold(at, code, holds, window, drift_ua, name, change_pct=5.0):
+    """A held code, run again with the next longer hold while its current or swing still moves. The last
+    run is returned, settled or not."""
+    for hold in holds:
+        held = hold_code(at, code, hold, window, f"{name}_{hold * 1e9:.0f}ns")
+        if abs(held.drift_ua) <= drift_ua and abs(held.change_pct) <= change_pct:
+            break
+    return held
+
+
+def describe(held, window):
+    return (f"code {held.code:2d} held {held.hold * 1e9:.0f} ns from PD release: {held.current_ma:.5f} mA, "
+            f"moving {held.drift_ua:+.3f} uA and {held.change_pct:+.2f}% over the last {window * 1e9:g} ns, "
+            f"{held.amplitude_mv:.0f} mV, noise {held.noise_ua:.3g} uA")
+
+
+# CHECK OF THE WRITTEN CODE
+CHECK_HOLDS = (350e-9, 500e-9, 650e-9)
+CHECK_WINDOW = 50e-9
+CHECK_DRIFT_UA = 0.1
+
+
+def check_nearest(at, code, target_ma=1.0):
+    """The written code and its neighbours, each held alone until settled, longer than the trim holds them.
+    The settled current rises with the code, so the written code is the nearest of all when it is the
+    nearest of these three."""
+    codes = [other for other in (code - 1, code, code + 1) if other in trim.CODES]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        held = dict(zip(codes, pool.map(lambda other: settled_hold(
+            at, other, CHECK_HOLDS, CHECK_WINDOW, CHECK_DRIFT_UA, f"check_code_{other}"), codes)))
+    for other in codes:
+        print(describe(held[other], CHECK_WINDOW))
+        if abs(held[other].drift_ua) > CHECK_DRIFT_UA or abs(held[other].change_pct) > 5:
+            raise BenchError(f"code {other} has not settled after {held[other].hold * 1e9:.0f} ns")
+    distance = {other: abs(held[other].current_ma - target_ma) for other in codes}
+    nearest = min(codes, key=lambda other: (round(distance[other], 9), other))
+    say("nearest_code", nearest)
+    say("nearest_excess_ua", (distance[code] - distance[nearest]) * 1e3, 4)
+    return held
 
 
 def swing(t, v, start, stop):
@@ -576,6 +649,7 @@ def bench_trim(at, codes=None):
     for reading in readings:
         print(f"code {reading.code:2d}: {reading.current_ma:.3f} mA, {reading.amplitude_mv:.0f} mV, "
               f"change {reading.amplitude_change_pct:+.1f}%")
+    check_nearest(at, code)
     if codes:
         rows = trim.read_codes(codes) if Path(codes).exists() else {}
         rows[at.name] = trim.TrimCode(at.name, code, readings[code].current_ma, readings[code].amplitude_mv)

@@ -286,6 +286,16 @@ def average(t, y, start, stop) -> float:
     return float(_mean(t, y, start, stop))
 
 
+def cycle_average(t, y, v, start, stop) -> float:
+    """Average of y over the whole cycles of v inside the window, so that ripple at the cycle's
+    harmonics adds nothing, however the window falls on the cycle."""
+    t, y = _waveform(t, y)
+    v = _waveform(t, v)[1]
+    start, stop = _window(t, start, stop)
+    rises = _cycles(t, v, start, stop)
+    return float(_mean(t, y, rises[0], rises[-1]))
+
+
 def cycle_envelope(t, v, start, stop) -> Envelope:
     t, v = _waveform(t, v)
     start, stop = _window(t, start, stop)

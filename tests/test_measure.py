@@ -168,6 +168,23 @@ def test_average_over_whole_cycles():
     assert measure.average(t, v, 2e-9, stop) == pytest.approx(0.25, abs=1e-5)
 
 
+def test_cycle_average_ignores_where_the_window_falls():
+    # A supply current of 1 mA with a 2 mA ripple at twice the tank's frequency
+    t, v = sine()
+    current = 1e-3 + 2e-3 * np.cos(4 * math.pi * FREQUENCY * t)
+    for start, stop in ((2e-9, 12.3e-9), (2.1e-9, 14.45e-9), (3.07e-9, 19.9e-9)):
+        assert measure.average(t, current, start, stop) != pytest.approx(1e-3, abs=1e-6)
+        assert measure.cycle_average(t, current, v, start, stop) == pytest.approx(1e-3, abs=1e-8)
+
+
+def test_cycle_average_needs_whole_cycles():
+    t, v = sine()
+    with pytest.raises(MeasureError, match="whole cycles"):
+        measure.cycle_average(t, np.ones_like(t), v, 2e-9, 2e-9 + 2.5 * PERIOD)
+    with pytest.raises(MeasureError, match="points"):
+        measure.cycle_average(t, np.ones(len(t) - 1), v, 2e-9, 12e-9)
+
+
 # ENVELOPE AND SETTLING
 
 def test_cycle_envelope():
