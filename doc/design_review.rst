@@ -43,9 +43,9 @@ bench runs (faults W1 onwards).
      - Current jumps from the quiescent to the oscillating value, so "nearest 1.0 mA" can pick a
        dead code, and stepping down rides the hysteresis branch.
      - serious
-     - Trim releases PD at code 0 with seeded noise, steps upward, accepts only settled codes of
-       at least 250 mV, and fails loudly if code 0 does not start.
-     - tests/test_trim.py (dead codes, a jump, a still-growing reading, both orders); wake bench
+     - Trim releases PD with seeded noise at each code that it reads, code 0 first, accepts only
+       settled codes of at least 250 mV, and fails loudly if a code that it reads does not start.
+     - tests/test_trim.py (dead codes, a jump, a still-growing reading); wake bench
        prints the loop gain at rest at banks 8 and 15, held by the loop_gain_at_rest row. Covered.
    * - R3
      - Bank switch nodes biased from an inverted bank signal see about 2.3 V; biased by resistors
@@ -183,7 +183,7 @@ bench runs (faults W1 onwards).
        doc/failures/core_power.md). With the drawn cells the off device's VGS at ss_cold then
        stayed above zero, so the coupling went back up to 0.27, and the tt current lies above
        1.05 mA at every code.
-     - make trim prints every code's current and the authority; trimmed_current row at tt. Not
+     - make trim prints the current of each code that it reads; trimmed_current row at tt. Not
        met after four recorded attempts, listed in signoff/pending with its best figure. Core
        power meets its row.
    * - F2
@@ -368,8 +368,8 @@ bench runs (faults W1 onwards).
      - The trim's reading at code 8 lies 12 to 21 uA under code 7's, because the carry into the top
        bit has not settled in 12.5 ns, and at tt the dip makes the trim write code 8.
      - minor
-     - None in this revision; listed in signoff/pending as trim-carry-settling.
-     - the trim's readings, printed by the trim bench (make trim).
+     - Repaired with W7.
+     - trim_nearest_code row, as W7.
    * - W6
      - The pending row of trimmed_current quoted the second cut's best figure, and its out_of_reach
        records predate the coupling of 0.34.
@@ -377,3 +377,9 @@ bench runs (faults W1 onwards).
      - signoff/pending quotes this revision's trimmed current and the trade made for phase noise;
        out_of_reach keeps the four attempts at the trim target.
      - typical bench at tt. Covered; 1.292 mA at code 8 in the CI run of revision 65d0499.
+   * - W7
+     - The trim wrote codes 8, 1 and 1 where code 0 settles nearest 1.0 mA: each 12.5 ns reading
+       held part of a 2f0 cycle.
+     - minor
+     - Codes held alone from PD until settled, read over whole cycles.
+     - trim_nearest_code row.

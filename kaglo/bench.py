@@ -24,15 +24,10 @@ LONGEST_STEP = 5e-12
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 # SEEDED NOISE
-# The noise only seeds the start-up. It stops once the first trim window has ended, so that the
-# simulator is no longer held to its sample steps.
+# The noise only seeds the start-up. It stops once the slowest start has grown, so that the simulator
+# is no longer held to its sample steps.
 NOISE_STOP = 132e-9
-
-# TRIM SCHEDULE
 RELEASE = 2e-9
-FIRST_WINDOW = 130e-9
-CODE_WINDOW = 25e-9
-SETTLE = 12.5e-9
 
 # STEADY STATE
 STEADY_STOP = 160e-9
@@ -215,43 +210,6 @@ def noise_sigma(at, code, bank, temperature, vtune=HOLD_VTUNE):
     return density, density / math.sqrt(2 * STEP)
 
 
-# TRIM
-def window_end(code):
-    return RELEASE + FIRST_WINDOW + code * CODE_WINDOW
-
-
-def run_trim(at):
-    code, readings, _ = trim_run(at)
-    return code, readings
-
-
-def trim_run(at):
-    """The production trim at 27 C: release at code 0 with seeded noise, then step every code upward. It
-    also gives the frequency in the chosen code's window."""
-    print(f"trim at {TRIM_TEMPERATURE} C, bank {TRIM_BANK}, VTUNE {HOLD_VTUNE} V")
-    density, sigma = noise_sigma(at, 0, TRIM_BANK, TRIM_TEMPERATURE)
-    schedule = [(0, 0)] + [(window_end(code - 1), code) for code in range(1, 16)]
-    text = deck("production trim", at, codes=schedule, bank=TRIM_BANK, vtune=HOLD_VTUNE, sigma=sigma,
-                stop=window_end(15), saves=[*TANK, "i(vrf)"], temperature=TRIM_TEMPERATURE)
-    data = simulate("trim", text)
-    t, v, current = vector(data, "time"), differential(data), -vector(data, "i(vrf)")
-    readings = []
-    for code in range(16):
-        stop = window_end(code)
-        start = stop - (CODE_WINDOW - SETTLE)
-        middle = (start + stop) / 2
-        first, second = swing(t, v, start, middle), swing(t, v, middle, stop)
-        readings.append(trim.Reading(code, measure.average(t, current, start, stop) * 1e3, second * 1e3,
-                                     100 * (second - first) / max(first, 1e-6)))
-    code = trim.choose_code(readings)
-    say("trim_code", code)
-    say("trim_current_ma", readings[code].current_ma)
-    say("trim_authority", readings[15].current_ma / readings[0].current_ma, 4)
-    say("trim_noise_ua", sigma * 1e6, 3)
-    stop = window_end(code)
-    return code, readings, measure.frequency(t, v, stop - (CODE_WINDOW - SETTLE), stop)
-
-
 # CODES HELD ALONE
 # Each code is released from PD on its own and held; its current is averaged over whole cycles of the
 # tank, because a window that ends part-way through a cycle reads part of the 2f0 ripple, a few
@@ -297,6 +255,36 @@ def describe(held, window):
     return (f"code {held.code:2d} held {held.hold * 1e9:.0f} ns from PD release: {held.current_ma:.5f} mA, "
             f"moving {held.drift_ua:+.3f} uA and {held.change_pct:+.2f}% over the last {window * 1e9:g} ns, "
             f"{held.amplitude_mv:.0f} mV, noise {held.noise_ua:.3g} uA")
+
+
+# TRIM
+TRIM_HOLDS = (250e-9, 400e-9, 600e-9)
+TRIM_WINDOW = 20e-9
+TRIM_DRIFT_UA = 0.2
+
+
+def run_trim(at):
+    code, readings, _ = trim_run(at)
+    return code, readings
+
+
+def trim_run(at):
+    """The production trim at 27 C: each code that the search asks for is released from PD on its own with
+    seeded noise and held until settled. Also gives the frequency at the written code."""
+    print(f"trim at {TRIM_TEMPERATURE} C, bank {TRIM_BANK}, VTUNE {HOLD_VTUNE} V")
+    held = {}
+
+    def read(code):
+        held[code] = settled_hold(at, code, TRIM_HOLDS, TRIM_WINDOW, TRIM_DRIFT_UA, f"trim_code_{code}")
+        print(describe(held[code], TRIM_WINDOW))
+        return trim.Reading(code, held[code].current_ma, held[code].drift_ua, held[code].amplitude_mv,
+                            held[code].change_pct)
+
+    code, readings = trim.search(read, max_current_change_ua=TRIM_DRIFT_UA)
+    say("trim_code", code)
+    say("trim_current_ma", readings[code].current_ma)
+    say("trim_codes_read", len(readings), 3)
+    return code, readings, held[code].frequency
 
 
 # CHECK OF THE WRITTEN CODE
@@ -646,9 +634,6 @@ def spectrum_at(frequency, density, offset, name):
 # BENCHES
 def bench_trim(at, codes=None):
     code, readings = run_trim(at)
-    for reading in readings:
-        print(f"code {reading.code:2d}: {reading.current_ma:.3f} mA, {reading.amplitude_mv:.0f} mV, "
-              f"change {reading.amplitude_change_pct:+.1f}%")
     check_nearest(at, code)
     if codes:
         rows = trim.read_codes(codes) if Path(codes).exists() else {}

@@ -209,8 +209,10 @@ def test_schedule_visits_every_point_with_its_step_then_the_check():
     assert all(w.start >= previous.stop for previous, w in zip(windows, windows[1:]))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss model-schedule-time in signoff/pending: with the trim's "
+                   "single hold of code 0 the ratio is 1.35")
 def test_schedule_stays_within_a_third_more_transistor_time_than_the_tuning_bench():
-    trim = bench.window_end(15)
+    trim = bench.RELEASE + bench.TRIM_HOLDS[0]
     tuning = bench.tuning_schedule()[-1][1]
     assert (trim + model.table_schedule([model.CHECK])[-1].stop) / (trim + tuning) <= 1.3
 

@@ -1,7 +1,7 @@
 import dataclasses
 import math
-import random
 
+import numpy as np
 import pytest
 
 from kaglo import trim
@@ -10,104 +10,147 @@ from kaglo.trim import NOTICE, Reading, TrimCode, TrimError
 DEAD_MV = 4.0  # a code that never started shows only noise
 
 
-def sweep(currents, dead=(), growing=()):
-    readings = []
-    for code, current in enumerate(currents):
-        if code in dead:
-            readings.append(Reading(code, current, DEAD_MV, 0.0))
-        elif code in growing:
-            readings.append(Reading(code, current, 320.0, 12.0))
-        else:
-            readings.append(Reading(code, current, 450.0, 0.4))
-    return readings
+class Bench:
+    """Readings of a made-up macro, one code at a time, as the trim asks for them."""
+
+    def __init__(self, currents, dead=(), growing=(), moving=(), changed=None):
+        self.currents, self.dead, self.growing, self.moving = list(currents), set(dead), set(growing), set(moving)
+        self.changed = changed or {}
+        self.asked = []
+
+    def __call__(self, code):
+        self.asked.append(code)
+        reading = Reading(code, self.currents[code], 0.05, 450.0, 0.4)
+        if code in self.dead:
+            reading = dataclasses.replace(reading, amplitude_mv=DEAD_MV)
+        if code in self.growing:
+            reading = dataclasses.replace(reading, amplitude_mv=320.0, amplitude_change_pct=12.0)
+        if code in self.moving:
+            reading = dataclasses.replace(reading, current_change_ua=1.5)
+        return dataclasses.replace(reading, **self.changed.get(code, {}))
 
 
-def orders(readings):
-    shuffled = list(readings)
-    random.Random(7).shuffle(shuffled)
-    return [list(readings), list(reversed(readings)), shuffled]
+def rising(start=0.80, step=0.03):
+    return [start + step * code for code in range(16)]
 
 
-ORDER_IDS = ["rising", "falling", "shuffled"]
-
-
-def replaced(readings, index, **fields):
-    changed = dataclasses.replace(readings[index], **fields)
-    return readings[:index] + [changed] + readings[index + 1:]
+def brute_force(currents, target=1.0):
+    return min(range(16), key=lambda code: (round(abs(currents[code] - target), 9), code))
 
 
 # DECISION
 
-@pytest.mark.parametrize("order", range(3), ids=ORDER_IDS)
-def test_nearest_current(order):
-    # 0.80 mA rising by 0.03 mA a code, so code 7 gives 1.01 mA
-    readings = sweep([0.80 + 0.03 * code for code in range(16)])
-    assert trim.choose_code(orders(readings)[order]) == 7
+def test_nearest_current():
+    # code 7 gives 1.01 mA
+    bench = Bench(rising())
+    code, readings = trim.search(bench)
+    assert code == 7
+    assert bench.asked == [0, 8, 4, 6, 7]
+    assert sorted(readings) == sorted(bench.asked)
 
 
-@pytest.mark.parametrize("order", range(3), ids=ORDER_IDS)
-def test_dead_code_nearest_target_is_skipped(order):
+def test_code_zero_over_target_is_read_alone():
+    bench = Bench(rising(start=1.13, step=0.002))
+    assert trim.search(bench)[0] == 0
+    assert bench.asked == [0]
+
+
+def test_code_zero_at_target():
+    bench = Bench(rising(start=1.0, step=0.002))
+    assert trim.search(bench)[0] == 0
+    assert bench.asked == [0]
+
+
+def test_every_code_under_target():
+    bench = Bench(rising(start=0.5))
+    assert trim.search(bench)[0] == 15
+    assert bench.asked == [0, 8, 12, 14, 15]
+
+
+def test_search_agrees_with_every_code_read():
+    random = np.random.default_rng(11)
+    for _ in range(300):
+        currents = list(np.cumsum(random.uniform(0.0005, 0.05, 16)) + random.uniform(0.6, 1.05))
+        bench = Bench(currents)
+        assert trim.search(bench)[0] == brute_force(currents)
+        assert len(bench.asked) <= 5
+
+
+def test_tie_goes_to_lower_code():
+    # codes 5 and 6 read 0.95 and 1.05 mA
+    currents = [0.45 + 0.1 * code for code in range(16)]
+    assert trim.search(Bench(currents))[0] == 5
+
+
+def test_target_and_limits_are_used():
+    assert trim.search(Bench(rising()), target_ma=1.2)[0] == 13
+    with pytest.raises(TrimError, match="code 8 does not start"):
+        trim.search(Bench(rising(), changed={8: {"amplitude_mv": 300.0}}), min_amplitude_mv=350.0)
+    with pytest.raises(TrimError, match="not settled"):
+        trim.search(Bench(rising(), changed={0: {"current_change_ua": 0.05}}), max_current_change_ua=0.01)
+
+
+# CODES THAT ARE NOT RUNNING OR NOT SETTLED
+
+def test_code_zero_dead():
+    with pytest.raises(TrimError, match="code 0 does not start"):
+        trim.search(Bench(rising(), dead={0}))
+
+
+def test_code_zero_still_growing():
+    with pytest.raises(TrimError, match="code 0 has not settled"):
+        trim.search(Bench(rising(), growing={0}))
+
+
+def test_dead_code_above_a_running_code_zero_stops_the_trim():
     # Codes 3 to 6 stopped and sit at their quiescent current, code 5 at exactly 1.0 mA
     currents = [0.70, 0.72, 0.74, 0.90, 0.95, 1.00, 1.05] + [1.30 + 0.02 * k for k in range(9)]
-    readings = sweep(currents, dead={3, 4, 5, 6})
-    assert trim.choose_code(orders(readings)[order]) == 2
+    with pytest.raises(TrimError, match="code 4 does not start, though code 0 does"):
+        trim.search(Bench(currents, dead={3, 4, 5, 6}))
 
 
-@pytest.mark.parametrize("order", range(3), ids=ORDER_IDS)
-def test_jump_from_quiescent_current(order):
+def test_jump_from_quiescent_current_stops_the_trim():
     # Every code above 9 runs at about 1.3 mA, every code from 1 to 9 is dead below 0.4 mA
     currents = [0.62] + [0.12 + 0.03 * k for k in range(9)] + [1.28 + 0.01 * k for k in range(6)]
-    readings = sweep(currents, dead=set(range(1, 10)))
-    assert trim.choose_code(orders(readings)[order]) == 10
+    with pytest.raises(TrimError):
+        trim.search(Bench(currents, dead=set(range(1, 10))))
 
 
-@pytest.mark.parametrize("order", range(3), ids=ORDER_IDS)
-def test_still_growing_reading_is_refused(order):
-    currents = [0.80 + 0.03 * code for code in range(16)]
-    readings = sweep(currents, growing={6, 7})
-    assert trim.choose_code(orders(readings)[order]) == 8
+def test_still_growing_reading_is_refused():
+    with pytest.raises(TrimError, match="code 8 has not settled"):
+        trim.search(Bench(rising(), growing={8}))
+
+
+def test_moving_current_is_refused():
+    with pytest.raises(TrimError, match="code 4 has not settled"):
+        trim.search(Bench(rising(), moving={4}))
 
 
 @pytest.mark.parametrize("change", [-5.01, 5.01, -30.0])
 def test_change_limit_both_signs(change):
-    readings = replaced(sweep([0.80 + 0.03 * code for code in range(16)]), 7,
-                        amplitude_change_pct=change)
-    assert trim.choose_code(readings) == 6
+    with pytest.raises(TrimError, match="code 6 has not settled"):
+        trim.search(Bench(rising(), changed={6: {"amplitude_change_pct": change}}))
+
+
+@pytest.mark.parametrize("change", [-0.2, 0.2])
+def test_current_change_limit_both_signs(change):
+    assert trim.search(Bench(rising(), changed={6: {"current_change_ua": change}}))[0] == 7
+    with pytest.raises(TrimError, match="code 6 has not settled"):
+        trim.search(Bench(rising(), changed={6: {"current_change_ua": change * 1.01}}))
 
 
 def test_limits_are_inclusive():
-    readings = sweep([0.80 + 0.03 * code for code in range(16)])
-    readings = replaced(readings, 7, amplitude_mv=250.0, amplitude_change_pct=-5.0)
-    assert trim.choose_code(readings) == 7
-    readings = replaced(readings, 7, amplitude_mv=249.9)
-    assert trim.choose_code(readings) == 6
+    bench = Bench(rising(), changed={7: {"amplitude_mv": 250.0, "amplitude_change_pct": -5.0}})
+    assert trim.search(bench)[0] == 7
+    with pytest.raises(TrimError, match="code 7 does not start"):
+        trim.search(Bench(rising(), changed={7: {"amplitude_mv": 249.9}}))
 
 
-@pytest.mark.parametrize("order", range(3), ids=ORDER_IDS)
-def test_tie_goes_to_lower_code(order):
-    currents = [0.5 + 0.1 * code for code in range(16)]
-    readings = sweep(currents, dead={5})
-    assert trim.choose_code(orders(readings)[order]) == 4
-
-
-def test_target_and_limits_are_used():
-    readings = sweep([0.80 + 0.03 * code for code in range(16)])
-    assert trim.choose_code(readings, target_ma=1.2) == 13
-    readings = replaced(readings, 7, amplitude_mv=300.0)
-    assert trim.choose_code(readings, min_amplitude_mv=350.0) == 6
-
-
-@pytest.mark.parametrize("order", range(3), ids=ORDER_IDS)
-def test_code_zero_dead(order):
-    readings = sweep([0.80 + 0.03 * code for code in range(16)], dead={0})
-    with pytest.raises(TrimError, match="code 0 does not start"):
-        trim.choose_code(orders(readings)[order])
-
-
-def test_code_zero_still_growing():
-    readings = sweep([0.80 + 0.03 * code for code in range(16)], growing={0})
-    with pytest.raises(TrimError, match="code 0 does not start"):
-        trim.choose_code(readings)
+def test_falling_current_stops_the_trim():
+    currents = rising()
+    currents[8] = 0.79  # under code 0
+    with pytest.raises(TrimError, match="does not rise with the code"):
+        trim.search(Bench(currents))
 
 
 # GARBLED READINGS
@@ -115,49 +158,34 @@ def test_code_zero_still_growing():
 @pytest.mark.parametrize("value", ["0.98", b"0.98", None, math.nan, math.inf, -math.inf, -0.01,
                                    True, [0.98], complex(0.98, 0)])
 def test_garbled_current(value):
-    readings = replaced(sweep([0.80 + 0.03 * code for code in range(16)]), 9, current_ma=value)
     with pytest.raises(TrimError, match="current_ma"):
-        trim.choose_code(readings)
+        trim.search(Bench(rising(), changed={8: {"current_ma": value}}))
 
 
-@pytest.mark.parametrize("field", ["amplitude_mv", "amplitude_change_pct"])
+@pytest.mark.parametrize("field", ["amplitude_mv", "amplitude_change_pct", "current_change_ua"])
 @pytest.mark.parametrize("value", ["450", None, math.nan, math.inf])
-def test_garbled_amplitude(field, value):
-    readings = replaced(sweep([0.80 + 0.03 * code for code in range(16)]), 12, **{field: value})
+def test_garbled_amplitude_and_changes(field, value):
     with pytest.raises(TrimError, match=field):
-        trim.choose_code(readings)
+        trim.search(Bench(rising(), changed={4: {field: value}}))
 
 
 def test_negative_amplitude():
-    readings = replaced(sweep([0.80 + 0.03 * code for code in range(16)]), 12, amplitude_mv=-450.0)
     with pytest.raises(TrimError):
-        trim.choose_code(readings)
+        trim.search(Bench(rising(), changed={4: {"amplitude_mv": -450.0}}))
 
 
-@pytest.mark.parametrize("code", [16, -1, "3", 3.0, None, True])
-def test_garbled_code(code):
-    readings = replaced(sweep([0.80 + 0.03 * k for k in range(16)]), 3, code=code)
+@pytest.mark.parametrize("code", [16, -1, "3", 3.0, None, True, 7])
+def test_garbled_or_wrong_code(code):
     with pytest.raises(TrimError):
-        trim.choose_code(readings)
+        trim.search(Bench(rising(), changed={8: {"code": code}}))
 
 
-def test_missing_code():
-    readings = sweep([0.80 + 0.03 * code for code in range(16)])
-    with pytest.raises(TrimError, match="no reading"):
-        trim.choose_code(readings[:11] + readings[12:])
-
-
-def test_duplicate_code():
-    readings = sweep([0.80 + 0.03 * code for code in range(16)])
-    with pytest.raises(TrimError, match="twice"):
-        trim.choose_code(readings + [readings[4]])
-
-
-@pytest.mark.parametrize("readings", [None, [], "0123", 5, [None] * 16,
-                                      [(code, 1.0, 450.0, 0.0) for code in range(16)]])
-def test_garbled_list(readings):
-    with pytest.raises(TrimError):
-        trim.choose_code(readings)
+@pytest.mark.parametrize("reading", [None, (8, 1.04, 0.05, 450.0, 0.4), "8", 8])
+def test_garbled_reading(reading):
+    def read(code):
+        return reading if code == 8 else Bench(rising())(code)
+    with pytest.raises(TrimError, match="garbled"):
+        trim.search(read)
 
 
 def test_trim_error_is_value_error():

@@ -163,7 +163,7 @@ what the sign-off run judges; `KAGLO_VIEW=schematic` runs the schematics instead
 
 | target | what it does |
 |---|---|
-| `make trim CORNER=ss` | production trim at 27 C at that corner's process and supplies; writes `trim/codes.csv` |
+| `make trim CORNER=ss` | production trim at 27 C at that corner's process and supplies, then the written code and its neighbours held alone; writes `trim/codes.csv` |
 | `make corners` | reruns 0 and 70 C with the codes in `trim/codes.csv` |
 | `make wake CORNER=tt` | PD release at banks 8 and 15; time to settled amplitude and frequency, OUT's edges while it waits |
 | `make tuning CORNER=tt` | every bank code at VTUNE 0.3, 0.6, 0.9, 1.2 and 1.5 V in one transient, with the KVCO figures |

@@ -298,22 +298,30 @@ signoff/kaglo_core.toml), inside the hold at each corner.
 
 ### Trim
 
-The production trim releases PD at BIAS code 0 with seeded noise, steps every code upward in one
-transient at 27 C, and writes the accepted code nearest 1.0 mA.
+The production trim runs at 27 C, bank 8 and VTUNE 0.9 V, at the corner's process and supplies. Each
+code that it reads is released from PD on its own with seeded noise and held for 250 ns, longer
+while its current or swing still moves, and its current is averaged over the whole tank cycles of
+the last 20 ns. Code 0 is read first and must start. The settled current rises with the code, so a
+code 0 that draws 1.0 mA or more is written at once; otherwise a binary search finds the two codes
+about 1.0 mA and writes the nearer, after at most five readings. The trim bench then holds the
+written code and its neighbours alone for 350 ns and judges the written code against them
+(trim_nearest_code).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trim code written | 8 | 1 | 1 |
-| core current at that code | 1.2918 mA | 1.1643 mA | 1.3928 mA |
-| authority, current at code 15 over code 0 | 1.025 | 1.04 | 1.023 |
+| trim code written | 0 | 0 | 0 |
+| codes read | 1 | 1 | 1 |
+| core current at that code, as the trim read it | 1.29544 mA | 1.17014 mA | 1.39252 mA |
+| code 0 held alone for 350 ns | 1.29544 mA | 1.17016 mA | 1.39252 mA |
+| code 1 held alone for 350 ns | 1.29845 mA | 1.17386 mA | 1.39495 mA |
+| excess over the nearest code (trim_nearest_code) | 0 uA | 0 uA | 0 uA |
 
-All extracted, from the trim inside each bench; every bench at a corner wrote the same code and
-current. The 16 codes move the core current by only 2.3 to 4%, so the trim cannot correct a
-process spread of the current. The amplitude is set by the off device's VGS margin at ss_cold and
-bank 15. At tt the written code gives 1.2918 mA, outside the trimmed_current row's 0.95 to 1.05 mA;
-the row is marked out of reach with four recorded attempts (doc/failures/core_power.md). At tt the
-trim writes code 8 because its reading there dips under code 7's while VBIAS settles from the carry
-into the top bit (signoff/pending, trim-carry-settling).
+All extracted, from `make trim` at each corner by hand, which wrote trim/codes.csv. Every code
+draws more than 1.0 mA, so the trim writes code 0 at every corner. One code step moves the settled
+current by only 0.17 to 0.32%, so the trim cannot correct a process spread of the current; the
+amplitude is set by the off device's VGS margin at ss_cold and bank 15. At tt code 0 gives
+1.2954 mA, outside the trimmed_current row's 0.95 to 1.05 mA; the row is marked out of reach with
+four recorded attempts (doc/failures/core_power.md).
 
 ### Phase noise
 
@@ -467,9 +475,8 @@ signoff/pending also lists these open points, which a user of the macro should k
 
 | item | what it means for a user |
 |---|---|
-| trim-authority | the trim moves the core current by only 2.3 to 4%, so it cannot correct a process spread of the current |
+| trim-authority | one trim code moves the core current by only 0.17 to 0.32%, so the trim cannot correct a process spread of the current |
 | out-hold-release | OUT's hold is a timer, not a swing detector; OUT starts up to about 200 ns after PD at ss_cold, and its first pulses after release do not reach full swing |
-| trim-carry-settling | the trim's reading at code 8 dips under code 7's while VBIAS settles; at tt it makes the trim write code 8 |
 | bias-filter-drift | after the bias filter's bypass opens (about 0.8 us after PD falls) VBIAS drifts; no run has followed it to its settled state, about 50 us |
 | varactor-channel-resistance | the varactors' channel resistance below VTUNE 1.5 V is not simulated; near the capacitance step its loss is comparable to the tank's |
 | start-up-at-vtune-edges | loop gain at rest and the off device's VGS are judged at VTUNE 0.9 V; at bias code 0, bank 15 and VTUNE 1.5 V the loop gain at rest is 1.34 at ss_cold |

@@ -21,7 +21,7 @@ back through the bypass, and a timer, one mirror unit charging 0.5 pF, opens the
 |---|---|---|
 | precharge window ends | 7 to 10 ns | bias cell's note |
 | VBIAS within 1% (bias bench, pair gates without coupling capacitors) | 27.3 ns at tt; 20.5 and 25.6 ns at ss_cold and ff_hot | bias bench |
-| last code step of the production trim | 507 ns | trim schedule |
+| end of the longest hold of a code in the trim bench | 652 ns | TRIM_HOLDS and CHECK_HOLDS in kaglo/bench.py |
 | bypass opens | 809 ns at tt; 873 and 770 ns at ss_cold and ff_hot | bias bench |
 
 The bias bench's figures come from the bias cell's schematic with a 17.6 um pair behind the gate
@@ -30,7 +30,8 @@ the project's other corner sections. At tt it also printed VBIAS of 742.8 mV at 
 code 15, 58.2 uA from VDD and a step of 0.89 mV when the bypass opens.
 
 A change of BIAS[3:0] after the bypass has opened reaches the gates with the filter's time constant
-of about 10 us, so a trim after that must wait about 50 us for each code, or assert PD between codes.
+of about 10 us, so the production trim releases PD afresh for each code that it reads and reads it
+before the bypass opens.
 When the bypass opens it leaves a step of at most 2.72 mV on VBIAS (ff_hot), about 0.36 MHz at the
 frequency's sensitivity of about -135 MHz/V, which the filter takes out. In whole-macro transients
 with the earlier 1.5 MOhm filter VBIAS drifted by a few millivolts per microsecond after the bypass
