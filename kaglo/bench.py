@@ -288,7 +288,7 @@ def trim_run(at):
 
 
 # CHECK OF THE WRITTEN CODE
-CHECK_HOLDS = (350e-9, 500e-9, 650e-9)
+CHECK_HOLDS = (300e-9, 450e-9, 600e-9)
 CHECK_WINDOW = 50e-9
 CHECK_DRIFT_UA = 0.1
 
@@ -855,6 +855,8 @@ def write_spectra(path, offsets, common_mode, frequency, gate_noise):
 
 def bench_wake(at):
     code, _ = run_trim(at)
+    # The wake bench runs at every corner and already carries the trim, so it also checks the written code.
+    check_nearest(at, code)
     times, swings, duties, margins, waits = [], [], [], [], []
     for bank in (8, 15):
         density, sigma = noise_sigma(at, code, bank, None)

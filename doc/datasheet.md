@@ -303,9 +303,9 @@ code that it reads is released from PD on its own with seeded noise and held for
 while its current or swing still moves, and its current is averaged over the whole tank cycles of
 the last 20 ns. Code 0 is read first and must start. The settled current rises with the code, so a
 code 0 that draws 1.0 mA or more is written at once; otherwise a binary search finds the two codes
-about 1.0 mA and writes the nearer, after at most five readings. The trim bench then holds the
-written code and its neighbours alone for 350 ns and judges the written code against them
-(trim_nearest_code).
+about 1.0 mA and writes the nearer, after at most five readings. The wake bench, and `make trim`,
+then hold the written code and its neighbours alone for 300 ns and judge the written code against
+them (trim_nearest_code).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

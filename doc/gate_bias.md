@@ -21,7 +21,7 @@ back through the bypass, and a timer, one mirror unit charging 0.5 pF, opens the
 |---|---|---|
 | precharge window ends | 7 to 10 ns | bias cell's note |
 | VBIAS within 1% (bias bench, pair gates without coupling capacitors) | 27.3 ns at tt; 20.5 and 25.6 ns at ss_cold and ff_hot | bias bench |
-| end of the longest hold of a code in the trim bench | 652 ns | TRIM_HOLDS and CHECK_HOLDS in kaglo/bench.py |
+| end of the longest hold of a code in the trim or its check | 602 ns | TRIM_HOLDS and CHECK_HOLDS in kaglo/bench.py |
 | bypass opens | 809 ns at tt; 873 and 770 ns at ss_cold and ff_hot | bias bench |
 
 The bias bench's figures come from the bias cell's schematic with a 17.6 um pair behind the gate

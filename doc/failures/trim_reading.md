@@ -2,9 +2,9 @@
 
 ## What was seen
 
-The trim bench holds the written code and its neighbours alone from PD release for 350 ns at the
-trim's conditions and averages each one's VDDRF current over whole tank cycles in the last 50 ns.
-Run on revision 793ed96 at ss_cold (`signoff sim signoff/kaglo.toml trim --corner ss_cold`, drawn
+A check of the written code holds it and its neighbours alone from PD release at the trim's
+conditions and averages each one's VDDRF current over whole tank cycles in the last 50 ns. Its first
+form, a trim bench of its own that held each code for 350 ns, run on revision 793ed96 at ss_cold (`signoff sim signoff/kaglo.toml trim --corner ss_cold`, drawn
 core and tank extracted), the production trim of that revision wrote code 1, while code 0 settled at
 1.17016 mA, code 1 at 1.17386 mA and code 2 at 1.17746 mA. Code 0 lay 3.70 uA nearer 1.0 mA, and
 trim_nearest_code missed. The CI run of revision 65d0499 had written code 8 at tt and code 1 at
@@ -40,3 +40,7 @@ more; otherwise a binary search finds the two codes about 1.0 mA and writes the 
 five readings. The trim stops with an error if a code that it reads does not start, does not settle,
 or draws less than a lower code. The same trim bench at ss_cold then wrote code 0 after one reading
 (1.17014 mA), and trim_nearest_code was met.
+
+A separate trim bench ran a fourth trim at each corner. The check now runs in the wake bench, which
+runs at every corner and already carries the trim, and holds each code for 300 ns, which is still
+50 ns longer than the trim's first hold.
