@@ -42,7 +42,7 @@ channel. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from the CI run of revision 65d0499 (`CI=true bash .ci/run` in a fresh
+Every figure below comes from the CI run of revision 40b6d92 (`CI=true bash .ci/run` in a fresh
 clone under a folder named with capitals, beside a copy of the shared documents, with an empty
 HOME), which ran `make check`: one sign-off run of each configuration in signoff/. "Extracted" means
 the drawn core and tank from their layouts, with the fingers of each device merged and the computed
@@ -52,30 +52,30 @@ from .noise and steady-state runs, because ngspice has no periodic noise analysi
 table labels the whole-macro rows "on the schematic"; the phase_noise and tuning benches fail unless
 sign-off's netlist holds the extracted core and tank, and print "core and tank: extracted", and the
 other whole-macro benches run on the same netlist. signoff/kaglo.toml
-ended SIGNOFF OPEN (24 of 25 rows met, trimmed_current out of reach and listed in
+ended SIGNOFF OPEN (25 of 26 rows met, trimmed_current out of reach and listed in
 signoff/pending; 3 of 3 planted faults caught); signoff/kaglo_core.toml and signoff/kaglo_tank.toml passed.
 
 | row | limit | worst figure | at | view | bench | status |
 |---|---|---|---|---|---|---|
-| typical_frequency | 2.400 to 2.4835 GHz | 2.4205 GHz | tt, bank 8 | extracted | typical | met |
-| output_swing | at least 90% of VDD | 95.79% | ss_cold | extracted | wake | met |
-| amplitude | at least 250 mV | 1135 mV | ss_cold | extracted | tuning | met |
+| typical_frequency | 2.400 to 2.4835 GHz | 2.4224 GHz | tt, bank 8 | extracted | typical | met |
+| output_swing | at least 90% of VDD | 95.77% | ss_cold | extracted | wake | met |
+| amplitude | at least 250 mV | 1132 mV | ss_cold | extracted | tuning | met |
 | band_coverage | 100% | 100% | every corner | extracted | tuning | met |
 | phase_noise | at most -108 dBc/Hz | -115.8 dBc/Hz (estimate) | ss_cold, bank 3 | extracted | phase_noise | met |
-| wake_up | at most 200 ns | 89.08 ns | ss_cold | extracted | wake | met |
-| core_power | at most 1.0 mW | 0.659 mW | tt | extracted | typical | met |
+| wake_up | at most 200 ns | 91.27 ns | ss_cold | extracted | wake | met |
+| core_power | at most 1.0 mW | 0.647 mW | tt | extracted | typical | met |
 | powerdown_current | at most 2 uA | 1.23 uA | ff_hot, bank 15 | extracted | powerdown | met |
 | duty_cycle | 40 to 60% | 52.29% | ss_cold | schematic (buffer) | buffer | met |
 | duty_cycle_mismatch | 40 to 60%, 30 seeds | 48.12% | tt | schematic (buffer) | buffer | met |
 | buffer_stability | at least 60 deg | 70.3 deg | ss_cold | schematic (buffer) | buffer_loop | met |
-| model_frequency | at most 0.5% | 0.0030% | tt, bank 8, VTUNE 0.75 V | model against extracted | model | met |
+| model_frequency | at most 0.5% | 0.0029% | tt, bank 8, VTUNE 0.75 V | model against extracted | model | met |
 | band_select | no missed channel | 0 channels | tt | RTL with the model, tables from extracted | cal | met |
 | reset | no unknown output | 0 | no corner | RTL in Icarus | reset | met |
 | route_violations | none | 0 | flow's own | band-select logic routed | flow | met |
 | setup_slack | at least 0 ns | 3.030 ns | slow and fast Liberty | routed | flow | met |
 | hold_slack | at least 0 ns | 0.080 ns | slow and fast Liberty | routed | flow | met |
 | phase_noise_stretch | at most -112 dBc/Hz | -115.8 dBc/Hz | ss_cold, bank 3 | extracted | phase_noise | met, gates nothing |
-| wake_up_stretch | at most 100 ns | 89.08 ns | ss_cold | extracted | wake | met, gates nothing |
+| wake_up_stretch | at most 100 ns | 91.27 ns | ss_cold | extracted | wake | met, gates nothing |
 | core_amplitude (kaglo_core alone) | at least 250 mV | 1081 mV | ss_cold | core extracted | core_oscillation | met |
 | tank_coverage (kaglo_tank alone) | 100% | 100% | every corner | tank extracted | tank_resonance | met |
 
@@ -83,15 +83,16 @@ The project's own rows:
 
 | row | limit | worst figure | at | view | bench | status |
 |---|---|---|---|---|---|---|
-| phase_noise_budget | at most -108 dBc/Hz | -112.9 dBc/Hz | ff_hot, bank 14 | extracted | phase_noise | met |
-| phase_noise_budget_stretch | at most -112 dBc/Hz | -112.9 dBc/Hz | ff_hot, bank 14 | extracted | phase_noise | met, gates nothing |
+| phase_noise_budget | at most -108 dBc/Hz | -112.9 dBc/Hz | tt, bank 8, and ff_hot, bank 14 | extracted | phase_noise | met |
+| phase_noise_budget_stretch | at most -112 dBc/Hz | -112.9 dBc/Hz | tt, bank 8, and ff_hot, bank 14 | extracted | phase_noise | met, gates nothing |
 | quiet_start | no OUT edge before the swing | 0 edges | every corner | extracted | wake | met |
-| off_vgs_below_zero | below zero | 25.2 mV below | ss_cold, bank 15 | extracted | wake | met |
-| loop_gain_at_rest | at least 1.5 | 1.57 | ss_cold, bank 15 | extracted | wake | met |
-| wake_duty_cycle | 40 to 60% | 48.29% | ss_cold | extracted | wake | met |
-| trimmed_current | 0.95 to 1.05 mA | 1.292 mA, code 8 | tt | extracted | typical | **not met**: out of reach, pending |
-| bank_step_under_span | at least 0 MHz | 42.68 MHz | tt | extracted | tuning | met |
-| bank_switch_voltage | at most 1.98 V | 1.842 V | ff_hot | extracted | tuning | met |
+| off_vgs_below_zero | below zero | 25.6 mV below | ss_cold, bank 15 | extracted | wake | met |
+| loop_gain_at_rest | at least 1.5 | 1.54 | ss_cold, bank 15 | extracted | wake | met |
+| wake_duty_cycle | 40 to 60% | 48.28% | ss_cold | extracted | wake | met |
+| trimmed_current | 0.95 to 1.05 mA | 1.2954 mA, code 0 | tt | extracted | typical | **not met**: out of reach, pending |
+| trim_nearest_code | written code's settled current no farther from 1.0 mA than a neighbour's | 0 uA | every corner, code 0 | extracted | wake | met |
+| bank_step_under_span | at least 0 MHz | 43.05 MHz | ss_cold | extracted | tuning | met |
+| bank_switch_voltage | at most 1.98 V | 1.837 V | ff_hot | extracted | tuning | met |
 | rail_recovery (kaglo_tank) | at least 99% | 99.997% | ss_cold | tank extracted | rail | met |
 
 The drawn cells, from the same run (signoff/kaglo_core.toml and signoff/kaglo_tank.toml):
@@ -105,31 +106,33 @@ The phase-noise budget adds, as powers at 1 MHz and at the bank code nearest 2.4
 the specification's equation-4 estimate, the gate bias noise as FM and the pair's own flicker noise as
 FM (doc/failures/phase_noise_margin.md):
 
-| term at 1 MHz | tt (bank 7) | ss_cold (bank 3) | ff_hot (bank 14) |
+| term at 1 MHz | tt (bank 8) | ss_cold (bank 3) | ff_hot (bank 14) |
 |---|---|---|---|
-| frequency | 2.4569 GHz | 2.4458 GHz | 2.4394 GHz |
-| equation 4 (estimate) | -116.4 dBc/Hz | -115.8 dBc/Hz | -116.7 dBc/Hz |
-| gate bias FM | -124.1 dBc/Hz | -125.2 dBc/Hz | -123.1 dBc/Hz |
-| pair flicker FM | -116.3 dBc/Hz | -117.1 dBc/Hz | -115.9 dBc/Hz |
-| budget | -113.0 dBc/Hz | -113.1 dBc/Hz | -112.9 dBc/Hz |
+| frequency | 2.4224 GHz | 2.4460 GHz | 2.4397 GHz |
+| equation 4 (estimate) | -116.5 dBc/Hz | -115.8 dBc/Hz | -116.7 dBc/Hz |
+| gate bias FM | -123.9 dBc/Hz | -125.2 dBc/Hz | -123.1 dBc/Hz |
+| pair flicker FM | -116.0 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz |
+| budget | -112.9 dBc/Hz | -113.1 dBc/Hz | -112.9 dBc/Hz |
 
 Open items, all in `signoff/pending`, which CI prints:
 
 - trimmed_current is out of reach (four recorded attempts): the off device's VGS at ss_cold sets the
   amplitude, and the phase-noise margin raised the current further.
-- Open design points: the trim's small authority and its unsettled reading after the carry into the
-  top bit; the bias filter's drift after its bypass opens; the varactors' channel resistance near
-  their capacitance step; OUT's timed start-up hold and the short pulses after it; the start-up rows
-  at the VTUNE edges; the VDD power that the typical and phase_noise benches read while OUT's hold
-  still keeps the buffer's output stage off; the CI run's CPU time, over its budget.
+- Open design points: the trim's small authority; the bias filter's drift after its bypass opens;
+  the varactors' channel resistance near their capacitance step; OUT's timed start-up hold and the
+  short pulses after it; the start-up rows at the VTUNE edges; the VDD power that the typical and
+  phase_noise benches read while OUT's hold still keeps the buffer's output stage off; the CI run's
+  CPU time, over its budget.
+- A test case that fails and stays in as an expected failure: the model bench's transistor time
+  against the tuning bench's (model-schedule-time).
 - Not built: the drawn gate bias, buffer and dummy load, and the specification's later work
   (amplitude regulation and the quadrature divide-by-2).
 
-The CI run took 1770 s of wall time on eight cores, inside the 30-minute budget, and 10,491
-CPU-seconds (2.91 CPU-hours, user plus system as `/usr/bin/time -v` printed it), over the 2.5 CPU-hour
-budget. The CI run of revision bc64d8b, whose changes since 65d0499 are documents, plots, the model
-cards and the trim codes, gave the same figures in 1676 s and 9,679 CPU-seconds (2.69 CPU-hours), still
-over; signoff/pending lists it as ci-cpu-time (doc/run_times.md).
+The CI run took 1769 s of wall time on eight cores, inside the 30-minute budget, and 10,809
+CPU-seconds (3.00 CPU-hours, user plus system as `command time -v` printed it), over the 2.5
+CPU-hour budget. The CI run of revision b258667, before the trim read each code held alone, took
+11,604 CPU-seconds in 1966 s in a fresh clone on the same machine; signoff/pending lists the CPU
+time as ci-cpu-time (doc/run_times.md).
 
 ## Ports
 

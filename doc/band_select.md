@@ -140,27 +140,26 @@ channel's frequency at a VTUNE from 0.6 to 1.2 V and the error output stayed low
 each channel, each miss with the VTUNE that it needs (or "none"), the design review's R4 case and
 missed_channels.
 
-In the CI run of revision 65d0499 the bench (tables from the transistors at tt with the drawn
-core and tank extracted, the model and the RTL) printed no miss:
+In the CI run of revision 40b6d92 the bench (tables from the transistors at tt with the drawn
+core and tank extracted, trim code 0, the model and the RTL) printed no miss:
 
 | channels | code | VTUNE |
 |---|---|---|
-| 0 to 5 | 9 | 0.915 to 0.846 V |
-| 6 to 17 | 8 | 0.941 to 0.785 V |
-| 18 to 30 | 7 | 1.015 to 0.864 V |
-| 31 to 38 | 6 | 0.935 to 0.844 V |
-| 39 | 5 | 0.961 V |
+| 0 to 6 | 9 | 0.928 to 0.846 V |
+| 7 to 18 | 8 | 0.940 to 0.786 V |
+| 19 to 31 | 7 | 1.013 to 0.864 V |
+| 32 to 39 | 6 | 0.935 to 0.844 V |
 
-The R4 case is channel 33 (2468 MHz), 0.88% below code 5 (2490.0 MHz at 0.9 V); the search chose
-code 6, at 0.910 V. Every search took 86.761 to 86.855 us from start to done.
+The R4 case is channel 17 (2436 MHz), 0.92% below code 7 (2458.5 MHz at 0.9 V); the search chose
+code 8, at 0.801 V. Every search took 86.761 to 86.855 us from start to done.
 
-The bench took 501 s of wall time in that run, beside the other benches, most of it the trim and the
-table transient; the four search runs took 80 to 82 s each (8.1 s a search). An earlier `make cal`
+The bench took 473 s of wall time in that run, beside the other benches, most of it the trim and the
+table transient; the four search runs took 84 to 87 s each (8.5 s a search). An earlier `make cal`
 on the committed tt card took 3 min 7 s of wall time and about 6 minutes of CPU time.
 
 The planted fault tests/faults/bank_order.patch swaps BANK2 and BANK3 where the macro top wires the
-tank. In the CI run of revision 65d0499 the patched copy missed channel 0 (code 12, which does not reach
-it) and channel 1 (code 11, at 1.202 V), missed_channels 2. On the second cut's 28 um pair, in a patched copy, `signoff sim signoff/kaglo.toml cal --corner tt` took tables whose codes 4 to
+tank. In the CI run of revision 40b6d92 the patched copy missed channel 0 (code 12, which does not reach
+it) and channel 1 (code 11, at 1.206 V), missed_channels 2. On the second cut's 28 um pair, in a patched copy, `signoff sim signoff/kaglo.toml cal --corner tt` took tables whose codes 4 to
 7 and 8 to 11 had traded places (code 4 at 2434.5 MHz and code 8 at 2523.4 MHz at 0.9 V), and the
 search missed channels 0 to 8 (missed_channels 9): channels 0 to 6 on code 12, whose curve stays
 below them (2399.3 MHz at 0.3 V), and channels 7 and 8 on code 11, at 1.216 and 1.207 V. Swapping

@@ -22,16 +22,20 @@ extracted wiring capacitance of both drawn cells.
 
 ## Where the figures come from
 
-Every figure in this sheet comes from the CI run of revision 65d0499 (`CI=true bash .ci/run` in a
-fresh clone with an empty HOME), and is quoted as the bench printed it, unless the text says
-otherwise. That run holds one run of each configuration, each named by the first eight hex digits
-of the SHA-256 of its report.json, which `make plots` also prints under each plot.
+Every figure in this sheet comes from the CI run of revision 40b6d92 (`CI=true bash .ci/run` in a
+fresh clone under a path with capitals, beside a copy of the shared documents, with an empty HOME),
+and is quoted as the bench printed it, unless the text says otherwise. That run holds one run of
+each configuration, each named by the first eight hex digits of the SHA-256 of its report.json. The
+plots name the run by its revision instead, as `make plots` was given it (RUN_NAME). A few
+figures were read from that run's saved files rather than printed, and the text says so where they
+appear: OUT's pulses after release in "Wake-up", read from the wake bench's waveforms, and the
+phase-noise levels away from 1 MHz in "Phase noise", read from the plot's lines.
 
 | configuration | report | verdict in report.json | benches |
 |---|---|---|---|
-| signoff/kaglo.toml | c58c75e3 | OPEN: spec 24 of 25 items passed, trimmed_current missed and recorded as out of reach in signoff/pending; 3 of 3 faults caught | model, cal, typical, wake, tuning, phase_noise, powerdown, buffer, buffer_loop, reset, flow |
-| signoff/kaglo_core.toml | 068f320a | PASS: DRC clean, LVS match (6 devices, 6 ports), spec 2 of 2, 1 of 1 fault caught | core_oscillation |
-| signoff/kaglo_tank.toml | a251a93b | PASS: DRC clean, LVS match (58 devices, 10 ports), spec 3 of 3, 1 of 1 fault caught | tank_resonance, rail |
+| signoff/kaglo.toml | 3e6c9898 | OPEN: spec 25 of 26 items passed, trimmed_current missed and recorded as out of reach in signoff/pending; 3 of 3 faults caught | model, cal, typical, wake, tuning, phase_noise, powerdown, buffer, buffer_loop, reset, flow |
+| signoff/kaglo_core.toml | c0b41f21 | PASS: DRC clean, LVS match (6 devices, 6 ports), spec 2 of 2, 1 of 1 fault caught | core_oscillation |
+| signoff/kaglo_tank.toml | be34cf88 | PASS: DRC clean, LVS match (58 devices, 10 ports), spec 3 of 3, 1 of 1 fault caught | tank_resonance, rail |
 
 "Extracted" means the drawn core and tank extracted from their layouts with capacitance only, their
 fingers merged and the computed series resistances added, with the bias, buffer and dummy as
@@ -43,7 +47,8 @@ phase_noise, model and cal benches print "core and tank: extracted", so this she
 figures extracted; `make plots` checks each plotted folder's cells.spice for the same.
 
 Every whole-macro figure is taken after the production trim, which each bench runs first at 27 C
-at its corner's process and supplies, at bank 8 and VTUNE 0.9 V.
+at its corner's process and supplies, at bank 8 and VTUNE 0.9 V. In this run it wrote bias code 0 at
+every corner (see "Trim").
 
 ## Pins
 
@@ -88,20 +93,20 @@ estimate").
 
 | row | figure | min | typ | max | unit | limit | status | view | bench |
 |---|---|---|---|---|---|---|---|---|---|
-| typical_frequency | frequency at bank 8, VTUNE 0.9 V | 2.3125 (ss_cold, tuning) | 2.42046 | 2.5351 (ff_hot, tuning) | GHz | 2.400 to 2.4835 at tt | met | extracted | typical at tt; tuning table elsewhere |
-| output_swing | settled peak-to-peak at OUT after PD release, share of VDD, banks 8 and 15 | 95.79 (ss_cold) | 99.31 | 99.31 (tt) | % | at least 90 | met | extracted | wake |
-| amplitude | least differential peak amplitude of the codes and VTUNE points that reach the band | 1135 (ss_cold) | 1327 | 1459 (ff_hot) | mV | at least 250 | met | extracted | tuning |
+| typical_frequency | frequency at bank 8, VTUNE 0.9 V | 2.3127 (ss_cold, tuning) | 2.42244 | 2.5354 (ff_hot, tuning) | GHz | 2.400 to 2.4835 at tt | met | extracted | typical at tt; tuning table elsewhere |
+| output_swing | settled peak-to-peak at OUT after PD release, share of VDD, banks 8 and 15 | 95.77 (ss_cold) | 99.25 | 99.25 (tt) | % | at least 90 | met | extracted | wake |
+| amplitude | least differential peak amplitude of the codes and VTUNE points that reach the band | 1132 (ss_cold) | 1307 | 1456 (ff_hot) | mV | at least 250 | met | extracted | tuning |
 | band_coverage | share of 2.400 to 2.4835 GHz reached with VTUNE inside 0.3 to 1.5 V | 100 | 100 | 100 | % | 100 | met | extracted | tuning |
-| phase_noise | equation 4 estimate at 1 MHz, bank code nearest 2.44 GHz at VTUNE 0.9 V | -116.7 (ff_hot) | -116.4 | -115.8 (ss_cold) | dBc/Hz | at most -108 | met | extracted | phase_noise |
-| phase_noise_stretch | the same estimate | -116.7 (ff_hot) | -116.4 | -115.8 (ss_cold) | dBc/Hz | at most -112 | met, gates nothing | extracted | phase_noise |
-| wake_up | PD release to amplitude within 10% and frequency within 0.5% of final, longer of banks 8 and 15 | 62.68 (ff_hot) | 68.42 | 89.08 (ss_cold) | ns | at most 200 | met | extracted | wake |
-| wake_up_stretch | the same time | 62.68 (ff_hot) | 68.42 | 89.08 (ss_cold) | ns | at most 100 | met, gates nothing | extracted | wake |
-| core_power | power from VDDRF, bank 8 at tt, the bank code nearest 2.44 GHz elsewhere | 0.50661 (ss_cold, bank 3) | 0.65862 | 0.7641 (ff_hot, bank 14) | mW | at most 1.0 at tt | met | extracted | typical at tt, phase_noise at ss_cold and ff_hot |
+| phase_noise | equation 4 estimate at 1 MHz, bank code nearest 2.44 GHz at VTUNE 0.9 V | -116.7 (ff_hot) | -116.5 | -115.8 (ss_cold) | dBc/Hz | at most -108 | met | extracted | phase_noise |
+| phase_noise_stretch | the same estimate | -116.7 (ff_hot) | -116.5 | -115.8 (ss_cold) | dBc/Hz | at most -112 | met, gates nothing | extracted | phase_noise |
+| wake_up | PD release to amplitude within 10% and frequency within 0.5% of final, longer of banks 8 and 15 | 63.47 (ff_hot) | 75.83 | 91.27 (ss_cold) | ns | at most 200 | met | extracted | wake |
+| wake_up_stretch | the same time | 63.47 (ff_hot) | 75.83 | 91.27 (ss_cold) | ns | at most 100 | met, gates nothing | extracted | wake |
+| core_power | power from VDDRF, bank 8 at tt, the bank code nearest 2.44 GHz elsewhere | 0.50542 (ss_cold, bank 3) | 0.64704 | 0.76229 (ff_hot, bank 14) | mW | at most 1.0 at tt | met | extracted | typical at tt, phase_noise at ss_cold and ff_hot |
 | powerdown_current | VDDRF and VDD currents with PD asserted, banks 0 and 15 | 1.15376 (bank 0) | not run | 1.23302 (bank 15) | uA | at most 2 at ff_hot | met | extracted | powerdown at ff_hot alone |
 | duty_cycle | OUT duty cycle, buffer driven by a tank-like source, six cases a corner | 48.1767 (ss_cold) | 48.5168 to 49.8204 | 52.2916 (ss_cold) | % | 40 to 60 | met | schematic | buffer |
 | duty_cycle_mismatch | the same under 30 fixed-seed mismatch samples at tt | 48.1214 (sample 26) | | 50.0794 (sample 6) | % | 40 to 60 | met | schematic | buffer |
 | buffer_stability | phase margin of the buffer's two feedback loops | 70.3291 (ss_cold) | 78.4254, 110.058 | 110.058 (tt) | deg | at least 60 | met | schematic | buffer_loop |
-| model_frequency | model against transistors at bank 8, VTUNE 0.75 V, off the table grid | | 0.002953 | | % | at most 0.5 at tt | met | model against extracted | model at tt |
+| model_frequency | model against transistors at bank 8, VTUNE 0.75 V, off the table grid | | 0.002858 | | % | at most 0.5 at tt | met | model against extracted | model at tt |
 | band_select | channels not landed with VTUNE in mid-range | | 0 | | channels | 0 | met | RTL in Icarus with the model, tables from extracted | cal at tt |
 | reset | outputs unknown after reset | | 0 | | outputs | 0 | met | RTL in Icarus | reset |
 | route_violations | detailed router's violations | | 0 | | | 0 | met | logic routed | flow |
@@ -112,15 +117,16 @@ estimate").
 
 | row | figure | min | typ | max | unit | limit | status | view | bench |
 |---|---|---|---|---|---|---|---|---|---|
-| off_vgs_below_zero | how far the off device's lowest VGS goes below zero, banks 8 and 15 | 25.2 (ss_cold) | 215 | 375 (ff_hot) | mV | at least 0 | met | extracted | wake |
-| loop_gain_at_rest | small-signal loop gain at rest at the trimmed code, banks 8 and 15 | 1.57 (ss_cold, bank 15) | 2.15, 1.91 | 2.15 (tt, bank 8) | | at least 1.5 | met | extracted | wake |
-| wake_duty_cycle | OUT duty cycle driven by the real tank, banks 8 and 15 | 48.29 (ss_cold, bank 8) | 50.08, 50.15 | 50.19 (ff_hot, bank 15) | % | 40 to 60 | met | extracted | wake |
+| off_vgs_below_zero | how far the off device's lowest VGS goes below zero, banks 8 and 15 | 25.6 (ss_cold) | 221 | 376 (ff_hot) | mV | at least 0 | met | extracted | wake |
+| loop_gain_at_rest | small-signal loop gain at rest at the trimmed code, banks 8 and 15 | 1.54 (ss_cold, bank 15) | 1.82, 1.62 | 1.82 (tt, bank 8) | | at least 1.5 | met | extracted | wake |
+| wake_duty_cycle | OUT duty cycle driven by the real tank, banks 8 and 15 | 48.28 (ss_cold, bank 8) | 50.1, 50.17 | 50.19 (ff_hot, banks 8 and 15) | % | 40 to 60 | met | extracted | wake |
 | quiet_start | OUT's crossings of VDD/2 from PD release until the tank's swing first reaches half of its final value, banks 8 and 15 | 0 | 0 | 0 | edges | at most 0 | met | extracted | wake |
-| trimmed_current | core current at the written trim code (8), 27 C, bank 8 | | 1.2918 | | mA | 0.95 to 1.05 at tt | not met, out of reach (four attempts recorded) | extracted | typical at tt |
-| bank_step_under_span | smallest mid-range span less the largest step between neighbouring codes at 0.9 V | 42.68 (tt) | 42.68 | 48.35 (ff_hot) | MHz | at least 0 | met | extracted | tuning |
-| bank_switch_voltage | largest switch, pull-up or varactor voltage over the tuning run | 1.702 (ss_cold, printed, not judged) | 1.753 (printed, not judged) | 1.842 (ff_hot) | V | at most 1.98 at ff_hot | met | extracted | tuning |
-| phase_noise_budget | equation 4, gate bias FM and the pair's flicker FM added as powers, 1 MHz, bank code nearest 2.44 GHz at VTUNE 0.9 V | -113.1 (ss_cold, bank 3) | -113 (bank 7) | -112.9 (ff_hot, bank 14) | dBc/Hz | at most -108 | met | extracted | phase_noise |
-| phase_noise_budget_stretch | the same budget | -113.1 (ss_cold) | -113 | -112.9 (ff_hot) | dBc/Hz | at most -112 | met, gates nothing | extracted | phase_noise |
+| trimmed_current | core current at the written trim code (0), 27 C, bank 8 | | 1.2954 | | mA | 0.95 to 1.05 at tt | not met, out of reach (four attempts recorded) | extracted | typical at tt |
+| trim_nearest_code | how much farther from 1.0 mA the written code's settled current lies than that of the nearest of it and its neighbours, each held alone from PD release for 300 ns, 27 C, bank 8 | 0 | 0 | 0 | uA | at most 0 | met | extracted | wake |
+| bank_step_under_span | smallest mid-range span less the largest step between neighbouring codes at 0.9 V | 43.05 (ss_cold) | 43.58 | 48.48 (ff_hot) | MHz | at least 0 | met | extracted | tuning |
+| bank_switch_voltage | largest switch, pull-up or varactor voltage over the tuning run | 1.701 (ss_cold, printed, not judged) | 1.749 (printed, not judged) | 1.837 (ff_hot) | V | at most 1.98 at ff_hot | met | extracted | tuning |
+| phase_noise_budget | equation 4, gate bias FM and the pair's flicker FM added as powers, 1 MHz, bank code nearest 2.44 GHz at VTUNE 0.9 V | -113.1 (ss_cold, bank 3) | -112.9 (bank 8) | -112.9 (ff_hot, bank 14) | dBc/Hz | at most -108 | met | extracted | phase_noise |
+| phase_noise_budget_stretch | the same budget | -113.1 (ss_cold) | -112.9 | -112.9 (ff_hot) | dBc/Hz | at most -112 | met, gates nothing | extracted | phase_noise |
 | core_amplitude | least differential peak amplitude after PD release at bias code 0, at the bank and VTUNE of least loop gain | 1081 (ss_cold) | 1313 | 1494 (ff_hot) | mV | at least 250 | met | core extracted, tank, bias and buffer schematic | core_oscillation of signoff/kaglo_core.toml |
 | tank_coverage | share of the band inside some code's small-signal resonance range, VTUNE 0.3 to 1.5 V | 100 | 100 | 100 | % | 100 | met | tank extracted, core at rest, bias and buffer schematic | tank_resonance of signoff/kaglo_tank.toml |
 | rail_recovery | lowest switch gate rail from 1 us after each bank change of three searches, share of its level at rest | 99.997 (ss_cold) | 99.999 | 100.027 (ff_hot) | % | at least 99 | met | tank extracted | rail of signoff/kaglo_tank.toml |
@@ -137,24 +143,24 @@ The drawn cells' areas from that run are 1878 um^2 for kaglo_core and 7327 um^2 
 The plot draws the tuning bench's printed table at each corner, every bank code at VTUNE 0.3, 0.6,
 0.9, 1.2 and 1.5 V in one chained transient, with the extracted core and tank.
 
-The typical bench gives a KVCO of -146.3 MHz/V at the hold point (tt, bank 8, VTUNE 0.9 V, from
+The typical bench gives a KVCO of -147.5 MHz/V at the hold point (tt, bank 8, VTUNE 0.9 V, from
 steps of 50 mV each way, extracted). The mean slope across the mid-range, taken from the tuning
 tables by `make plots`, spreads as follows (extracted).
 
 | corner | shallowest mid-range slope | steepest mid-range slope |
 |---|---|---|
-| tt | -132.5 MHz/V (bank 15) | -169.8 MHz/V (bank 0) |
-| ss_cold | -137 MHz/V (bank 15) | -175.8 MHz/V (bank 0) |
-| ff_hot | -137.8 MHz/V (bank 15) | -173 MHz/V (bank 0) |
+| tt | -134 MHz/V (bank 15) | -171.2 MHz/V (bank 0) |
+| ss_cold | -137.2 MHz/V (bank 15) | -176.2 MHz/V (bank 0) |
+| ff_hot | -137.8 MHz/V (bank 15) | -173.2 MHz/V (bank 0) |
 
 The band margins and bank steps are printed by the tuning bench (extracted).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| margin below 2.400 GHz | 196.9 MHz | 315 MHz | 73.68 MHz |
-| margin above 2.4835 GHz | 179 MHz | 84.69 MHz | 282.3 MHz |
-| largest step between neighbouring codes at 0.9 V | 36.87 MHz | 39.23 MHz | 34.26 MHz |
-| smallest mid-range span of any code | 79.55 MHz | 82.15 MHz | 82.61 MHz |
+| margin below 2.400 GHz | 195.8 MHz | 314.8 MHz | 73.52 MHz |
+| margin above 2.4835 GHz | 181.1 MHz | 84.94 MHz | 282.7 MHz |
+| largest step between neighbouring codes at 0.9 V | 36.84 MHz | 39.24 MHz | 34.26 MHz |
+| smallest mid-range span of any code | 80.42 MHz | 82.29 MHz | 82.74 MHz |
 | bank codes that reach the band | 12 (0 to 11) | 8 (0 to 7) | 11 (5 to 15) |
 
 At every corner each code lies below the code under it at every VTUNE point, so the codes are in
@@ -167,43 +173,43 @@ rail row of signoff/kaglo_tank.toml holds it at 99.997% of its rest level or mor
 The tuning bench takes KVCO from the slope of a monotone cubic (PCHIP) through each code's five
 points, read every 1 mV. At a table point that slope is a weighted harmonic mean of the two
 neighbouring chords, so it reads under the slope where the curve bends: at tt and bank 8 it gives
--141.2 MHz/V at 0.9 V, against -151 MHz/V from the model bench's own steps (see "Model") and
--146.3 MHz/V from the typical bench's. The bench prints KVCO at 0.9 V and its magnitude over
+-142.6 MHz/V at 0.9 V, against -152 MHz/V from the model bench's own steps (see "Model") and
+-147.5 MHz/V from the typical bench's. The bench prints KVCO at 0.9 V and its magnitude over
 mid-range (0.6 to 1.2 V) for every code (extracted, MHz/V):
 
 | bank | tt at 0.9 V | tt over 0.6 to 1.2 V | ss_cold at 0.9 V | ss_cold over 0.6 to 1.2 V | ff_hot at 0.9 V | ff_hot over 0.6 to 1.2 V |
 |---|---|---|---|---|---|---|
-| 0 | -164.1 | 89.7 to 219.8 | -168.1 | 80.4 to 231.7 | -168.4 | 103.0 to 219.7 (out of band) |
-| 1 | -161.4 | 87.8 to 216.2 | -165.5 | 78.0 to 228.6 | -166.0 | 101.6 to 216.2 (out of band) |
-| 2 | -158.2 | 85.5 to 211.8 | -161.9 | 75.3 to 223.6 | -163.1 | 99.9 to 212.1 (out of band) |
-| 3 | -156.1 | 84.1 to 208.9 | -159.7 | 73.8 to 220.4 | -161.2 | 98.9 to 209.4 (out of band) |
-| 4 | -151.2 | 80.9 to 202.0 | -154.8 | 70.6 to 213.1 | -156.6 | 96.3 to 202.6 (out of band) |
-| 5 | -149.2 | 79.7 to 199.1 | -152.7 | 69.5 to 209.8 | -154.7 | 95.3 to 199.8 |
-| 6 | -146.8 | 78.3 to 195.5 | -150.3 | 68.3 to 205.8 | -152.4 | 94.1 to 196.4 |
-| 7 | -145.2 | 77.5 to 193.1 | -148.6 | 67.5 to 203.1 | -151.0 | 93.4 to 194.2 |
-| 8 | -141.2 | 75.4 to 187.1 | -144.8 | 65.9 to 196.8 (out of band) | -147.1 | 91.4 to 188.4 |
-| 9 | -139.4 | 74.7 to 184.4 | -143.1 | 65.4 to 193.6 (out of band) | -145.4 | 90.7 to 185.8 |
-| 10 | -137.4 | 73.7 to 181.2 | -141.1 | 64.6 to 190.0 (out of band) | -143.9 | 89.7 to 182.8 |
-| 11 | -135.9 | 73.1 to 179.0 | -139.5 | 64.2 to 187.3 (out of band) | -142.0 | 89.1 to 180.7 |
-| 12 | -133.3 | 72.2 to 174.7 (out of band) | -136.8 | 64.1 to 182.4 (out of band) | -139.3 | 87.9 to 176.5 |
-| 13 | -131.9 | 71.7 to 172.4 (out of band) | -135.3 | 63.2 to 179.7 (out of band) | -137.8 | 87.3 to 174.4 |
-| 14 | -130.2 | 71.1 to 169.7 (out of band) | -133.5 | 62.7 to 176.6 (out of band) | -136.2 | 86.5 to 171.9 |
-| 15 | -129.0 | 70.7 to 167.8 (out of band) | -132.0 | 62.4 to 174.1 (out of band) | -135.1 | 86.0 to 170.2 |
+| 0 | -165.2 | 90.1 to 222.1 | -168.3 | 80.4 to 232.1 | -168.6 | 103.1 to 220.0 (out of band) |
+| 1 | -162.5 | 88.2 to 218.4 | -165.6 | 78.0 to 228.9 | -166.1 | 101.7 to 216.5 (out of band) |
+| 2 | -159.4 | 86.0 to 214.0 | -162.1 | 75.4 to 224.0 | -163.2 | 100.0 to 212.4 (out of band) |
+| 3 | -157.3 | 84.7 to 211.1 | -159.9 | 73.9 to 220.8 | -161.4 | 99.0 to 209.6 (out of band) |
+| 4 | -152.5 | 81.7 to 204.1 | -155.0 | 70.7 to 213.4 | -156.8 | 96.5 to 202.9 (out of band) |
+| 5 | -150.5 | 80.6 to 201.1 | -153.0 | 69.6 to 210.1 | -154.9 | 95.5 to 200.1 |
+| 6 | -148.1 | 79.3 to 197.4 | -150.5 | 68.4 to 206.1 | -152.6 | 94.3 to 196.7 |
+| 7 | -146.5 | 78.6 to 195.0 | -148.8 | 67.6 to 203.4 | -151.2 | 93.6 to 194.5 |
+| 8 | -142.6 | 76.6 to 188.9 | -145.1 | 66.0 to 197.0 (out of band) | -147.3 | 91.7 to 188.6 |
+| 9 | -140.8 | 76.0 to 186.1 | -143.3 | 65.5 to 193.9 (out of band) | -145.5 | 90.9 to 186.0 |
+| 10 | -138.8 | 75.2 to 182.9 | -141.3 | 64.8 to 190.3 (out of band) | -144.2 | 90.0 to 183.0 |
+| 11 | -137.4 | 74.5 to 180.7 | -139.7 | 64.4 to 187.6 (out of band) | -142.2 | 89.4 to 180.9 |
+| 12 | -134.8 | 73.8 to 176.3 (out of band) | -137.1 | 64.4 to 182.7 (out of band) | -139.4 | 88.1 to 176.7 |
+| 13 | -133.4 | 73.3 to 174.0 (out of band) | -135.5 | 63.4 to 180.0 (out of band) | -138.1 | 87.5 to 174.6 |
+| 14 | -131.7 | 72.8 to 171.2 (out of band) | -133.7 | 62.9 to 176.8 (out of band) | -136.4 | 86.7 to 172.1 |
+| 15 | -130.5 | 72.4 to 169.3 (out of band) | -132.3 | 62.5 to 174.4 (out of band) | -135.3 | 86.3 to 170.4 |
 
 "Out of band" marks a code that the bench reports does not reach the band at that corner. Over
 the codes that reach the band it prints:
 
 | figure (codes that reach the band) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| least KVCO magnitude inside mid-range (least_kvco_mhz_v) | 73.14 MHz/V | 67.51 MHz/V | 86.02 MHz/V |
-| largest over least inside mid-range (kvco_spread) | 3.01 | 3.43 | 2.32 |
-| VTUNE range with at least 40 MHz/V for every code (kvco_floor_low_v to kvco_floor_high_v) | 0.37 to 1.5 V | 0.402 to 1.5 V | 0.3 to 1.5 V |
+| least KVCO magnitude inside mid-range (least_kvco_mhz_v) | 74.52 MHz/V | 67.64 MHz/V | 86.28 MHz/V |
+| largest over least inside mid-range (kvco_spread) | 2.98 | 3.43 | 2.32 |
+| VTUNE range with at least 40 MHz/V for every code (kvco_floor_low_v to kvco_floor_high_v) | 0.365 to 1.5 V | 0.402 to 1.5 V | 0.3 to 1.5 V |
 
 Every code's gain is least at the low end of mid-range and largest near 1.2 V. To keep at least
 40 MHz/V on every code that reaches the band at every corner, the loop filter must hold VTUNE
 between 0.402 V (ss_cold) and 1.5 V during acquisition and lock. Inside mid-range the gain spreads
 up to 3.43 to one (ss_cold), and the loop bandwidth moves with it. The cal bench lands every
-channel at tt between 0.785 and 1.015 V (see "Band select").
+channel at tt between 0.786 and 1.013 V (see "Band select").
 
 ### Supply sensitivity
 
@@ -213,12 +219,12 @@ by the narrow-band FM relation (extracted).
 
 | figure | tt |
 |---|---|
-| VDDRF pushing (vddrf_pushing_mhz_v) | +168.4 MHz/V |
-| VDDRF noise for -118 dBc/Hz (vddrf_noise_limit_nv_rthz) | 10.6 nV/rtHz |
+| VDDRF pushing (vddrf_pushing_mhz_v) | +165.6 MHz/V |
+| VDDRF noise for -118 dBc/Hz (vddrf_noise_limit_nv_rthz) | 10.8 nV/rtHz |
 | VDD pushing (vdd_pushing_mhz_v) | -10.46 MHz/V |
 | VDD noise for -118 dBc/Hz (vdd_noise_limit_nv_rthz) | 170 nV/rtHz |
-| VBIAS move per volt of VDD (vdd_to_vbias_mv_v) | 7.28 mV/V |
-| KVCO at the hold point, steps of 50 mV (kvco_mhz_v) | -146.3 MHz/V |
+| VBIAS move per volt of VDD (vdd_to_vbias_mv_v) | 6.89 mV/V |
+| KVCO at the hold point, steps of 50 mV (kvco_mhz_v) | -147.5 MHz/V |
 
 VDDRF pushing comes from two runs of their own at VDDRF 10 mV either side, because the swing and
 with it the tank's capacitance take tens of nanoseconds to follow a VDDRF step
@@ -227,25 +233,25 @@ steady window the VDD pin steps 10 mV up and then down, each level read after 80
 The logic inputs, the reference and the prescaler keep their own supplies.
 
 VDD moves the frequency through the buffer's and dummy's input capacitance, and through VBIAS,
-which the DAC moves by 7.28 mV/V. In these first hundreds of nanoseconds the bias filter's bypass
+which the DAC moves by 6.89 mV/V. In these first hundreds of nanoseconds the bias filter's bypass
 is still closed, so the figure holds that share at DC, as the bench says; the filter takes it out
-at 1 MHz. With the phase_noise bench's gate-level sensitivity at tt (-136 MHz/V, bank 7) that share
-is about -1.0 MHz/V of the -10.46 MHz/V (worked by hand from the two printed figures), so the VDD
+at 1 MHz. With the phase_noise bench's gate-level sensitivity at tt (-138.9 MHz/V, bank 8) that share
+is about -0.96 MHz/V of the -10.46 MHz/V (worked by hand from the two printed figures), so the VDD
 noise limit is slightly conservative. VDDRF and VDD pushing were not run at ss_cold or ff_hot.
 
 ### Power
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| core current and power from VDDRF | 1.3172 mA, 0.65862 mW (bank 8) | 1.1258 mA, 0.50661 mW (bank 3) | 1.3893 mA, 0.7641 mW (bank 14) | typical at tt, phase_noise elsewhere |
-| current and power from VDD, 110 to 160 ns after PD falls | 330.8 uA, 0.5955 mW | 219.6 uA, 0.3558 mW | 483.1 uA, 0.9566 mW | the same |
+| core current and power from VDDRF | 1.2941 mA, 0.64704 mW (bank 8) | 1.1232 mA, 0.50542 mW (bank 3) | 1.386 mA, 0.76229 mW (bank 14) | typical at tt, phase_noise elsewhere |
+| current and power from VDD, 110 to 160 ns after PD falls | 323.3 uA, 0.582 mW | 218.4 uA, 0.3538 mW | 482.4 uA, 0.9552 mW | the same |
 | buffer's own power from VDD, running, six cases | 0.3623 to 0.376 mW | 0.1314 to 0.2741 mW | 0.5232 to 0.6735 mW | buffer |
 | power-down current, both supplies, bank 0 and bank 15 | not run | not run | 1.15376 uA, 1.23302 uA | powerdown |
 
 The whole-macro figures are extracted; the buffer bench's are the buffer's schematic alone. The
 typical and phase_noise benches read VDD's current 110 to 160 ns after PD falls, while OUT's
 start-up hold still keeps the buffer's output stage off: for the whole window at ss_cold, until
-about 143 ns at tt and about 113 ns at ff_hot (see "Wake-up"). Their VDD power therefore reads low.
+about 144 ns at tt and about 113 ns at ff_hot (see "Wake-up"). Their VDD power therefore reads low.
 The buffer bench starts with PD low, so the hold has ended and the output stage runs; it drives
 the buffer from a tank-like source of 0.125 V and 0.76 V peak at 2.44 GHz, three cases each, and
 prints the buffer's own supply power without the prescaler's inverter. The macro's VDD power in
@@ -266,8 +272,8 @@ ground through the start and released well after the tank has settled.
 
 | bank | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 8 | 63.29 ns | 81.91 ns | 56.9 ns |
-| 15 | 68.42 ns | 89.08 ns | 62.68 ns |
+| 8 | 69.43 ns | 83.1 ns | 57.36 ns |
+| 15 | 75.83 ns | 91.27 ns | 63.47 ns |
 
 All extracted, from the wake bench. The wake-up time is timed on the tank, not on OUT.
 
@@ -275,26 +281,27 @@ OUT is held low while the core starts. A timer in the buffer (R3 and C3) holds t
 inverter's gate at the buffer's supply and OUT at ground from the fall of PD until it runs out.
 The wake bench prints no crossing of VDD/2 by OUT before the tank's swing reaches half of its final
 value at any corner (quiet_start), and OUT's highest level in that time is 0.145 V at tt, 0.147 V
-at ss_cold and 0.126 V at ff_hot, a spike while the buffer's supply returns
-(doc/failures/out_at_wake.md). The hold
-tracks the resistor and the capacitor and not the core, so OUT is released well after the tank has
-settled. Read from the same saved waveforms (wake8 and wake15 run.raw, not printed by the bench),
-from the middle of PD's falling edge:
+at ss_cold and 0.126 V at ff_hot, at both banks, a spike 0.1 to 0.2 ns after PD's edge while the
+buffer's supply returns (doc/failures/out_at_wake.md). The hold tracks the resistor and the
+capacitor and not the core, so OUT is released well after the tank has settled. The table below and
+the rest of this section are read by hand with kaglo/raw.py and kaglo/measure.py from the run's
+saved waveforms (wake8 and wake15 run.raw of the wake bench, not printed by the bench), from the
+middle of PD's falling edge; a pulse is OUT from a rising to the next falling crossing of VDD/2.
 
-| corner | OUT's first crossing of VDD/2, banks 8 and 15 | high pulses under 90% of VDD after release, banks 8 and 15 | last such pulse starts |
+| corner | OUT's first crossing of VDD/2, banks 8 and 15 | high pulses under 90% of VDD after release, banks 8 and 15 | last such pulse starts, later of the two banks |
 |---|---|---|---|
-| tt | 143.3, 143.1 ns | 19, 16 | 150.7 ns |
-| ss_cold | 182.1, 181.8 ns | 35, 29 | 196.7 ns |
-| ff_hot | 113.5, 113.3 ns | 13, 12 | 118.1 ns |
+| tt | 143.6, 143.4 ns | 18, 16 | 150.5 ns |
+| ss_cold | 182.1, 181.8 ns | 35, 30 | 196.7 ns |
+| ff_hot | 113.4, 113.3 ns | 13, 12 | 118.1 ns |
 
-After release OUT's first pulses do not all reach full swing: the first ones peak near VDD/2
-(0.90 V at tt, 0.82 V at ss_cold, 1.02 to 1.06 V at ff_hot) and grow over about 7 ns at tt and
-15 ns at ss_cold, while the output gate settles to its trip point. Each low level reaches under
-10% of VDD. OUT therefore gives full-swing pulses from about 151 ns after PD falls at tt, 197 ns
-at ss_cold and 118 ns at ff_hot; a prescaler that needs full-swing edges should not count OUT
-before about 200 ns. The core's slowest start-up, bias code 0, bank 15 and VTUNE 1.5 V, settles
-84.46, 109.8 and 80.88 ns after PD at tt, ss_cold and ff_hot (core_oscillation of
-signoff/kaglo_core.toml), inside the hold at each corner.
+After release OUT's first pulses do not all reach full swing: the first ones peak just above
+VDD/2 (0.97 to 0.98 V at tt, 0.82 to 0.83 V at ss_cold, 1.02 to 1.06 V at ff_hot) and grow over
+6 to 7 ns at tt, 13 to 15 ns at ss_cold and about 4.5 ns at ff_hot, while the output gate settles
+to its trip point. Each low level reaches under 10% of VDD. OUT therefore gives full-swing pulses
+from about 151 ns after PD falls at tt, 197 ns at ss_cold and 118 ns at ff_hot; a prescaler that
+needs full-swing edges should not count OUT before about 200 ns. The core's slowest start-up, bias
+code 0, bank 15 and VTUNE 1.5 V, settles 84.46, 109.8 and 80.88 ns after PD at tt, ss_cold and
+ff_hot (core_oscillation of signoff/kaglo_core.toml), inside the hold at each corner.
 
 ### Trim
 
@@ -311,17 +318,21 @@ them (trim_nearest_code).
 |---|---|---|---|
 | trim code written | 0 | 0 | 0 |
 | codes read | 1 | 1 | 1 |
-| core current at that code, as the trim read it | 1.29544 mA | 1.17014 mA | 1.39252 mA |
-| code 0 held alone for 350 ns | 1.29544 mA | 1.17016 mA | 1.39252 mA |
-| code 1 held alone for 350 ns | 1.29845 mA | 1.17386 mA | 1.39495 mA |
+| core current at that code, as the trim read it after 250 ns | 1.29544 mA | 1.17014 mA | 1.39252 mA |
+| code 0 held alone for 300 ns | 1.29544 mA | 1.17015 mA | 1.39252 mA |
+| code 1 held alone for 300 ns | 1.29844 mA | 1.17386 mA | 1.39495 mA |
 | excess over the nearest code (trim_nearest_code) | 0 uA | 0 uA | 0 uA |
 
-All extracted, from `make trim` at each corner by hand, which wrote trim/codes.csv. Every code
-draws more than 1.0 mA, so the trim writes code 0 at every corner. One code step moves the settled
-current by only 0.17 to 0.32%, so the trim cannot correct a process spread of the current; the
-amplitude is set by the off device's VGS margin at ss_cold and bank 15. At tt code 0 gives
-1.2954 mA, outside the trimmed_current row's 0.95 to 1.05 mA; the row is marked out of reach with
-four recorded attempts (doc/failures/core_power.md).
+All extracted. The trim's reading of code 0 is the same in the log of every whole-macro bench of the
+run (typical, wake, tuning, phase_noise, model and cal at tt, and wake, tuning and phase_noise at
+ss_cold and ff_hot); the two 300 ns holds and the excess are the wake bench's. `make trim` at each
+corner, run outside CI, wrote the same code and readings to trim/codes.csv. Code 0 already draws
+more than 1.0 mA and the current rises with the code, so the trim writes code 0 at every corner. One
+code step moves the settled current by only 3.0 uA at tt, 3.7 uA at ss_cold and 2.4 uA at ff_hot,
+0.17 to 0.32%, so the trim cannot correct a process spread of the current; the amplitude is set by
+the off device's VGS margin at ss_cold and bank 15. At tt code 0 gives 1.2954 mA, outside the
+trimmed_current row's 0.95 to 1.05 mA; the row is marked out of reach with four recorded attempts
+(doc/failures/core_power.md).
 
 ### Phase noise
 
@@ -349,23 +360,23 @@ ones.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bank code kept, frequency at VTUNE 0.9 V | 7, 2.4569 GHz | 3, 2.44578 GHz | 14, 2.43938 GHz |
-| distance from 2.44 GHz, step to its neighbour (bank_step_mhz) | +16.9 MHz, 36.8 MHz | +5.78 MHz, 39.39 MHz | -0.6166 MHz, 15.31 MHz |
-| transients run | two (guess 8, then 7) | one (guess 3) | one (guess 14) |
+| bank code kept, frequency at VTUNE 0.9 V | 8, 2.42244 GHz | 3, 2.44602 GHz | 14, 2.43966 GHz |
+| distance from 2.44 GHz, step to its neighbour (bank_step_mhz) | -17.56 MHz, 35.91 MHz | +6.018 MHz, 39.38 MHz | -0.3371 MHz, 15.31 MHz |
+| transients run | one (guess 8) | one (guess 3) | one (guess 14) |
 | pair's gate resistance (pair_gate_resistance_ohm) | 55.5 Ohm | 55.5 Ohm | 55.5 Ohm |
-| equation 4 at 1 MHz | -116.4 dBc/Hz | -115.8 dBc/Hz | -116.7 dBc/Hz |
-| gate bias FM at 1 MHz | -124.1 dBc/Hz | -125.2 dBc/Hz | -123.1 dBc/Hz |
-| pair flicker FM at 1 MHz | -116.3 dBc/Hz | -117.1 dBc/Hz | -115.9 dBc/Hz |
-| budget at 1 MHz (phase_noise_budget) | -113 dBc/Hz | -113.1 dBc/Hz | -112.9 dBc/Hz |
-| differential peak amplitude | 1465.3 mV | 1283.9 mV | 1560.9 mV |
-| core current | 1.2965 mA | 1.1258 mA | 1.3893 mA |
-| tank resistance | 1583 Ohm | 1608.2 Ohm | 1532.5 Ohm |
-| loaded Q, gamma | 4.495, 1.71 | 4.611, 1.75 | 4.395, 1.54 |
-| pair's flicker corner at rest | 61.5 MHz | 54.5 MHz | 52.3 MHz |
-| frequency's sensitivity to the gate level (bias_sensitivity_mhz_v) | -136 MHz/V | -129.7 MHz/V | -135.1 MHz/V |
-| gate level's step for it (bias_step_mv) | 7.27 mV | 16.1 mV | 8.28 mV |
-| gates' common-mode noise at rest, 1 MHz | 6.48 nV/rtHz | 5.99 nV/rtHz | 7.36 nV/rtHz |
-| one pair device's gate-referred noise at rest, 1 MHz | 22.6 nV/rtHz | 21.5 nV/rtHz | 23.6 nV/rtHz |
+| equation 4 at 1 MHz | -116.5 dBc/Hz | -115.8 dBc/Hz | -116.7 dBc/Hz |
+| gate bias FM at 1 MHz | -123.9 dBc/Hz | -125.2 dBc/Hz | -123.1 dBc/Hz |
+| pair flicker FM at 1 MHz | -116 dBc/Hz | -117.1 dBc/Hz | -116 dBc/Hz |
+| budget at 1 MHz (phase_noise_budget) | -112.9 dBc/Hz | -113.1 dBc/Hz | -112.9 dBc/Hz |
+| differential peak amplitude | 1432.5 mV | 1281.6 mV | 1558.7 mV |
+| core current | 1.2941 mA | 1.1232 mA | 1.386 mA |
+| tank resistance | 1537.3 Ohm | 1607.8 Ohm | 1532.1 Ohm |
+| loaded Q, gamma | 4.437, 1.64 | 4.61, 1.74 | 4.395, 1.53 |
+| pair's flicker corner at rest | 54.9 MHz | 53.7 MHz | 51.2 MHz |
+| frequency's sensitivity to the gate level (bias_sensitivity_mhz_v) | -138.9 MHz/V | -129.9 MHz/V | -134.6 MHz/V |
+| gate level's step for it (bias_step_mv) | 8.4 mV | 15.9 mV | 8.47 mV |
+| gates' common-mode noise at rest, 1 MHz | 6.49 nV/rtHz | 5.99 nV/rtHz | 7.36 nV/rtHz |
+| one pair device's gate-referred noise at rest, 1 MHz | 22.8 nV/rtHz | 21.6 nV/rtHz | 23.6 nV/rtHz |
 
 All extracted. The budget meets the row by 4.9 to 5.1 dB and the stretch level by 0.9 to 1.1 dB.
 The pair's flicker FM and equation 4 are the two large terms, within 1.3 dB of each other at every
@@ -378,13 +389,13 @@ pair's flicker FM from the device's noise spectrum, with a cross where it meets 
 the four levels at 1 MHz. `make plots` checks that the printed inputs give the printed estimate,
 that the spectra (budget/spectra.csv in each run folder) give the printed FM terms, and that the
 three terms give the printed budget, each within 0.1 dB at 1 MHz. From those spectra the pair's
-flicker FM falls at 30 dB a decade and lies above equation 4 up to 1.03 MHz at tt, 0.684 MHz at
-ss_cold and 1.24 MHz at ff_hot. The gate bias FM falls faster above the bias filter's corner and
-lies above equation 4 below 0.30, 0.22 and 0.39 MHz. At 100 kHz the gate bias FM is the largest
-term at tt and ff_hot (-86.8 and -84.9 dBc/Hz against -88 and -87.6 for the pair's flicker FM and
--96.4 and -96.7 for equation 4), and at ss_cold it equals the pair's flicker FM (-89 against -88.8);
-the budget there is -84.1, -85.5 and -82.8 dBc/Hz. These levels away from 1 MHz are read from the
-plot's lines (kaglo.plots on the run folder), not printed by the bench.
+flicker FM falls at about 28 dB a decade and lies above equation 4 up to 1.13 MHz at tt,
+0.689 MHz at ss_cold and 1.23 MHz at ff_hot. The gate bias FM falls faster above the bias filter's
+corner and lies above equation 4 below 0.31, 0.22 and 0.39 MHz. At 100 kHz the gate bias FM is the
+largest term at tt and ff_hot (-86.6 and -84.9 dBc/Hz against -87.7 and -87.7 for the pair's
+flicker FM and -96.4 and -96.7 for equation 4), and at ss_cold it equals the pair's flicker FM (-89
+against -88.8); the budget there is -83.9, -85.5 and -82.9 dBc/Hz. These levels away from 1 MHz
+are read from the plot's lines (kaglo.plots on the run folder), not printed by the bench.
 
 #### Limits of the phase-noise estimate
 
@@ -409,7 +420,7 @@ noise analysis. It takes gamma from .noise at the bias point and Q from the tank
 
 The tank resistance that equation 4 uses is read from the pair's in-phase current, and it
 understates the tank's own loss resistance: at tt the power it implies, V1^2/2R (tank_power_mw,
-0.68112 mW), exceeds the power that VDDRF supplies (0.65862 mW) by 3.4% (typical bench).
+0.66747 mW), exceeds the power that VDDRF supplies (0.64704 mW) by 3.2% (typical bench).
 
 ## Model
 
@@ -419,19 +430,19 @@ VTUNE 0.75 V.
 
 | figure | transistors (extracted) | model | error | limit |
 |---|---|---|---|---|
-| frequency (model_frequency) | 2.440158 GHz | 2.440230 GHz | 0.002953% | at most 0.5% at tt |
-| differential peak amplitude | 1454.3 mV | 1449.5 mV | 0.3308% | none |
+| frequency (model_frequency) | 2.442315 GHz | 2.442384 GHz | 0.002858% | at most 0.5% at tt |
+| differential peak amplitude | 1438.8 mV | 1433.7 mV | 0.3538% | none |
 
 The tables at the mid-range points, from the same run (extracted):
 
 | bank | frequency at VTUNE 0.6, 0.9, 1.2 V | KVCO there | amplitude there |
 |---|---|---|---|
-| 0 | 2.6425, 2.6010, 2.5405 GHz | -111, -177, -232 MHz/V | 1535, 1528, 1482 mV |
-| 8 | 2.4561, 2.4202, 2.3691 GHz | -96, -151, -196 MHz/V | 1450, 1449, 1410 mV |
-| 15 | 2.3379, 2.3046, 2.2584 GHz | -89, -138, -176 MHz/V | 1384, 1386, 1351 mV |
+| 0 | 2.6446, 2.6029, 2.5419 GHz | -111, -178, -235 MHz/V | 1519, 1512, 1464 mV |
+| 8 | 2.4584, 2.4222, 2.3707 GHz | -97, -152, -198 MHz/V | 1434, 1434, 1392 mV |
+| 15 | 2.3403, 2.3066, 2.2599 GHz | -91, -139, -177 MHz/V | 1369, 1370, 1333 mV |
 
 Over the table run the bank switch rail stayed at 1.533 V or more, every window's frequency moved
-less than 0.0309 MHz/ns, and no window was unsettled.
+less than 0.0323 MHz/ns, and no window was unsettled.
 
 ## Band select
 
@@ -440,16 +451,15 @@ the search of every channel in ngspice with the RTL in Icarus and the VCO as the
 
 | channels | code | VTUNE |
 |---|---|---|
-| 0 to 5 | 9 | 0.915 to 0.846 V |
-| 6 to 17 | 8 | 0.941 to 0.785 V |
-| 18 to 30 | 7 | 1.015 to 0.864 V |
-| 31 to 38 | 6 | 0.935 to 0.844 V |
-| 39 | 5 | 0.961 V |
+| 0 to 6 | 9 | 0.928 to 0.846 V |
+| 7 to 18 | 8 | 0.940 to 0.786 V |
+| 19 to 31 | 7 | 1.013 to 0.864 V |
+| 32 to 39 | 6 | 0.935 to 0.844 V |
 
-No channel was missed (missed_channels 0). The design review's R4 case is channel 33 (2468 MHz),
-0.88% below code 5 (2490.0 MHz at 0.9 V); the search chose code 6, at 0.910 V. Every search took
-86.761 to 86.855 us from start to done (model), and 8.1 s of wall time per search (four ngspice
-runs of 80 to 82 s side by side).
+No channel was missed (missed_channels 0). The design review's R4 case is channel 17 (2436 MHz),
+0.92% below code 7 (2458.5 MHz at 0.9 V); the search chose code 8, at 0.801 V. Every search took
+86.761 to 86.855 us from start to done (model), and 8.5 s of wall time per search (four ngspice
+runs of 84 to 87 s side by side).
 
 | figure | limit | value | view | bench |
 |---|---|---|---|---|
@@ -459,24 +469,26 @@ runs of 80 to 82 s side by side).
 | worst setup slack, slow and fast corners, 5% derate (setup_slack) | at least 0 ns | 3.030 ns | logic routed, OpenRCX parasitics | flow |
 | worst hold slack, slow and fast corners, 5% derate (hold_slack) | at least 0 ns | 0.080 ns | logic routed, OpenRCX parasitics | flow |
 
-The flow printed a run time of 156 s. The planted faults of the run were all caught: bank_order
+The flow printed a run time of 215 s. The planted faults of the run were all caught: bank_order
 (BANK2 and BANK3 swapped in the macro top) gave 2 missed channels, error_reset gave 1 unknown
 output, and reference_switch gave 61.395 and 61.474 uA of power-down current. The whole run took
-1770 s of wall time, as its log prints.
+1769 s of wall time, as its log prints, and 10,481 s of user and 328 s of system CPU time
+(`command time -v`).
 
 ## Unmet and pending
 
 This row is open in signoff/pending on this revision:
 
-- trimmed_current is not met and is marked out of reach. The CI run gave 1.2918 mA at tt (trim code
-  8) against 0.95 to 1.05 mA, after four recorded attempts. Core power meets its row.
+- trimmed_current is not met and is marked out of reach. The CI run gave 1.2954 mA at tt (trim code
+  0, the lowest) against 0.95 to 1.05 mA, after four recorded attempts. Core power meets its row.
 
 signoff/pending also lists these open points, which a user of the macro should know:
 
 | item | what it means for a user |
 |---|---|
-| trim-authority | one trim code moves the core current by only 0.17 to 0.32%, so the trim cannot correct a process spread of the current |
+| trim-authority | one trim code moves the core current by only 0.17 to 0.32% (3.0, 3.7 and 2.4 uA at tt, ss_cold and ff_hot), so the trim cannot correct a process spread of the current |
 | out-hold-release | OUT's hold is a timer, not a swing detector; OUT starts up to about 200 ns after PD at ss_cold, and its first pulses after release do not reach full swing |
+| vdd-power-window | the typical and phase_noise benches read VDD's current while OUT's hold still keeps the buffer's output stage off, so their VDD power reads low (see "Power") |
 | bias-filter-drift | after the bias filter's bypass opens (about 0.8 us after PD falls) VBIAS drifts; no run has followed it to its settled state, about 50 us |
 | varactor-channel-resistance | the varactors' channel resistance below VTUNE 1.5 V is not simulated; near the capacitance step its loss is comparable to the tank's |
 | start-up-at-vtune-edges | loop gain at rest and the off device's VGS are judged at VTUNE 0.9 V; at bias code 0, bank 15 and VTUNE 1.5 V the loop gain at rest is 1.34 at ss_cold |

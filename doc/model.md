@@ -44,17 +44,17 @@ is sensed without load, and every output is a voltage against ground.
 The model bench (`CORNER=tt python3 -m kaglo.model bench`, bench `model` in signoff/kaglo.toml) makes
 the tables and chains one more point off the grid into the same transient (bank 8 at VTUNE 0.75 V,
 midway between two table points). It then compiles the model in its run folder and runs it at that
-point. In the CI run of revision 65d0499 it gave, at tt with the drawn core and tank extracted
-and the other cells as schematics (trim code 8):
+point. In the CI run of revision 40b6d92 it gave, at tt with the drawn core and tank extracted
+and the other cells as schematics (trim code 0):
 
 | figure | transistors (extracted) | model | error |
 |---|---|---|---|
-| frequency | 2.440158 GHz | 2.440230 GHz | 0.0030% |
-| differential peak amplitude | 1454.3 mV | 1449.5 mV | 0.33% |
+| frequency | 2.442315 GHz | 2.442384 GHz | 0.0029% |
+| differential peak amplitude | 1438.8 mV | 1433.7 mV | 0.35% |
 
 The model's amplitude is linear between the 0.6 and 0.9 V points, and the transistors' amplitude at
 the check point lies above that line. The amplitude error has no limit. The largest frequency drift
-inside a table window was 0.031 MHz/ns, and no window was unsettled. On the second cut's 28 um pair and
+inside a table window was 0.032 MHz/ns, and no window was unsettled. On the second cut's 28 um pair and
 1.5 MOhm bias filter the same bench gave 0.0326% (CI run of revision cd4c994); the filter's bypass opens
 about 0.8 us into the table run, and VBIAS then drifts at the simulator's default tolerances
 (doc/failures/bias_noise.md), which moves the later table points against the earlier ones.
@@ -64,7 +64,8 @@ revision 65d0499 (the 17.6 um pair, the computed series resistances and the 6 MO
 core and tank extracted), with trim codes 8, 1 and 1 at tt, ss_cold and ff_hot. Their headers give the
 largest frequency drift inside a table window at each corner; no window of any corner moved faster than
 0.1 MHz/ns. The model row is judged at tt alone, on tables that its bench makes in its own run.
-`make trim` at the three corners on the same revision wrote trim/codes.csv.
+trim/codes.csv was written later, by `make trim` at the three corners on revision 79c1612, which wrote
+code 0 at each; the cards' tables were not made again at that code.
 
 A hand run of the model with the second cut's tt card at bank 8, VTUNE 0.9 V and `full_rate` 0 over 500 us
 (2.43 million time points, 28 s) gave 38,038 rising edges at div against 38,038.8 expected cycles.

@@ -38,9 +38,20 @@ Released from PD, a code reads the state that the macro reaches at every wake-up
 current rises with the code, so the trim reads code 0 first and writes it when it draws 1.0 mA or
 more; otherwise a binary search finds the two codes about 1.0 mA and writes the nearer, after at most
 five readings. The trim stops with an error if a code that it reads does not start, does not settle,
-or draws less than a lower code. The same trim bench at ss_cold then wrote code 0 after one reading
-(1.17014 mA), and trim_nearest_code was met.
+or draws less than a lower code. The same trim bench at ss_cold (`signoff sim`, revision 79c1612) then wrote
+code 0 after one reading (1.17014 mA), and trim_nearest_code was met.
 
-A separate trim bench ran a fourth trim at each corner. The check now runs in the wake bench, which
-runs at every corner and already carries the trim, and holds each code for 300 ns, which is still
-50 ns longer than the trim's first hold.
+That separate trim bench ran a fourth trim at each corner, and the CI run of revision 79c1612 took
+12,911 CPU-seconds against 11,604 for revision b258667 in a fresh clone on the same machine, 11% more.
+The check now runs in the wake bench, which runs at every corner and already carries the trim, and
+holds each code for 300 ns, still 50 ns longer than the trim's first hold. In the CI run of revision
+40b6d92 (10,809 CPU-seconds) the trim wrote code 0 at every corner after one reading, and the wake
+bench's check met trim_nearest_code at every corner:
+
+| corner | trim's reading of code 0 | code 0 held 300 ns | code 1 held 300 ns |
+|---|---|---|---|
+| tt | 1.29544 mA | 1.29544 mA | 1.29844 mA |
+| ss_cold | 1.17014 mA | 1.17015 mA | 1.17386 mA |
+| ff_hot | 1.39252 mA | 1.39252 mA | 1.39495 mA |
+
+All extracted. Each check reading moved by 0.04 uA or less over its last 50 ns.
