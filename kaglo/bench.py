@@ -241,12 +241,16 @@ def hold_code(at, code, hold, window, name):
                 measure.frequency(t, v, middle, stop), sigma * 1e6, hold)
 
 
-def settled_hold(at, code, holds, window, drift_ua, name, change_pct=5.0):
+def as_reading(held):
+    return trim.Reading(held.code, held.current_ma, held.drift_ua, held.amplitude_mv, held.change_pct)
+
+
+def settled_hold(at, code, holds, window, drift_ua, name):
     """A held code, run again with the next longer hold while its current or swing still moves. The last
     run is returned, settled or not."""
     for hold in holds:
         held = hold_code(at, code, hold, window, f"{name}_{hold * 1e9:.0f}ns")
-        if abs(held.drift_ua) <= drift_ua and abs(held.change_pct) <= change_pct:
+        if trim.settled(as_reading(held), max_current_change_ua=drift_ua):
             break
     return held
 
@@ -277,8 +281,7 @@ def trim_run(at):
     def read(code):
         held[code] = settled_hold(at, code, TRIM_HOLDS, TRIM_WINDOW, TRIM_DRIFT_UA, f"trim_code_{code}")
         print(describe(held[code], TRIM_WINDOW))
-        return trim.Reading(code, held[code].current_ma, held[code].drift_ua, held[code].amplitude_mv,
-                            held[code].change_pct)
+        return as_reading(held[code])
 
     code, readings = trim.search(read, max_current_change_ua=TRIM_DRIFT_UA)
     say("trim_code", code)
@@ -303,7 +306,7 @@ def check_nearest(at, code, target_ma=1.0):
             at, other, CHECK_HOLDS, CHECK_WINDOW, CHECK_DRIFT_UA, f"check_code_{other}"), codes)))
     for other in codes:
         print(describe(held[other], CHECK_WINDOW))
-        if abs(held[other].drift_ua) > CHECK_DRIFT_UA or abs(held[other].change_pct) > 5:
+        if not trim.settled(as_reading(held[other]), max_current_change_ua=CHECK_DRIFT_UA):
             raise BenchError(f"code {other} has not settled after {held[other].hold * 1e9:.0f} ns")
     distance = {other: abs(held[other].current_ma - target_ma) for other in codes}
     nearest = min(codes, key=lambda other: (round(distance[other], 9), other))
