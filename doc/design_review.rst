@@ -383,3 +383,9 @@ bench runs (faults W1 onwards).
      - minor
      - Codes held alone from PD until settled, read over whole cycles.
      - trim_nearest_code row.
+   * - W8
+     - Wake-up was quoted at VTUNE 0.9 V as worst, its stretch met; it is 109.8 ns at bank 15, VTUNE
+       1.5 V, ss_cold. The 200 ns advice for counting OUT fails slow, hot, low-supply.
+     - minor
+     - Documents corrected; listed in signoff/pending.
+     - none.

@@ -62,7 +62,7 @@ signoff/pending; 3 of 3 planted faults caught); signoff/kaglo_core.toml and sign
 | amplitude | at least 250 mV | 1132 mV | ss_cold | extracted | tuning | met |
 | band_coverage | 100% | 100% | every corner | extracted | tuning | met |
 | phase_noise | at most -108 dBc/Hz | -115.8 dBc/Hz (estimate) | ss_cold, bank 3 | extracted | phase_noise | met |
-| wake_up | at most 200 ns | 91.27 ns | ss_cold | extracted | wake | met |
+| wake_up | at most 200 ns | 91.27 ns | ss_cold, banks 8 and 15 at VTUNE 0.9 V | extracted | wake | met |
 | core_power | at most 1.0 mW | 0.647 mW | tt | extracted | typical | met |
 | powerdown_current | at most 2 uA | 1.23 uA | ff_hot, bank 15 | extracted | powerdown | met |
 | duty_cycle | 40 to 60% | 52.29% | ss_cold | schematic (buffer) | buffer | met |
@@ -75,7 +75,7 @@ signoff/pending; 3 of 3 planted faults caught); signoff/kaglo_core.toml and sign
 | setup_slack | at least 0 ns | 3.030 ns | slow and fast Liberty | routed | flow | met |
 | hold_slack | at least 0 ns | 0.080 ns | slow and fast Liberty | routed | flow | met |
 | phase_noise_stretch | at most -112 dBc/Hz | -115.8 dBc/Hz | ss_cold, bank 3 | extracted | phase_noise | met, gates nothing |
-| wake_up_stretch | at most 100 ns | 91.27 ns | ss_cold | extracted | wake | met, gates nothing |
+| wake_up_stretch | at most 100 ns | 91.27 ns | ss_cold, banks 8 and 15 at VTUNE 0.9 V | extracted | wake | missed at bank 15 and VTUNE 1.5 V at ss_cold (109.8 ns, core_oscillation, core extracted); met at VTUNE 0.9 V; gates nothing |
 | core_amplitude (kaglo_core alone) | at least 250 mV | 1081 mV | ss_cold | core extracted | core_oscillation | met |
 | tank_coverage (kaglo_tank alone) | 100% | 100% | every corner | tank extracted | tank_resonance | met |
 

@@ -99,8 +99,8 @@ estimate").
 | band_coverage | share of 2.400 to 2.4835 GHz reached with VTUNE inside 0.3 to 1.5 V | 100 | 100 | 100 | % | 100 | met | extracted | tuning |
 | phase_noise | equation 4 estimate at 1 MHz, bank code nearest 2.44 GHz at VTUNE 0.9 V | -116.7 (ff_hot) | -116.5 | -115.8 (ss_cold) | dBc/Hz | at most -108 | met | extracted | phase_noise |
 | phase_noise_stretch | the same estimate | -116.7 (ff_hot) | -116.5 | -115.8 (ss_cold) | dBc/Hz | at most -112 | met, gates nothing | extracted | phase_noise |
-| wake_up | PD release to amplitude within 10% and frequency within 0.5% of final, longer of banks 8 and 15 | 63.47 (ff_hot) | 75.83 | 91.27 (ss_cold) | ns | at most 200 | met | extracted | wake |
-| wake_up_stretch | the same time | 63.47 (ff_hot) | 75.83 | 91.27 (ss_cold) | ns | at most 100 | met, gates nothing | extracted | wake |
+| wake_up | PD release to amplitude within 10% and frequency within 0.5% of final, longer of banks 8 and 15 at VTUNE 0.9 V | 63.47 (ff_hot) | 75.83 | 91.27 (ss_cold) | ns | at most 200 | met | extracted | wake |
+| wake_up_stretch | the same time, banks 8 and 15 at VTUNE 0.9 V | 63.47 (ff_hot) | 75.83 | 91.27 (ss_cold) | ns | at most 100 | missed at bank 15 and VTUNE 1.5 V at ss_cold (109.8 ns, core_oscillation, core extracted); met at VTUNE 0.9 V; gates nothing | extracted | wake |
 | core_power | power from VDDRF, bank 8 at tt, the bank code nearest 2.44 GHz elsewhere | 0.50542 (ss_cold, bank 3) | 0.64704 | 0.76229 (ff_hot, bank 14) | mW | at most 1.0 at tt | met | extracted | typical at tt, phase_noise at ss_cold and ff_hot |
 | powerdown_current | VDDRF and VDD currents with PD asserted, banks 0 and 15 | 1.15376 (bank 0) | not run | 1.23302 (bank 15) | uA | at most 2 at ff_hot | met | extracted | powerdown at ff_hot alone |
 | duty_cycle | OUT duty cycle, buffer driven by a tank-like source, six cases a corner | 48.1767 (ss_cold) | 48.5168 to 49.8204 | 52.2916 (ss_cold) | % | 40 to 60 | met | schematic | buffer |
@@ -275,7 +275,7 @@ ground through the start and released well after the tank has settled.
 | 8 | 69.43 ns | 83.1 ns | 57.36 ns |
 | 15 | 75.83 ns | 91.27 ns | 63.47 ns |
 
-All extracted, from the wake bench. The wake-up time is timed on the tank, not on OUT.
+All extracted, from the wake bench at VTUNE 0.9 V. The wake-up time is timed on the tank, not on OUT.
 
 OUT is held low while the core starts. A timer in the buffer (R3 and C3) holds the output
 inverter's gate at the buffer's supply and OUT at ground from the fall of PD until it runs out.
@@ -298,10 +298,16 @@ After release OUT's first pulses do not all reach full swing: the first ones pea
 VDD/2 (0.97 to 0.98 V at tt, 0.82 to 0.83 V at ss_cold, 1.02 to 1.06 V at ff_hot) and grow over
 6 to 7 ns at tt, 13 to 15 ns at ss_cold and about 4.5 ns at ff_hot, while the output gate settles
 to its trip point. Each low level reaches under 10% of VDD. OUT therefore gives full-swing pulses
-from about 151 ns after PD falls at tt, 197 ns at ss_cold and 118 ns at ff_hot; a prescaler that
-needs full-swing edges should not count OUT before about 200 ns. The core's slowest start-up, bias
-code 0, bank 15 and VTUNE 1.5 V, settles 84.46, 109.8 and 80.88 ns after PD at tt, ss_cold and
-ff_hot (core_oscillation of signoff/kaglo_core.toml), inside the hold at each corner.
+from about 151 ns after PD falls at tt, 197 ns at ss_cold and 118 ns at ff_hot; at these sign-off
+corners a prescaler that needs full-swing edges should not count OUT before about 200 ns. At slow
+devices, 70 C and the lowest supplies OUT first crosses VDD/2 more than 200 ns after PD falls, so a
+prescaler must wait for OUT's swing rather than count from a fixed time. The wake bench does not
+run that condition.
+
+The core's slowest start-up, bias code 0, bank 15 and VTUNE 1.5 V, settles 84.46, 109.8 and
+80.88 ns after PD at tt, ss_cold and ff_hot (core_oscillation of signoff/kaglo_core.toml, core
+extracted, tank, bias and buffer schematic), inside OUT's hold at each corner. At ss_cold that is
+over the specification's 100 ns stretch of the wake-up, which the wake bench meets at VTUNE 0.9 V.
 
 ### Trim
 
@@ -487,11 +493,11 @@ signoff/pending also lists these open points, which a user of the macro should k
 | item | what it means for a user |
 |---|---|
 | trim-authority | one trim code moves the core current by only 0.17 to 0.32% (3.0, 3.7 and 2.4 uA at tt, ss_cold and ff_hot), so the trim cannot correct a process spread of the current |
-| out-hold-release | OUT's hold is a timer, not a swing detector; OUT starts up to about 200 ns after PD at ss_cold, and its first pulses after release do not reach full swing |
+| out-hold-release | OUT's hold is a timer, not a swing detector; OUT starts up to about 200 ns after PD at ss_cold, and its first pulses after release do not reach full swing; at slow devices, 70 C and the lowest supplies, which the wake bench does not run, OUT first crosses VDD/2 more than 200 ns after PD falls, so a prescaler that counts from 200 ns fails there |
 | vdd-power-window | the typical and phase_noise benches read VDD's current while OUT's hold still keeps the buffer's output stage off, so their VDD power reads low (see "Power") |
 | bias-filter-drift | after the bias filter's bypass opens (about 0.8 us after PD falls) VBIAS drifts; no run has followed it to its settled state, about 50 us |
 | varactor-channel-resistance | the varactors' channel resistance below VTUNE 1.5 V is not simulated; near the capacitance step its loss is comparable to the tank's |
-| start-up-at-vtune-edges | loop gain at rest and the off device's VGS are judged at VTUNE 0.9 V; at bias code 0, bank 15 and VTUNE 1.5 V the loop gain at rest is 1.34 at ss_cold |
+| start-up-at-vtune-edges | loop gain at rest, the off device's VGS and the wake-up are judged at VTUNE 0.9 V; at bias code 0, bank 15 and VTUNE 1.5 V the loop gain at rest is 1.34 at ss_cold, and the wake-up is 109.8 ns at ss_cold, over the 100 ns stretch |
 | bias, buffer and dummy layouts | those three cells are schematics; their own limits wait for drawings |
 | amplitude-regulation, quadrature-divider | the specification's later work, not built |
 
