@@ -215,11 +215,7 @@ def noise_sigma(at, code, bank, temperature, vtune=HOLD_VTUNE):
 # tank, because a window that ends part-way through a cycle reads part of the 2f0 ripple, a few
 # microamperes. Every hold ends before the bias filter's bypass opens, 770 ns after PD at the earliest.
 class Held(typing.NamedTuple):
-    code: int
-    current_ma: float  # over the last window
-    drift_ua: float  # last window less the one before
-    amplitude_mv: float  # differential peak over the last window
-    change_pct: float  # amplitude, last window against the one before
+    reading: trim.Reading  # last window, and its change from the one before
     frequency: float  # over the last window
     noise_ua: float  # seeded noise, sigma of its samples
     hold: float
@@ -237,12 +233,9 @@ def hold_code(at, code, hold, window, name):
     earlier = measure.cycle_average(t, current, v, middle - window, middle)
     last = measure.cycle_average(t, current, v, middle, stop)
     first, second = swing(t, v, middle - window, middle), swing(t, v, middle, stop)
-    return Held(code, last * 1e3, (last - earlier) * 1e6, second * 1e3, 100 * (second - first) / max(first, 1e-6),
-                measure.frequency(t, v, middle, stop), sigma * 1e6, hold)
-
-
-def as_reading(held):
-    return trim.Reading(held.code, held.current_ma, held.drift_ua, held.amplitude_mv, held.change_pct)
+    reading = trim.Reading(code, last * 1e3, (last - earlier) * 1e6, second * 1e3,
+                           100 * (second - first) / max(first, 1e-6))
+    return Held(reading, measure.frequency(t, v, middle, stop), sigma * 1e6, hold)
 
 
 def settled_hold(at, code, holds, window, drift_ua, name):
@@ -250,15 +243,16 @@ def settled_hold(at, code, holds, window, drift_ua, name):
     run is returned, settled or not."""
     for hold in holds:
         held = hold_code(at, code, hold, window, f"{name}_{hold * 1e9:.0f}ns")
-        if trim.settled(as_reading(held), max_current_change_ua=drift_ua):
+        if trim.settled(held.reading, max_current_change_ua=drift_ua):
             break
     return held
 
 
 def describe(held, window):
-    return (f"code {held.code:2d} held {held.hold * 1e9:.0f} ns from PD release: {held.current_ma:.5f} mA, "
-            f"moving {held.drift_ua:+.3f} uA and {held.change_pct:+.2f}% over the last {window * 1e9:g} ns, "
-            f"{held.amplitude_mv:.0f} mV, noise {held.noise_ua:.3g} uA")
+    reading = held.reading
+    return (f"code {reading.code:2d} held {held.hold * 1e9:.0f} ns from PD release: {reading.current_ma:.5f} mA, "
+            f"moving {reading.current_change_ua:+.3f} uA and {reading.amplitude_change_pct:+.2f}% over the last "
+            f"{window * 1e9:g} ns, {reading.amplitude_mv:.0f} mV, noise {held.noise_ua:.3g} uA")
 
 
 # TRIM
@@ -268,11 +262,6 @@ TRIM_DRIFT_UA = 0.2
 
 
 def run_trim(at):
-    code, readings, _ = trim_run(at)
-    return code, readings
-
-
-def trim_run(at):
     """The production trim at 27 C: each code that the search asks for is released from PD on its own with
     seeded noise and held until settled. Also gives the frequency at the written code."""
     print(f"trim at {TRIM_TEMPERATURE} C, bank {TRIM_BANK}, VTUNE {HOLD_VTUNE} V")
@@ -281,7 +270,7 @@ def trim_run(at):
     def read(code):
         held[code] = settled_hold(at, code, TRIM_HOLDS, TRIM_WINDOW, TRIM_DRIFT_UA, f"trim_code_{code}")
         print(describe(held[code], TRIM_WINDOW))
-        return as_reading(held[code])
+        return held[code].reading
 
     code, readings = trim.search(read, max_current_change_ua=TRIM_DRIFT_UA)
     say("trim_code", code)
@@ -306,9 +295,9 @@ def check_nearest(at, code, target_ma=1.0):
             at, other, CHECK_HOLDS, CHECK_WINDOW, CHECK_DRIFT_UA, f"check_code_{other}"), codes)))
     for other in codes:
         print(describe(held[other], CHECK_WINDOW))
-        if not trim.settled(as_reading(held[other]), max_current_change_ua=CHECK_DRIFT_UA):
+        if not trim.settled(held[other].reading, max_current_change_ua=CHECK_DRIFT_UA):
             raise BenchError(f"code {other} has not settled after {held[other].hold * 1e9:.0f} ns")
-    distance = {other: abs(held[other].current_ma - target_ma) for other in codes}
+    distance = {other: abs(held[other].reading.current_ma - target_ma) for other in codes}
     nearest = min(codes, key=lambda other: (round(distance[other], 9), other))
     say("nearest_code", nearest)
     say("nearest_excess_ua", (distance[code] - distance[nearest]) * 1e3, 4)
@@ -636,7 +625,7 @@ def spectrum_at(frequency, density, offset, name):
 
 # BENCHES
 def bench_trim(at, codes=None):
-    code, readings = run_trim(at)
+    code, readings, _ = run_trim(at)
     check_nearest(at, code)
     if codes:
         rows = trim.read_codes(codes) if Path(codes).exists() else {}
@@ -691,7 +680,7 @@ def pair_gate_resistance():
 
 def bench_typical(at, grounded=False):
     gate_ohms = pair_gate_resistance()
-    code, _ = run_trim(at)
+    code, _, _ = run_trim(at)
     # Only the VDD pin steps; the logic inputs, the reference and the prescaler keep their own supplies.
     steps = [Step("tune_high", vtune=HOLD_VTUNE + TUNE_STEP), Step("tune_low", vtune=HOLD_VTUNE - TUNE_STEP),
              Step("vdd_high", VDD_SETTLE, VDD_WINDOW, vdd=at.vdd + SUPPLY_STEP),
@@ -803,7 +792,7 @@ def steady_nearest(at, code, resonances, trim_frequency):
 def bench_phase_noise(at):
     print(f"core and tank: {spice.require_extracted(['kaglo_core', 'kaglo_tank'])}")
     gate_ohms = pair_gate_resistance()
-    code, _, trim_frequency = trim_run(at)
+    code, _, trim_frequency = run_trim(at)
     resonances = bank_resonances(at, code)
     bank, step, figures = steady_nearest(at, code, resonances, trim_frequency)
     say("bank_code", bank, 3)
@@ -857,7 +846,7 @@ def write_spectra(path, offsets, common_mode, frequency, gate_noise):
 
 
 def bench_wake(at):
-    code, _ = run_trim(at)
+    code, _, _ = run_trim(at)
     # The wake bench runs at every corner and already carries the trim, so it also checks the written code.
     check_nearest(at, code)
     times, swings, duties, margins, waits = [], [], [], [], []
@@ -1048,7 +1037,7 @@ def tuning_gain(frequencies, codes, points=TUNING_POINTS, mid_range=MID_RANGE, h
 
 def bench_tuning(at):
     print(f"core and tank: {spice.require_extracted(['kaglo_core', 'kaglo_tank'])}")
-    code, _ = run_trim(at)
+    code, _, _ = run_trim(at)
     windows = tuning_schedule()
     stop = windows[-1][1]
     changes = [start - POINT_SETTLE - (CODE_SETTLE if vtune == TUNING_POINTS[0] else 0) for start, _, _, vtune in windows]

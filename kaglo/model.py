@@ -302,7 +302,7 @@ def transistor_tables(at, checks=()):
     Returns Tables at corner at; raises on any failed simulation or measurement."""
     view = spice.require_extracted(spice.DRAWN)
     print(f"core and tank: {view}")
-    code, _ = bench.run_trim(at)
+    code, _, _ = bench.run_trim(at)
     sigma = bench.noise_sigma(at, code, 0, None)[1]
     schedules = chunk_schedules(table_schedule(checks))
     texts = []
